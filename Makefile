@@ -1,0 +1,42 @@
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SEQ_NETLIST := build/cmult_seq.spice
+
+.PHONY: all seq gmid plots unit signoff test clean
+
+all: test
+
+# SEQUENCER TO KIT CELLS
+seq: $(SEQ_NETLIST)
+
+$(SEQ_NETLIST): rtl/cmult_seq.sv rtl/cmult_seq.tcl tools/seq_netlist.py
+	mkdir -p build
+	yosys -q -l build/cmult_seq.yosys.log -c rtl/cmult_seq.tcl
+	$(PYTHON) tools/seq_netlist.py build/cmult_seq.v $@
+
+# GM/ID TABLES
+gmid: build/gmid/tt.csv
+
+build/gmid/tt.csv: tools/gmid.py
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+plots:
+	$(PYTHON) tools/gmid.py --out build/gmid --plot doc/plots/gmid.png
+
+# TESTS AND SIGN-OFF
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: seq gmid
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

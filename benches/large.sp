@@ -1,0 +1,41 @@
+cmult large-signal sine at the pin
+.include $ROOT/spice/cmult_core.spice
+.include $ROOT/spice/cmult.spice
+.include $ROOT/benches/parts.spice
+
+* SUPPLIES AND REFERENCE
+Vvdd vdd 0 {vdd}
+Vvddo vddo 0 {vdd}
+Vvsso vsso 0 0
+Xiref iref 0 bench_iref
+
+* DEVICE, RUN STATE
+Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd cmult
+
+* PIN DRIVER
+* 0.41 V at the source leaves at least 0.4 V peak at the pin behind 10 kOhm at every corner.
+Vsrc src 0 dc {vdd/2} ac 1 sin({vdd/2} 0.41 5k)
+Rdrv src pin 10k
+
+* CBASE REPLICA
+Vrep rep 0 dc 0 ac 1 sin(0 0.41 5k)
+Xrep 0 rep 0 cmult_cbase
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pin) v(src) v(rep) i(vrep)
+ac lin 3 4k 6k
+let vpin = v(pin)
+let ipin = (v(src) - v(pin)) / 10k
+let vrep = v(rep)
+let irep = -i(vrep)
+wrdata large_ac.dat vpin ipin vrep irep
+
+tran 0.2u 1.2m 0 0.2u
+let vpin = v(pin)
+let ipin = (v(src) - v(pin)) / 10k
+wrdata large_tran.dat vpin ipin
+.endc
+.end

@@ -1,0 +1,19 @@
+* BENCH REFERENCE
+* Stands in for the chip's current reference: an NMOS mirror output that sinks 200 nA from OUT.
+* Its diode side is fed by an ideal source, so only the output current is drawn from the pin.
+.subckt bench_iref OUT VSS
+Iref 0 diode 200n
+XMd diode diode VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo OUT diode VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bench_iref
+
+* BENCH CLOCK
+* 32.768 kHz from 5 us on, 50% duty, 5 ns edges through 1 kOhm. Each edge is written as ten
+* PWL segments because their breakpoints keep the time step short enough on the ramp for the
+* kit's flops to take the right state.
+.subckt bench_clock OUT
+.param period=30.517578u
+Vclk src 0 pwl(0 0 5u 0 {5u + 0.5n} {vdd*0.1} {5u + 1.0n} {vdd*0.2} {5u + 1.5n} {vdd*0.3} {5u + 2.0n} {vdd*0.4} {5u + 2.5n} {vdd*0.5} {5u + 3.0n} {vdd*0.6} {5u + 3.5n} {vdd*0.7} {5u + 4.0n} {vdd*0.8} {5u + 4.5n} {vdd*0.9} {5u + 5.0n} {vdd*1.0}
++ {5u + period/2 + 0.0n} {vdd*1.0} {5u + period/2 + 0.5n} {vdd*0.9} {5u + period/2 + 1.0n} {vdd*0.8} {5u + period/2 + 1.5n} {vdd*0.7} {5u + period/2 + 2.0n} {vdd*0.6} {5u + period/2 + 2.5n} {vdd*0.5} {5u + period/2 + 3.0n} {vdd*0.4} {5u + period/2 + 3.5n} {vdd*0.3} {5u + period/2 + 4.0n} {vdd*0.2} {5u + period/2 + 4.5n} {vdd*0.1} {5u + period/2 + 5.0n} {vdd*0.0} {5u + period} 0) r=5u
+Rsource src OUT 1k
+.ends bench_clock

@@ -1,0 +1,37 @@
+cmult quiescent power after wake-up
+.include $ROOT/spice/cmult_core.spice
+.include $ROOT/spice/cmult.spice
+.include $ROOT/spice/cmult_top.spice
+.include $ROOT/benches/parts.spice
+.param period=30.517578u
+
+* SUPPLIES AND REFERENCE
+* The reference sinks its current from the metered VDD through the macro.
+Vvdd vdd 0 {vdd}
+Vvddo vddo 0 {vdd}
+Vvsso vsso 0 0
+Xiref iref 0 bench_iref
+
+* CONTROLS
+Xclock clk bench_clock
+Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
+Rrst rst_src rst_n 1k
+Ven en_src 0 pwl(0 0 20u 0 20.005u {vdd})
+Ren en_src en 1k
+
+* DEVICE
+Xtop vdd 0 vddo vsso pin iref en rst_n clk cmult_top
+Vsrc src 0 {vdd/2}
+Rdrv src pin 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(vvdd) i(vvddo)
+tran 0.1u 330u 0 0.5u
+let ivdd = -i(vvdd)
+let ivddo = -i(vvddo)
+wrdata power_tran.dat ivdd ivddo
+.endc
+.end

@@ -1,0 +1,328 @@
+"""Figures of the capacitance multiplier, computed from the vectors that each bench writes with wrdata.
+
+Each bench runs this module as its post script, in the project's root, with SIGNOFF_DIR set to the
+run folder (or --dir). It prints one `name = value` line a figure and exits non-zero when a vector
+is missing, malformed or does not allow the figure to be taken.
+"""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SETTLE_BAND = 0.05
+SETTLE_WINDOW = 1e-6
+SAMPLES_PER_PERIOD = 512
+HARMONICS = 10
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WRDATA FILES
+def read_wrdata(path):
+    """Vectors of a wrdata file written with wr_vecnames and wr_singlescale.
+
+    A complex vector is written as two columns of the same name (real, imaginary).
+    The first column is the scale and is returned under the name 'scale'.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path.name}: no data rows")
+    names = lines[0]
+    try:
+        rows = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path.name}: unparsed value ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path.name}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path.name}: value not finite")
+
+    vectors = {"scale": rows[:, 0]}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            vectors[name] = rows[:, column] + 1j * rows[:, column + 1]
+            column += 2
+        else:
+            vectors[name] = rows[:, column]
+            column += 1
+    return vectors
+
+
+def need(vectors, *names):
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasureError("missing vector " + ", ".join(missing))
+    return [vectors[name] for name in names]
+
+
+# SPECTRA
+def interpolate_log(frequency, values, at):
+    """Complex values at frequency `at`, linear in log frequency between the two nearest points."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    logs = np.log(frequency)
+    return np.interp(math.log(at), logs, values.real) + 1j * np.interp(math.log(at), logs, values.imag)
+
+
+def resample(time, signal, start, stop, points):
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"transient covers {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    grid = start + (stop - start) * np.arange(points) / points
+    return np.interp(grid, time, signal)
+
+
+def spectrum(time, signal, frequency, start, periods):
+    """Complex amplitudes of harmonics 0..HARMONICS over whole periods from `start`."""
+    if periods < 1:
+        raise MeasureError("needs at least one whole period")
+    points = SAMPLES_PER_PERIOD * periods
+    samples = resample(time, signal, start, start + periods / frequency, points)
+    bins = np.fft.rfft(samples) / points
+    amplitudes = 2 * bins[[periods * harmonic for harmonic in range(HARMONICS + 1)]]
+    amplitudes[0] /= 2
+    return amplitudes
+
+
+def thd_percent(amplitudes):
+    fundamental = abs(amplitudes[1])
+    if fundamental == 0:
+        raise MeasureError("no fundamental")
+    return 100 * math.sqrt(sum(abs(a) ** 2 for a in amplitudes[2:])) / fundamental
+
+
+def capacitance(current, voltage, frequency):
+    """Capacitance of an admittance current/voltage (phasors) at frequency, from its magnitude."""
+    if abs(voltage) == 0:
+        raise MeasureError("no voltage across the capacitor")
+    return abs(current) / (2 * math.pi * frequency * abs(voltage))
+
+
+# ZS BENCH
+def zs_figures(ac, op):
+    """Small-signal figures of the pin: k at 2 kHz, least |Q| in two bands, peaking, QFG offset, CparIN."""
+    frequency = ac["scale"].real
+    vsrc, vpin, ipin, vrep, irep = need(ac, "vsrc", "vpin", "ipin", "vrep", "irep")
+    if np.any(ipin == 0):
+        raise MeasureError("no pin current")
+    impedance = vpin / ipin
+    replica = irep / (1j * 2 * math.pi * frequency * vrep)
+
+    def k_at(f):
+        z = interpolate_log(frequency, impedance, f)
+        c = interpolate_log(frequency, replica, f).real
+        return 1 / (2 * math.pi * f * abs(z)) / c
+
+    def least_q(low, high):
+        inside = frequency[(frequency > low) & (frequency < high)]
+        points = np.concatenate(([low], inside, [high]))
+        values = np.array([interpolate_log(frequency, impedance, f) for f in points])
+        if np.any(values.real == 0):
+            return math.inf
+        return float(np.min(np.abs(values.imag / values.real)))
+
+    response = np.abs(vpin / vsrc)
+    figures = {
+        "k_2k": k_at(2e3),
+        "k_5k": k_at(5e3),
+        "q_min_band": least_q(1e3, 5e3),
+        "q_min_wide": least_q(500, 7e3),
+        "peaking_db": max(0.0, 20 * math.log10(np.max(response))),
+    }
+
+    pairs = (("bpq", "vbp"), ("cpq", "vcp"), ("cnq", "vcn"))
+    offsets = [abs(node - line) for node, line in (need(op, a, b) for a, b in pairs)]
+    figures["qfg_offset_mv"] = 1e3 * float(max(np.max(offset) for offset in offsets))
+    figures["i_array_ua"] = 1e6 * float(need(op, "ip")[0][0])
+    figures["pin_offset_na"] = 1e9 * float(need(op, "ioffset")[0][0])
+
+    # IN admittance from the CBASE current it takes: gmIN + jw CparIN. Read at 20 kHz, because
+    # below a few kilohertz the QFG high-pass adds a susceptance that would read as CparIN.
+    (vin,) = need(ac, "vin")
+    w = 2 * math.pi * 20e3
+    c_base = interpolate_log(frequency, replica, 2e3).real
+    v_in = interpolate_log(frequency, vin, 20e3)
+    y_in = 1j * w * interpolate_log(frequency, replica, 20e3).real * (interpolate_log(frequency, vpin, 20e3) - v_in) / v_in
+    figures["gm_in_us"] = 1e6 * y_in.real
+    figures["cpar_in_pf"] = 1e12 * y_in.imag / w
+    figures["cbase_pf"] = 1e12 * c_base
+    figures["rp_mohm"] = 1e-6 / (1 / impedance[0]).real
+    return figures
+
+
+# LARGE BENCH
+def large_figures(ac, tran, frequency, periods):
+    """THD of the source current and the drift of k under a large sine, against the small-signal k."""
+    f_ac = ac["scale"].real
+    vpin, ipin, vrep, irep = need(ac, "vpin", "ipin", "vrep", "irep")
+    c_rep = capacitance(interpolate_log(f_ac, irep, frequency), interpolate_log(f_ac, vrep, frequency), frequency)
+    k_small = capacitance(interpolate_log(f_ac, ipin, frequency), interpolate_log(f_ac, vpin, frequency), frequency) / c_rep
+
+    time = tran["scale"]
+    start = time[-1] - periods / frequency
+    voltage = spectrum(time, need(tran, "vpin")[0], frequency, start, periods)
+    current = spectrum(time, need(tran, "ipin")[0], frequency, start, periods)
+    k_large = capacitance(current[1], voltage[1], frequency) / c_rep
+    return {
+        "thd_pct": thd_percent(current),
+        "k_dev_pct": 100 * abs(k_large / k_small - 1),
+        "k_large": k_large,
+        "k_small": k_small,
+        "vpin_peak_v": abs(voltage[1]),
+    }
+
+
+# POWER AND POWER-DOWN BENCHES
+def mean_current(time, current, start, periods, clock):
+    stop = start + periods / clock
+    if time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasureError(f"transient covers {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
+    # integrate on the simulator's own points, so that edge spikes of a nanosecond count in full
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
+def power_figures(tran, vdd, start, periods, clock):
+    time = tran["scale"]
+    supply, array = need(tran, "ivdd", "ivddo")
+    total = mean_current(time, supply, start, periods, clock) + mean_current(time, array, start, periods, clock)
+    return {
+        "p_uw": 1e6 * vdd * total,
+        "i_array_ua": 1e6 * mean_current(time, array, start, periods, clock),
+    }
+
+
+def pd_figures(tran, start, periods, clock):
+    time = tran["scale"]
+    supply, array, sequencer = need(tran, "ivdd", "ivddo", "iseq")
+    total = mean_current(time, supply, start, periods, clock) + mean_current(time, array, start, periods, clock)
+    return {
+        "i_vdd_na": 1e9 * total,
+        "i_seq_na": 1e9 * mean_current(time, sequencer, start, periods, clock),
+    }
+
+
+# WAKE BENCH
+def crossing(time, signal, level, rising, after=0.0):
+    """First time after `after` at which signal crosses level in the given direction."""
+    above = signal > level
+    edges = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))[0]
+    if len(edges) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+    i = edges[0]
+    return float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
+
+
+def smoothed(time, signal, window=SETTLE_WINDOW, step=10e-9):
+    """Centred moving average over `window`, on a uniform grid of `step`.
+
+    The switching edges of the controls put displacement spikes of a nanosecond or less on the
+    array's supply currents. They are no quiescent current, so the average removes them.
+    """
+    grid = np.arange(time[0], time[-1], step)
+    values = np.interp(grid, time, signal)
+    width = max(1, int(round(window / step)))
+    kernel = np.ones(width) / width
+    averaged = np.convolve(values, kernel, mode="same")
+    # the ends lack half a window of data: keep them unaveraged
+    half = width // 2
+    averaged[:half] = values[:half]
+    averaged[len(values) - half:] = values[len(values) - half:]
+    return grid, averaged
+
+
+def settling_time(time, current, settled, band=SETTLE_BAND):
+    """Time after which current stays within band of settled; an error if it never does."""
+    if settled <= 0:
+        raise MeasureError("settled current is not positive")
+    grid, averaged = smoothed(time, current)
+    outside = np.abs(averaged / settled - 1) > band
+    if outside[-1]:
+        raise MeasureError(f"current ends {100 * (averaged[-1] / settled - 1):+.1f}% from its settled value")
+    if not np.any(outside):
+        return float(grid[0])
+    return float(grid[np.nonzero(outside)[0][-1] + 1])
+
+
+def wake_figures(tran, reference, vdd):
+    """Wake-up time of both array halves against the DC point of the run state, and IN at PRE release."""
+    time = tran["scale"]
+    enable, pre, vin, source, sink = need(tran, "ven", "vpre", "vin", "ip", "in")
+    source_ref, sink_ref, vin_ref = (float(v[0]) for v in need(reference, "ip", "in", "vin"))
+    start = crossing(time, enable, vdd / 2, rising=True)
+    release = crossing(time, pre, vdd / 2, rising=False, after=start)
+    settled = max(settling_time(time, source, source_ref), settling_time(time, sink, sink_ref))
+    return {
+        "t_wake_us": 1e6 * (max(settled, start) - start),
+        "in_error_mv": 1e3 * abs(float(np.interp(release, time, vin) - vin_ref)),
+        "t_pre_us": 1e6 * (release - start),
+    }
+
+
+# FUNCTION BENCH
+def function_figures(tran, frequency, periods):
+    time = tran["scale"]
+    start = time[-1] - periods / frequency
+    vpin, ipin, vrep, irep = (spectrum(time, v, frequency, start, periods)[1] for v in need(tran, "vpin", "ipin", "vrep", "irep"))
+    return {"k_tran": capacitance(ipin, vpin, frequency) / capacitance(irep, vrep, frequency)}
+
+
+# COMMAND LINE
+def run(bench, folder, args):
+    folder = Path(folder)
+    if bench == "zs":
+        return zs_figures(read_wrdata(folder / "zs_ac.dat"), read_wrdata(folder / "zs_op.dat"))
+    if bench == "large":
+        return large_figures(read_wrdata(folder / "large_ac.dat"), read_wrdata(folder / "large_tran.dat"), args.frequency, args.periods)
+    if bench == "power":
+        return power_figures(read_wrdata(folder / "power_tran.dat"), args.vdd, args.start, args.periods, args.clock)
+    if bench == "pd":
+        return pd_figures(read_wrdata(folder / "pd_tran.dat"), args.start, args.periods, args.clock)
+    if bench == "wake":
+        return wake_figures(read_wrdata(folder / "wake_tran.dat"), read_wrdata(folder / "wake_ref.dat"), args.vdd)
+    if bench == "function":
+        return function_figures(read_wrdata(folder / "function_tran.dat"), args.frequency, args.periods)
+    raise MeasureError(f"unknown bench {bench}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of one bench run.")
+    parser.add_argument("bench", choices=("zs", "large", "power", "pd", "wake", "function"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--frequency", type=float, default=5e3)
+    parser.add_argument("--periods", type=int, default=4)
+    parser.add_argument("--start", type=float, default=0.0)
+    parser.add_argument("--clock", type=float, default=32768.0)
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    if args.bench in ("power", "wake") and not math.isfinite(args.vdd):
+        parser.error("needs --vdd or SIGNOFF_VDD")
+
+    try:
+        figures = run(args.bench, args.dir, args)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"measure {args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

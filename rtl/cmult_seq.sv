@@ -1,0 +1,51 @@
+// Wake-up sequencer of the capacitance multiplier.
+module cmult_seq (
+  input  logic clk,
+  input  logic en,
+  input  logic rst_n,
+  output logic pd,
+  output logic pd_n,
+  output logic pre,
+  output logic pre_n,
+  output logic boost,
+  output logic boost_n
+);
+
+  logic run_n;       // clears every flop while low
+  logic bias_on;     // set at the first rising edge
+  logic boost_done;  // set at the following falling edge
+  logic released;    // set at the second rising edge
+
+  assign run_n = en & rst_n;
+
+  // BIAS ENABLE
+  // The clear is released asynchronously to clk. A recovery violation here only
+  // delays bias_on by a period, because the other stages sample it half a period
+  // or a whole period later.
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) bias_on <= 1'b0;
+    else        bias_on <= 1'b1;
+
+  // BOOST END
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) boost_done <= 1'b0;
+    else        boost_done <= bias_on;
+
+  // PRECHARGE RELEASE
+  // Sampling bias_on rather than boost_done keeps a falling-edge flop out of
+  // this path, so no data crosses between the two clock phases here.
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) released <= 1'b0;
+    else        released <= bias_on;
+
+  // OUTPUTS
+  // run_n gates boost directly so that the flops clearing in either order on
+  // power-down cannot pulse it.
+  assign pd      = ~bias_on;
+  assign pd_n    = bias_on;
+  assign pre     = ~released;
+  assign pre_n   = released;
+  assign boost   = run_n & bias_on & ~boost_done;
+  assign boost_n = ~boost;
+
+endmodule

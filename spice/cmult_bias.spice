@@ -1,0 +1,192 @@
+* PMOS UNIT, Mp OVER Mcp
+.subckt cmult_bias_punit VDD G GC D MID
+XMp MID G VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ equal to Mp, gm/ID 19.2 /V at IC 0.97 (tt)
+XMcp D GC MID VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to Mcp
+.ends cmult_bias_punit
+
+* NMOS UNIT, Mn UNDER Mcn
+.subckt cmult_bias_nunit VSS G GC D MID
+XMn MID G VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ equal to Mn, gm/ID 24.4 /V at IC 0.15 (L 1 table, tt)
+XMcn D GC MID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to Mcn
+.ends cmult_bias_nunit
+
+.subckt cmult_bias VDD VSS IREFI VBP VCP VCN IRQ IN PD PD_N BOOST BOOST_N
+
+* REFERENCE DIODE
+* The reference diode sits on IREFI, which is parted from the heavy VBP line while BOOST
+* is high so that the reference starts on a light node. The line joins it after BOOST.
+XMref ref_mid IREFI VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4/5 of Mp, so 200 nA in sets 250 nA a unit
+XMcref IREFI VCP ref_mid VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 4/5 of Mcp
+XSline_n IREFI BOOST_N VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
+XSline_p IREFI BOOST VBP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.3, a PMOS at L 0.15 leaks 57 nA/um at ff_hot
+
+* VCN GENERATOR
+XMvcn_src VCN IREFI VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2/5 of Mp, 125 nA; no cascode, so it starts while VCP is at VDD
+XMvcn_dio VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ Mn VDS 128 to 184 mV over the corners
+
+* VCP GENERATOR
+XMvcp_snk VCP VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of the VCN diode
+XMvcp_dio VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Mp VDS 114 to 194 mV over the corners, gm/ID 13 /V (L 4 table, tt)
+
+* INPUT BRANCH REPLICA
+Xrep_p VDD IREFI VCP vn_ref rep_pmid cmult_bias_punit
+Xrep_n VSS vn_ref VCN vn_ref rep_nmid cmult_bias_nunit
+
+* IRQ SINK
+XMirq IRQ vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1/40 of Mn in current, 3.8 to 5.7 nA; narrow width adds 60%
+
+* BOOST CASCODE LINES
+* The boost units take their cascode gates from copies of VCP and VCN. The copies are cut
+* off first when BOOST falls, so the gate charge the units release stays off VCP and VCN.
+XSvcp_n VCP BOOST vcp_boost VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
+XSvcp_p VCP BOOST_N vcp_boost VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
+XSvcp_park vcp_boost BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the copy is cut before it moves
+XSvcn_n VCN BOOST vcn_boost VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
+XSvcn_p VCN BOOST_N vcn_boost VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
+XSvcn_park vcn_boost BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the copy is cut before it moves
+
+* VBP BOOST, 15 UNITS
+* Source and sink are cut on the line side by the same edge, so they stop together.
+* Units that are off would leave their middle nodes floating, which stalls the operating
+* point at ss_cold, so every group of units has a keeper.
+Xvbp_p1 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p2 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p3 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p4 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p5 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p6 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p7 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p8 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p9 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p10 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p11 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p12 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p13 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p14 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_p15 VDD VBP vcp_boost vbp_src vbp_pmid cmult_bias_punit
+Xvbp_n1 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n2 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n3 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n4 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n5 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n6 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n7 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n8 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n9 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n10 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n11 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n12 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n13 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n14 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+Xvbp_n15 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
+XSsrc_n vbp_src BOOST VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
+XSsrc_p vbp_src BOOST_N VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
+XSsnk_n vbp_snk BOOST VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
+XSsnk_p vbp_snk BOOST_N VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
+XSsrc_park vbp_src BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XSsnk_park vbp_snk BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XKvbp_p vbp_pmid BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XKvbp_n vbp_nmid BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+
+* REPLICA GATE LINE, 10 UNITS
+* C2 couples the rise of IN onto VBP, so the IN replica has a gate line of its own.
+Xrpl_p1 VDD vbp_boost vcp_boost vbp_boost rpl_pmid cmult_bias_punit
+Xrpl_p2 VDD vbp_boost vcp_boost vbp_boost rpl_pmid cmult_bias_punit
+Xrpl_p3 VDD vbp_boost vcp_boost vbp_boost rpl_pmid cmult_bias_punit
+Xrpl_p4 VDD vbp_boost vcp_boost vbp_boost rpl_pmid cmult_bias_punit
+Xrpl_p5 VDD vbp_boost vcp_boost vbp_boost rpl_pmid cmult_bias_punit
+Xrpl_p6 VDD vbp_boost vcp_boost vbp_boost rpl_pmid cmult_bias_punit
+Xrpl_p7 VDD vbp_boost vcp_boost vbp_boost rpl_pmid cmult_bias_punit
+Xrpl_p8 VDD vbp_boost vcp_boost vbp_boost rpl_pmid cmult_bias_punit
+Xrpl_p9 VDD vbp_boost vcp_boost vbp_boost rpl_pmid cmult_bias_punit
+Xrpl_p10 VDD vbp_boost vcp_boost vbp_boost rpl_pmid cmult_bias_punit
+Xrpl_n1 VSS vn_ref vcn_boost vbp_boost rpl_nmid cmult_bias_nunit
+Xrpl_n2 VSS vn_ref vcn_boost vbp_boost rpl_nmid cmult_bias_nunit
+Xrpl_n3 VSS vn_ref vcn_boost vbp_boost rpl_nmid cmult_bias_nunit
+Xrpl_n4 VSS vn_ref vcn_boost vbp_boost rpl_nmid cmult_bias_nunit
+Xrpl_n5 VSS vn_ref vcn_boost vbp_boost rpl_nmid cmult_bias_nunit
+Xrpl_n6 VSS vn_ref vcn_boost vbp_boost rpl_nmid cmult_bias_nunit
+Xrpl_n7 VSS vn_ref vcn_boost vbp_boost rpl_nmid cmult_bias_nunit
+Xrpl_n8 VSS vn_ref vcn_boost vbp_boost rpl_nmid cmult_bias_nunit
+Xrpl_n9 VSS vn_ref vcn_boost vbp_boost rpl_nmid cmult_bias_nunit
+Xrpl_n10 VSS vn_ref vcn_boost vbp_boost rpl_nmid cmult_bias_nunit
+XSrpl_park vbp_boost BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the replica off
+XKrpl_p rpl_pmid BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XKrpl_n rpl_nmid BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+
+* IN REPLICA, 30 UNITS
+Xinb_p1 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p2 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p3 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p4 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p5 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p6 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p7 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p8 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p9 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p10 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p11 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p12 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p13 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p14 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p15 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p16 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p17 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p18 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p19 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p20 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p21 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p22 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p23 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p24 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p25 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p26 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p27 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p28 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p29 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_p30 VDD vbp_boost vcp_boost inb inb_pmid cmult_bias_punit
+Xinb_n1 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n2 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n3 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n4 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n5 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n6 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n7 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n8 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n9 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n10 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n11 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n12 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n13 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n14 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n15 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n16 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n17 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n18 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n19 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n20 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n21 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n22 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n23 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n24 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n25 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n26 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n27 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n28 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n29 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+Xinb_n30 VSS inb vcn_boost inb inb_nmid cmult_bias_nunit
+XSinb_in inb BOOST IN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its drain is on IN
+XSinb_off inb BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ empties the replica after BOOST
+XKinb_p inb_pmid BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XKinb_n inb_nmid BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+
+* POWER-DOWN CLAMPS
+XCvbp VBP PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IREFI follows through the closed line switch
+XCvcp VCP PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to cut leakage when enabled
+XCvcn VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to cut leakage when enabled
+XCvn_ref vn_ref PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops IRQ and the boost sinks
+XKref ref_mid PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XKrep_p rep_pmid PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XKrep_n rep_nmid PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+
+.ends cmult_bias

@@ -1,0 +1,200 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from cmult import measure
+
+CASES = Path(__file__).parent / "cases"
+
+
+def simulate(tmp_path, case, **params):
+    """Run a case deck in tmp_path, with .param values replaced, and return the folder."""
+    text = (CASES / case).read_text()
+    for name, value in params.items():
+        text, count = re.subn(rf"\b{name}=[^\s]+", f"{name}={value}", text)
+        assert count == 1, f"{case} has no single .param {name}"
+    deck = tmp_path / case
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:]
+    return tmp_path
+
+
+def args(**values):
+    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8)
+    defaults.update(values)
+    return type("Args", (), defaults)
+
+
+# ZS
+def network_q(frequency, c=20e-12, gm=10e-6, cpar=2e-12, m=20, rp=1e9):
+    """|Q| of the ideal network, computed from its admittance."""
+    s = 2j * math.pi * frequency
+    y_in = gm + s * cpar
+    branch = 1 / (1 / (s * c) + 1 / y_in)
+    y = branch * (1 + m * gm / y_in) + 1 / rp
+    z = 1 / y
+    return abs(z.imag / z.real), 1 / (2 * math.pi * frequency * abs(z)) / c
+
+
+def test_zs_figures_match_network(tmp_path):
+    figures = measure.run("zs", simulate(tmp_path, "zs_network.sp"), args())
+    q_band = min(network_q(f)[0] for f in (1e3, 5e3))
+    assert figures["k_2k"] == pytest.approx(network_q(2e3)[1], rel=1e-3)
+    assert figures["q_min_band"] == pytest.approx(q_band, rel=1e-3)
+    assert figures["q_min_wide"] == pytest.approx(network_q(7e3)[0], rel=1e-3)
+    assert figures["gm_in_us"] == pytest.approx(10, rel=1e-3)
+    assert figures["cpar_in_pf"] == pytest.approx(2, rel=1e-2)
+    assert figures["peaking_db"] == pytest.approx(0, abs=1e-3)
+
+
+def test_zs_least_q_at_low_edge(tmp_path):
+    # a low Rp makes the low end of the band the worst
+    figures = measure.run("zs", simulate(tmp_path, "zs_network.sp", rp="5meg"), args())
+    low, high = network_q(1e3, rp=5e6)[0], network_q(5e3, rp=5e6)[0]
+    assert low < high
+    assert figures["q_min_band"] == pytest.approx(low, rel=1e-3)
+
+
+def test_zs_peaking_of_negative_resistance(tmp_path):
+    # only a pin resistance below -5 kOhm lifts the driven pin above the source
+    folder = simulate(tmp_path, "zs_network.sp", rp="-20k")
+    figures = measure.run("zs", folder, args())
+    frequencies = [10 ** (k / 200) for k in range(0, 1601)]
+    worst = 0.0
+    for f in frequencies:
+        s_ = 2j * math.pi * f
+        y_in = 10e-6 + s_ * 2e-12
+        z = 1 / (1 / (1 / (s_ * 20e-12) + 1 / y_in) * (1 + 20 * 10e-6 / y_in) - 1 / 20e3)
+        worst = max(worst, abs(z / (z + 10e3)))
+    assert figures["peaking_db"] > 3
+    assert figures["peaking_db"] == pytest.approx(20 * math.log10(worst), abs=0.05)
+
+
+@pytest.mark.parametrize("offsets, expected", [
+    (("0.3m", "-0.7m", "0.1m"), 0.7),
+    (("-0.7m", "0.3m", "0.1m"), 0.7),
+    (("0.1m", "0.3m", "0.9m"), 0.9),
+])
+def test_zs_qfg_offset_largest_of_three(tmp_path, offsets, expected):
+    folder = simulate(tmp_path, "zs_network.sp", obp=offsets[0], ocp=offsets[1], ocn=offsets[2])
+    assert measure.run("zs", folder, args())["qfg_offset_mv"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("current", [100e-9, -250e-9])
+def test_zs_pin_offset_current_and_sign(tmp_path, current):
+    folder = simulate(tmp_path, "zs_network.sp", ioff=f"{current:g}", rp="1t")
+    assert measure.run("zs", folder, args())["pin_offset_na"] == pytest.approx(1e9 * current, rel=1e-3)
+
+
+# LARGE
+def test_large_thd_and_k_drift_of_cubic_conductance(tmp_path):
+    figures = measure.run("large", simulate(tmp_path, "large_network.sp"), args())
+    w, amplitude, g3 = 2 * math.pi * 5e3, 0.4, 2e-5
+    first = complex(0.75 * g3 * amplitude ** 3, w * 420e-12 * amplitude)
+    third = 0.25 * g3 * amplitude ** 3
+    assert figures["thd_pct"] == pytest.approx(100 * third / abs(first), rel=1e-2)
+    assert figures["k_small"] == pytest.approx(21, rel=1e-3)
+    assert figures["k_dev_pct"] == pytest.approx(100 * (abs(first) / (w * 420e-12 * amplitude) - 1), rel=1e-2)
+
+
+def test_large_linear_capacitor_has_no_distortion(tmp_path):
+    figures = measure.run("large", simulate(tmp_path, "large_network.sp", g3="0"), args())
+    assert figures["thd_pct"] < 0.01
+    assert figures["k_dev_pct"] < 0.01
+
+
+# POWER AND POWER-DOWN
+def test_power_mean_over_whole_periods(tmp_path):
+    folder = simulate(tmp_path, "supply_network.sp")
+    shutil.copy(folder / "supply_tran.dat", folder / "power_tran.dat")
+    figures = measure.run("power", folder, args(start=30e-6, periods=4, vdd=1.8))
+    # 5 uA plus a quarter of 20 uA on VDD, 10 uA on VDDO
+    assert figures["p_uw"] == pytest.approx(1.8 * 20, rel=1e-3)
+    assert figures["i_array_ua"] == pytest.approx(10, rel=1e-3)
+
+
+def test_pd_total_and_sequencer_share(tmp_path):
+    folder = simulate(tmp_path, "supply_network.sp", base="20n", ripple="80n")
+    shutil.copy(folder / "supply_tran.dat", folder / "pd_tran.dat")
+    figures = measure.run("pd", folder, args(start=30e-6, periods=4))
+    assert figures["i_vdd_na"] == pytest.approx(20 + 20 + 40, rel=1e-3)
+    assert figures["i_seq_na"] == pytest.approx(0.2 + 0.2, rel=1e-3)
+
+
+def test_power_window_past_the_record_fails(tmp_path):
+    folder = simulate(tmp_path, "supply_network.sp")
+    shutil.copy(folder / "supply_tran.dat", folder / "power_tran.dat")
+    with pytest.raises(measure.MeasureError):
+        measure.run("power", folder, args(start=30e-6, periods=8))
+
+
+# WAKE
+@pytest.mark.parametrize("tau_p, tau_n", [("10u", "20u"), ("20u", "10u")])
+def test_wake_takes_the_slower_half(tmp_path, tau_p, tau_n):
+    figures = measure.run("wake", simulate(tmp_path, "wake_network.sp", tau_p=tau_p, tau_n=tau_n), args())
+    assert figures["t_wake_us"] == pytest.approx(20 * math.log(20), rel=1e-2)
+    assert figures["t_pre_us"] == pytest.approx(30, abs=0.05)
+    assert figures["in_error_mv"] == pytest.approx(10, rel=1e-2)
+
+
+@pytest.mark.parametrize("half", ["final_p", "final_n"])
+def test_wake_six_percent_off_is_not_settled(tmp_path, half):
+    folder = simulate(tmp_path, "wake_network.sp", **{half: "1.06"})
+    with pytest.raises(measure.MeasureError, match="settled"):
+        measure.run("wake", folder, args())
+
+
+def test_wake_ignores_nanosecond_spike(tmp_path):
+    figures = measure.run("wake", simulate(tmp_path, "wake_network.sp", spike="0.5"), args())
+    assert figures["t_wake_us"] == pytest.approx(20 * math.log(20), rel=1e-2)
+
+
+def test_wake_four_percent_off_is_settled(tmp_path):
+    figures = measure.run("wake", simulate(tmp_path, "wake_network.sp", final_n="1.04"), args())
+    assert figures["t_wake_us"] < 20 * math.log(20)
+
+
+# FUNCTION
+def test_function_k_of_ideal_capacitor(tmp_path):
+    figures = measure.run("function", simulate(tmp_path, "function_network.sp"), args(frequency=2e3, periods=2))
+    assert figures["k_tran"] == pytest.approx(21, rel=1e-3)
+
+
+def test_function_k_scales_with_load(tmp_path):
+    folder = simulate(tmp_path, "function_network.sp", ceq="210p")
+    assert measure.run("function", folder, args(frequency=2e3, periods=2))["k_tran"] == pytest.approx(10.5, rel=1e-3)
+
+
+# BROKEN INPUTS
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.run("zs", tmp_path, args())
+
+
+def test_garbled_file_fails(tmp_path):
+    folder = simulate(tmp_path, "function_network.sp")
+    data = folder / "function_tran.dat"
+    lines = data.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    data.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        measure.run("function", folder, args(frequency=2e3, periods=2))
+
+
+def test_missing_vector_fails(tmp_path):
+    folder = simulate(tmp_path, "function_network.sp")
+    data = folder / "function_tran.dat"
+    lines = [" ".join(line.split()[:-1]) for line in data.read_text().splitlines()]
+    data.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="missing vector irep"):
+        measure.run("function", folder, args(frequency=2e3, periods=2))
+
+
+def test_command_line_exits_non_zero_on_missing_data(tmp_path, capsys):
+    assert measure.main(["zs", "--dir", str(tmp_path)]) == 1
+    assert "missing" in capsys.readouterr().err
