@@ -33,7 +33,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pin) v(src) v(rep) i(vrep)
-tran 0.2u 1.5m 0 0.5u
+* Steps of at most 50 ns: longer ones let ngspice flip a kit flop whose clock and data were steady.
+tran 0.2u 1.5m 0 50n
 let vpin = v(pin)
 let ipin = (v(src) - v(pin)) / 10k
 let vrep = v(rep)

@@ -29,7 +29,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vvdd) i(vvddo)
-tran 0.1u 330u 0 0.5u
+* Steps of at most 50 ns: longer ones let ngspice flip a kit flop whose clock and data were steady.
+tran 0.1u 330u 0 50n
 let ivdd = -i(vvdd)
 let ivddo = -i(vvddo)
 wrdata power_tran.dat ivdd ivddo

@@ -46,7 +46,8 @@ let in = i(vvsso2)
 let vin = v(xsettled.in)
 wrdata wake_ref.dat ip in vin
 
-tran 0.1u 340u 0 0.2u
+* Steps of at most 50 ns: longer ones let ngspice flip a kit flop whose clock and data were steady.
+tran 0.1u 340u 0 50n
 let ven = v(en)
 let vpre = v(xtop.pre)
 let vin = v(xtop.xanalog.in)

@@ -272,6 +272,38 @@ def wake_figures(tran, reference, vdd):
     }
 
 
+def wake_live_figures(tran, reference, window):
+    """Error of each half's mean current over the last `window` of the record, after a live signal."""
+    time = tran["scale"]
+    start = time[-1] - window
+    errors = []
+    for name in ("ip", "in"):
+        (current,) = need(tran, name)
+        (settled,) = (float(v[0]) for v in need(reference, name))
+        if settled <= 0:
+            raise MeasureError("settled current is not positive")
+        errors.append(abs(mean_current(time, current, start, 1, 1 / window) / settled - 1))
+    return {"live_error_pct": 100 * max(errors)}
+
+
+# SUPPLY STEP BENCH
+def supply_figures(tran, reference, step):
+    """Recovery of both array halves after a supply step at `step`, against the DC point at the new supply."""
+    time = tran["scale"]
+    after = time >= step
+    if not np.any(after):
+        raise MeasureError("the record ends before the step")
+    recovered, worst = [], 0.0
+    for name in ("ip", "in"):
+        (current,) = need(tran, name)
+        (settled,) = (float(v[0]) for v in need(reference, name))
+        if settled <= 0:
+            raise MeasureError("settled current is not positive")
+        worst = max(worst, float(np.max(np.abs(current[after] / settled - 1))))
+        recovered.append(settling_time(time[after], current[after], settled))
+    return {"t_recover_ms": 1e3 * (max(recovered) - step), "step_error_pct": 100 * worst}
+
+
 # FUNCTION BENCH
 def function_figures(tran, frequency, periods):
     time = tran["scale"]
@@ -293,6 +325,10 @@ def run(bench, folder, args):
         return pd_figures(read_wrdata(folder / "pd_tran.dat"), args.start, args.periods, args.clock)
     if bench == "wake":
         return wake_figures(read_wrdata(folder / "wake_tran.dat"), read_wrdata(folder / "wake_ref.dat"), args.vdd)
+    if bench == "wake_live":
+        return wake_live_figures(read_wrdata(folder / "wake_live.dat"), read_wrdata(folder / "wake_ref.dat"), args.window)
+    if bench == "supply":
+        return supply_figures(read_wrdata(folder / "supply_tran.dat"), read_wrdata(folder / "supply_ref.dat"), args.start)
     if bench == "function":
         return function_figures(read_wrdata(folder / "function_tran.dat"), args.frequency, args.periods)
     raise MeasureError(f"unknown bench {bench}")
@@ -300,12 +336,13 @@ def run(bench, folder, args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one bench run.")
-    parser.add_argument("bench", choices=("zs", "large", "power", "pd", "wake", "function"))
+    parser.add_argument("bench", choices=("zs", "large", "power", "pd", "wake", "wake_live", "supply", "function"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--frequency", type=float, default=5e3)
     parser.add_argument("--periods", type=int, default=4)
     parser.add_argument("--start", type=float, default=0.0)
     parser.add_argument("--clock", type=float, default=32768.0)
+    parser.add_argument("--window", type=float, default=100e-6)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     args = parser.parse_args(argv)
     if args.bench in ("power", "wake") and not math.isfinite(args.vdd):

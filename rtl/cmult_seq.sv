@@ -13,8 +13,8 @@ module cmult_seq (
 
   logic run_n;       // clears every flop while low
   logic bias_on;     // set at the first rising edge
-  logic boost_done;  // set at the following falling edge
   logic released;    // set at the second rising edge
+  logic boost_done;  // set at the falling edge after that
 
   assign run_n = en & rst_n;
 
@@ -26,17 +26,18 @@ module cmult_seq (
     if (!run_n) bias_on <= 1'b0;
     else        bias_on <= 1'b1;
 
-  // BOOST END
-  always_ff @(negedge clk or negedge run_n)
-    if (!run_n) boost_done <= 1'b0;
-    else        boost_done <= bias_on;
-
   // PRECHARGE RELEASE
-  // Sampling bias_on rather than boost_done keeps a falling-edge flop out of
-  // this path, so no data crosses between the two clock phases here.
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) released <= 1'b0;
     else        released <= bias_on;
+
+  // BOOST END
+  // Boost outlasts the precharge by half a period, so the replica still holds IN
+  // when the quasi-floating gates are let go. A signal at PIN then moves IN by
+  // only a thirtieth of what the input branch alone would let it.
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) boost_done <= 1'b0;
+    else        boost_done <= released;
 
   // OUTPUTS
   // run_n gates boost directly so that the flops clearing in either order on

@@ -29,7 +29,7 @@ Cbottom_c1 IN VSS 32f    $ estimate
 * gate about 0.6 V below VBP, which is only 0.66 V at ss_cold.
 * The deep n-well under each p-well goes to VDD, so its junction leaks into the line only.
 XMi1 IRQ IRQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 6 nA in
-XMi2 gate_bpq IRQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 3 nA out
+XMi2 gate_bpq IRQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 6 nA out, twice the others for a faster supply recovery
 XMi3 gate_cpq IRQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 3 nA out
 XMi4 gate_cnq IRQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 3 nA out
 

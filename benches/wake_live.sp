@@ -1,0 +1,62 @@
+cmult wake-up with a live sine at the pin
+.include $ROOT/spice/cmult_core.spice
+.include $ROOT/spice/cmult.spice
+.include $ROOT/spice/cmult_top.spice
+.include $ROOT/benches/parts.spice
+.param period=30.517578u
+.param t_en={5u + period + 0.5u}
+.param t_pre={5u + 3*period}
+
+* SUPPLIES AND REFERENCE
+Vvdd vdd 0 {vdd}
+Vvddo vddo 0 {vdd}
+Vvsso vsso 0 0
+Xiref iref 0 bench_iref
+
+* CONTROLS
+* EN rises 0.5 us after a rising CLK edge, the latest case for the first enabling edge.
+Xclock clk bench_clock
+Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
+Rrst rst_src rst_n 1k
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 5n} {vdd})
+Ren en_src en 1k
+
+* DEVICE
+Xtop vdd 0 vddo vsso pin iref en rst_n clk cmult_top
+* LIVE SIGNAL
+* 0.4 V peak at 1 kHz from the start, crossing mid-supply (its current peak) when PRE is
+* released, and stopped half a period later at the next crossing.
+Bsrc src 0 v = {vdd/2} + 0.404 * sin(2 * pi * 1k * (time - t_pre)) * (time < t_pre + 0.5m)
+Rdrv src pin 10k
+
+* RUN-STATE REFERENCE
+* A second macro held in the run state by static controls gives the settled currents and IN.
+Vvdd2 vdd2 0 {vdd}
+Vvddo2 vddo2 0 {vdd}
+Vvsso2 vsso2 0 0
+Xiref2 iref2 0 bench_iref
+Xsettled vdd2 0 vddo2 vsso2 pin2 iref2 0 vdd2 0 vdd2 0 vdd2 cmult
+Vsrc2 src2 0 {vdd/2}
+Rdrv2 src2 pin2 10k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(en) v(xtop.pre) v(xtop.xanalog.in) i(vvddo) i(vvsso) v(xsettled.in) i(vvddo2) i(vvsso2)
+op
+let ip = -i(vvddo2)
+let in = i(vvsso2)
+let vin = v(xsettled.in)
+wrdata wake_ref.dat ip in vin
+
+* Steps of at most 50 ns: longer ones let ngspice flip a kit flop whose clock and data were steady.
+tran 0.1u 800u 0 50n
+let ven = v(en)
+let vpre = v(xtop.pre)
+let vin = v(xtop.xanalog.in)
+let ip = -i(vvddo)
+let in = i(vvsso)
+wrdata wake_live.dat ven vpre vin ip in
+.endc
+.end
