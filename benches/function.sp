@@ -28,12 +28,15 @@ Rdrv src pin 10k
 Vrep rep 0 sin(0 0.1 2k 250u)
 Xrep 0 rep 0 cmult_cbase
 
+.option reltol=1e-4
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pin) v(src) v(rep) i(vrep)
-* Steps of at most 50 ns: longer ones let ngspice flip a kit flop whose clock and data were steady.
+* The kit's flops need a tight tolerance and steps of at most 50 ns: with looser settings ngspice
+* flipped a flop whose clock and data were steady, or let data race through on one edge.
 tran 0.2u 1.5m 0 50n
 let vpin = v(pin)
 let ipin = (v(src) - v(pin)) / 10k

@@ -13,23 +13,32 @@ module cmult_seq (
 
   logic run_n;       // clears every flop while low
   logic bias_on;     // set at the first rising edge
+  logic half;        // set at the falling edge after it
   logic released;    // set at the second rising edge
   logic boost_done;  // set at the falling edge after that
 
   assign run_n = en & rst_n;
 
+  // The flops alternate between the two clock edges, so every stage samples
+  // data that settled half a period earlier and no stage can race its
+  // neighbour on one edge.
+
   // BIAS ENABLE
   // The clear is released asynchronously to clk. A recovery violation here only
-  // delays bias_on by a period, because the other stages sample it half a period
-  // or a whole period later.
+  // delays bias_on by a period, because the next stage samples it half a period
+  // later.
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) bias_on <= 1'b0;
     else        bias_on <= 1'b1;
 
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) half <= 1'b0;
+    else        half <= bias_on;
+
   // PRECHARGE RELEASE
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) released <= 1'b0;
-    else        released <= bias_on;
+    else        released <= half;
 
   // BOOST END
   // Boost outlasts the precharge by half a period, so the replica still holds IN

@@ -25,7 +25,7 @@ def simulate(tmp_path, case, **params):
 
 
 def args(**values):
-    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8)
+    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8, window=100e-6)
     defaults.update(values)
     return type("Args", (), defaults)
 
@@ -157,6 +157,27 @@ def test_wake_ignores_nanosecond_spike(tmp_path):
 def test_wake_four_percent_off_is_settled(tmp_path):
     figures = measure.run("wake", simulate(tmp_path, "wake_network.sp", final_n="1.04"), args())
     assert figures["t_wake_us"] < 20 * math.log(20)
+
+
+@pytest.mark.parametrize("offsets", [("0.01", "0.03"), ("-0.03", "0.01")])
+def test_wake_live_takes_the_worse_half(tmp_path, offsets):
+    folder = simulate(tmp_path, "live_network.sp", off_p=offsets[0], off_n=offsets[1])
+    assert measure.run("wake_live", folder, args(window=100e-6))["live_error_pct"] == pytest.approx(3, rel=1e-3)
+
+
+# SUPPLY STEP
+@pytest.mark.parametrize("tau_p, tau_n", [("5m", "10m"), ("10m", "5m")])
+def test_supply_recovery_of_the_slower_half(tmp_path, tau_p, tau_n):
+    folder = simulate(tmp_path, "supply_step_network.sp", tau_p=tau_p, tau_n=tau_n)
+    figures = measure.run("supply", folder, args(start=1e-3))
+    assert figures["t_recover_ms"] == pytest.approx(10 * math.log(10), rel=1e-2)
+    assert figures["step_error_pct"] == pytest.approx(50, rel=1e-2)
+
+
+def test_supply_not_recovered_fails(tmp_path):
+    folder = simulate(tmp_path, "supply_step_network.sp", tau_n="100m")
+    with pytest.raises(measure.MeasureError, match="settled"):
+        measure.run("supply", folder, args(start=1e-3))
 
 
 # FUNCTION

@@ -32,3 +32,70 @@ The NMOS in a p-well on VBP, with its gate above VBP, tracks within 1.0 to 1.6 n
 ### CparIN read at 2 kHz
 The QFG high-pass adds a susceptance at low frequency that reads as 4.6 to 7.3 pF at 2 kHz and falls as 1/f^2.
 The zs bench therefore reads gmIN and CparIN at 20 kHz, and the Zs model must take it from there or model the high-pass.
+
+### Slow recovery from a supply step
+With every pseudo-resistor at 1.0 to 1.6 nS, a 50 mV supply drop in the run state took the array current 36% low at ss_hot, and it was still 11% low 39 ms later.
+The loop is slower than C2 over the pseudo-resistor because IN follows BPQ through the input branch, which adds C2 times gmp/gmn to the node.
+The BPQ pseudo-resistor now gets twice the gate-bias current of the other two, about 2 nS.
+Recovery within 5% then takes 7 ms (ff_hot) to 27 ms (ss_hot), and the least |Q| at ss_hot moved from 11.85 to 11.67 (supply and zs benches).
+
+## Bias
+
+### Reference on the loaded line
+With the reference diode on VBP itself, 200 nA into about 12 pF stalled the start for 20 us.
+The diode now sits on IREFI, which joins VBP through a transmission gate that is open only while BOOST is high.
+In the run state the gate carries no DC current, so Mp still sees the diode's voltage.
+
+### No start with a cascoded VCN generator
+With its source cascoded from VCP, the VCN generator could not start while VCP sat at VDD.
+Its source is now uncascoded.
+
+### IN replica on VBP
+C2 coupled the rise of IN onto VBP and cut the replica current to about 4 uA.
+The replica got a gate line of its own.
+
+### Kicks at the end of BOOST
+The boost cascode gates released their charge onto VCP, and the VBP source and sink stopped at different times, which kicked VBP by 24 mV and IN by 2 to 4 mV.
+The boost units now take their cascode gates from copies of VCP and VCN that are cut first, and the VBP source and sink are cut on the line side by the same edge.
+
+### Wide devices off the unit density
+Single wide or multi-finger devices ran 5 to 8% off the unit's current density and put VBP 7 mV off during BOOST.
+Every boost branch is built from repeated units.
+
+### Switch leakage
+A pfet_01v8 at L = 0.15 um leaks about 57 nA/um at ff_hot with VGS = 0, 94 nA through one boost switch.
+Switches that carry a DC voltage when off use L = 0.3 um or more.
+
+## Switches and sequencer
+
+### PMOS-only switches at ss_cold
+With |VT| near 1 V at ss_cold and VBP at 0.66 V, a PMOS PRE or IREF switch conducts only about 0.3 nA/um.
+These switches are transmission gates, with the NMOS in an isolated p-well.
+
+### Forward-biased IREF switch well
+With its p-well on IREFI, the NMOS of the IREF switch was forward biased in power-down, because the reference pulls IREF to VSS.
+The p-well now sits on IREF.
+
+### Kit flops in a wrong state
+ngspice left the kit's flops in wrong states, with PRE falling on a falling edge or together with PD.
+Two things were needed.
+The bench clock writes every 5 ns edge as ten PWL segments.
+The sequencer benches limit the step to 50 ns, because with 0.5 us steps a falling-edge flop flipped at ss_cold while its clock and data were steady (power bench, EN 0.26 us before a falling edge).
+
+### Operating point in power-down at ss_cold
+The middle nodes of stacks that are off in power-down float at ss_cold, and the operating point of the macro failed and fell back to a transient one, which gave a negative settled current in the wake bench.
+The sign-off options add rshunt = 1e15, 1 fS on every node, which is a million times below the pseudo-resistors.
+
+## Measurement
+
+### Spikes at control edges
+The PRE edge puts a 0.4 ns displacement spike of 30% on the array's supply currents, which the wake figure took as not settled (60.5 us instead of 37 us at tt).
+The settling test now runs on a 1 us centred mean of each current.
+
+### Edge current missed in the supply average
+The mean supply current was first taken on a uniform grid of 6 ns, which missed most of the sequencer's clock-edge charge (0.15 nA instead of 1.80 nA at tt).
+It is now integrated on the simulator's own points.
+
+### Live signal at wake-up
+With BOOST ending half a period before PRE is released, a 0.4 V, 1 kHz signal at PIN left the array current 4.95% off at tt (wake_live bench).
+BOOST now ends at the falling edge after the release, which gives 2.19%, of which about 1.7% comes from the pseudo-resistors rectifying the signal itself.
