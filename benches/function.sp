@@ -28,14 +28,14 @@ Rdrv src pin 10k
 Vrep rep 0 sin(0 0.1 2k 250u)
 Xrep 0 rep 0 cmult_cbase
 
-.option reltol=1e-4
+.option trtol=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pin) v(src) v(rep) i(vrep)
-* The kit's flops need a tight tolerance and steps of at most 50 ns: with looser settings ngspice
+* The kit's flops need a tight truncation error and steps of at most 50 ns: with looser settings ngspice
 * flipped a flop whose clock and data were steady, or let data race through on one edge.
 tran 0.2u 1.5m 0 50n
 let vpin = v(pin)

@@ -28,14 +28,14 @@ Rdrv src pin 10k
 Vseq vseq 0 {vdd}
 Xseq vseq 0 clk en rst_n pd2 pd2_n pre2 pre2_n boost2 boost2_n cmult_seq
 
-.option reltol=1e-4
+.option trtol=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vvdd) i(vvddo) i(vseq)
-* The kit's flops need a tight tolerance and steps of at most 50 ns: with looser settings ngspice
+* The kit's flops need a tight truncation error and steps of at most 50 ns: with looser settings ngspice
 * flipped a flop whose clock and data were steady, or let data race through on one edge.
 tran 0.1u 160u 0 50n
 let ivdd = -i(vvdd)

@@ -24,14 +24,14 @@ Xtop vdd 0 vddo vsso pin iref en rst_n clk cmult_top
 Vsrc src 0 {vdd/2}
 Rdrv src pin 10k
 
-.option reltol=1e-4
+.option trtol=1
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vvdd) i(vvddo)
-* The kit's flops need a tight tolerance and steps of at most 50 ns: with looser settings ngspice
+* The kit's flops need a tight truncation error and steps of at most 50 ns: with looser settings ngspice
 * flipped a flop whose clock and data were steady, or let data race through on one edge.
 tran 0.1u 330u 0 50n
 let ivdd = -i(vvdd)

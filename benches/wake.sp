@@ -35,7 +35,7 @@ Xsettled vdd2 0 vddo2 vsso2 pin2 iref2 0 vdd2 0 vdd2 0 vdd2 cmult
 Vsrc2 src2 0 {vdd/2}
 Rdrv2 src2 pin2 10k
 
-.option reltol=1e-4
+.option trtol=1
 
 .control
 set num_threads=1
@@ -48,7 +48,7 @@ let in = i(vvsso2)
 let vin = v(xsettled.in)
 wrdata wake_ref.dat ip in vin
 
-* The kit's flops need a tight tolerance and steps of at most 50 ns: with looser settings ngspice
+* The kit's flops need a tight truncation error and steps of at most 50 ns: with looser settings ngspice
 * flipped a flop whose clock and data were steady, or let data race through on one edge.
 tran 0.1u 340u 0 50n
 let ven = v(en)
