@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SEQ_NETLIST := build/cmult_seq.spice
 
-.PHONY: all seq gmid plots unit signoff test clean
+.PHONY: all seq gmid plots gmin unit signoff test clean
 
 all: test
 
@@ -23,8 +23,14 @@ gmid: build/gmid/tt.csv
 build/gmid/tt.csv: tools/gmid.py
 	$(PYTHON) tools/gmid.py --out build/gmid
 
+# PLOTS AND RECORDED RUNS
+# plots reads the zs runs of the last sign-off run.
 plots:
 	$(PYTHON) tools/gmid.py --out build/gmid --plot doc/plots/gmid.png
+	$(PYTHON) tools/plot_zs.py build/signoff/cmult/spec/zs doc/plots/zs.png
+
+gmin:
+	$(PYTHON) tools/zs_gmin.py --corner tt --corner ss_cold --gmin 1e-15 --gmin 1e-16
 
 # TESTS AND SIGN-OFF
 unit:

@@ -27,12 +27,12 @@ bench and corner they come from. Rows marked open are on the pending list.
      - ngspice's default gmin of 1 pS across every junction sets the quasi-floating gates when
        the pseudo-resistors are near 1 pS, up to 0.44 V off at ss_cold.
      - breaks k, Q in CI
-     - gmin is 1e-15 in the sign-off options. The pseudo-resistors are now gate-biased at 1 to
-       3 nS, so neither gmin nor the 1 fS rshunt that the options add can move a node by more
+     - gmin is 1e-15 in the sign-off options. The pseudo-resistors are now gate-biased at 0.9 to
+       4.8 nS, so neither gmin nor the 1 fS rshunt that the options add can move a node by more
        than microvolts.
-     - tools/zs_gmin.py runs zs at tt and ss_cold at gmin 1e-15 and 1e-16. Run of this
-       revision: offsets 0 and 1e-6 mV at tt, 1e-6 mV at both at ss_cold, spread under
-       1e-6 mV against 0.2 mV allowed.
+     - ``make gmin`` runs zs at tt and ss_cold at gmin 1e-15 and 1e-16, without rshunt.
+       Run of 2026-12-23 on the circuit of commit ae6a226: offsets 0 and 1e-6 mV at tt,
+       1e-6 mV at both gmins at ss_cold, a spread of at most 1e-6 mV against 0.2 mV allowed.
    * - R3
      - At ss_hot, cap high and 5 kHz, the plan's gmIN and a left Q between 9.4 and 10.4,
        because CparIN was missing from its Q budget.
@@ -87,8 +87,8 @@ bench and corner they come from. Rows marked open are on the pending list.
        pseudo-resistor, so both halves lose about 60% of their current for as long as that
        resistor takes, which was seconds with the plan's zero-VGS device.
      - breaks Q for seconds
-     - The BPQ pseudo-resistor is gate-biased from a replica carrying a copy of IRQ, about
-       2 nS at every corner. Recovery now takes 7 to 27 ms.
+     - The BPQ pseudo-resistor is gate-biased from a replica carrying a copy of IRQ, 2.0 to
+       4.8 nS over the corners. Recovery now takes 7 to 27 ms.
      - supply at every corner, row supply_step (at most 50 ms).
    * - S2
      - The plan took the settled current as the mean from 400 to 500 us after EN, which holds

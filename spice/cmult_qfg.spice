@@ -33,9 +33,9 @@ XMi2 gate_bpq IRQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.5
 XMi3 gate_cpq IRQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 3 nA out
 XMi4 gate_cnq IRQ VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 3 nA out
 
-XMrep_b gate_bpq gate_bpq VBP VBP sky130_fd_pr__nfet_01v8 W=27 L=4 ad=7.83 as=7.83 pd=54.58 ps=54.58   $ 64:1 in W/L over the resistor, 1.0 to 1.6 nS
-XMrep_c gate_cpq gate_cpq VCP VCP sky130_fd_pr__nfet_01v8 W=27 L=4 ad=7.83 as=7.83 pd=54.58 ps=54.58   $ as for BPQ
-XMrep_n gate_cnq gate_cnq VCN VCN sky130_fd_pr__nfet_01v8 W=27 L=4 ad=7.83 as=7.83 pd=54.58 ps=54.58   $ as for BPQ
+XMrep_b gate_bpq gate_bpq VBP VBP sky130_fd_pr__nfet_01v8 W=27 L=4 ad=7.83 as=7.83 pd=54.58 ps=54.58   $ 64:1 in W/L over the resistor, 2.0 to 4.8 nS
+XMrep_c gate_cpq gate_cpq VCP VCP sky130_fd_pr__nfet_01v8 W=27 L=4 ad=7.83 as=7.83 pd=54.58 ps=54.58   $ half the current of BPQ, 0.9 to 2.1 nS
+XMrep_n gate_cnq gate_cnq VCN VCN sky130_fd_pr__nfet_01v8 W=27 L=4 ad=7.83 as=7.83 pd=54.58 ps=54.58   $ half the current of BPQ, 0.9 to 2.1 nS
 
 * PSEUDO-RESISTORS, P-WELLS ON THEIR LINES
 XMrb BPQ gate_bpq VBP VBP sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ same L as the replica for tracking

@@ -22,12 +22,12 @@ C1 and C3 went from 1 pF to 2 pF and the drains of Mp and Mn got 0.2 V instead o
 The plain pseudo-resistor (pfet 0.42/1, gate on the line) measured about 4e-20 S at ss_cold, 6e-16 S at tt and 2e-13 S at ff_hot, far below the plan's estimate.
 At ss_cold the CPQ and CNQ errors then depended on gmin (0.01 mV at 1e-15 against 0.36 and 0.96 mV at 1e-16).
 All three pseudo-resistors are now NMOS devices in isolated p-wells on their own lines, gate-biased by a diode-connected replica that carries a copy of IRQ.
-They measure 1.0 to 1.6 nS at every corner, which puts the BPQ corner at 13 to 23 Hz.
+With a 5 nA IRQ they measured 1.0 to 1.6 nS at every corner, which put the BPQ corner at 13 to 23 Hz.
 
 ### Replica for the BPQ pseudo-resistor
 A PMOS replica from VBP needs its gate about 0.6 V below VBP, which is only 0.66 V at ss_cold, so the IRQ sink ran out of headroom.
 A low-VT PMOS version reached 4.6 nS at ff_hot because replica and resistor did not track.
-The NMOS in a p-well on VBP, with its gate above VBP, tracks within 1.0 to 1.6 nS.
+The NMOS in a p-well on VBP, with its gate above VBP, tracked within 1.0 to 1.6 nS.
 
 ### CparIN read at 2 kHz
 The QFG high-pass adds a susceptance at low frequency that reads as 4.6 to 7.3 pF at 2 kHz and falls as 1/f^2.
@@ -36,7 +36,9 @@ The zs bench therefore reads gmIN and CparIN at 20 kHz, and the Zs model must ta
 ### Slow recovery from a supply step
 With every pseudo-resistor at 1.0 to 1.6 nS, a 50 mV supply drop in the run state took the array current 36% low at ss_hot, and it was still 11% low 39 ms later.
 The loop is slower than C2 over the pseudo-resistor because IN follows BPQ through the input branch, which adds C2 times gmp/gmn to the node.
-The BPQ pseudo-resistor now gets twice the gate-bias current of the other two, about 2 nS.
+The BPQ pseudo-resistor now gets twice the gate-bias current of the other two.
+At the operating point of the zs bench it measures 2.0 nS (ss_hot) to 4.8 nS (ff_hot), the CPQ and CNQ ones 0.9 to 2.1 nS.
+The BPQ corner, with C2 and the gates at about 11 pF, is then 29 Hz to 67 Hz, above the plan's 50 Hz at ff_hot.
 Recovery within 5% then takes 7 ms (ff_hot) to 27 ms (ss_hot), and the least |Q| at ss_hot moved from 11.85 to 11.67 (supply and zs benches).
 
 ## Bias

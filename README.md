@@ -1,0 +1,136 @@
+# edelweiss-cmult
+
+Edelweiss-cmult is a grounded 420 pF capacitor for SKY130, built from a 20 pF cap_mim_m3_1 base capacitor and a class-AB current mirror of gain 20, so k = 21.
+It is the filter capacitor of sub-kilohertz sensor filters, where a 420 pF MIM capacitor would cost too much area.
+It runs from one 1.8 V supply (1.62 V to 1.98 V) at -40 C to 85 C on about 11 uW, with a power-down pin and a sequenced wake-up.
+The pin sits at half the supply, set by the circuit that drives it.
+
+The mirror follows "±0.25-V Class-AB CMOS Capacitance Multiplier and Precision Rectifiers" (Section II-A).
+Coupling capacitors and gate-biased pseudo-resistors form quasi-floating gates that carry the swing of the input node IN onto the PMOS and cascode gates, so each half of the mirror can deliver more than its quiescent current.
+
+```
+               VDD                                          VDDO
+                |                                             |
+VBP --Rq-- BPQ -+ Mp  (C2 from IN)          20 units   BPQ ---+ Mp
+VCP --Rq-- CPQ -+ Mcp (C3 from IN)                     CPQ ---+ Mcp
+                |                                             |
+PIN --CBASE--- IN                                             +------ PIN
+                |                                             |
+VCN --Rq-- CNQ -+ Mcn (C1 from IN)                     CNQ ---+ Mcn
+            IN -+ Mn                                    IN ---+ Mn
+                |                                             |
+               VSS                                          VSSO
+
+IREF -> series switch -> cmult_bias (VBP, VCP, VCN, IRQ, IN replica and BOOST branches)
+EN, RST_N, CLK -> cmult_seq (PD, PRE, BOOST) -> cmult_bias, cmult_switch (clamps, PRE switches)
+```
+
+PIN carries the CBASE current plus 20 times that current from the array, so Zs = (1/21)(1/(sC) + 1/gmIN) in parallel with Rp.
+
+## Ports of cmult_top
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V, ground |
+| VDDO, VSSO | supply | the output array's rails, tied to VDD and VSS by the integrator |
+| PIN | analog | the capacitor terminal, held at VDD/2 by the driving circuit |
+| IREF | analog | 200 nA sunk by the chip's reference, opened in power-down |
+| EN | digital input | enable, asynchronous |
+| RST_N | digital input | sequencer reset, active low |
+| CLK | digital input | 32.768 kHz, duty 40% to 60%, running whenever EN is high |
+
+## Wake-up
+
+| Time after EN rises | Event |
+|---|---|
+| 0 to 30.5 us | first rising CLK edge: PD low, BOOST high, PRE still high |
+| + 30.5 us | next rising edge: PRE low, exactly one period after the bias was enabled |
+| + 45.8 us | the falling edge after that: BOOST low |
+
+EN low or RST_N low returns to power-down at once.
+BOOST drives IN from a 30-unit replica of the input branch and VBP from 15 units, at the unit's current density.
+BOOST outlasts PRE so that a signal already at PIN cannot move IN much while the gates are released.
+
+## Results
+
+Every row of the specification is judged by `signoff`, at the corners of the locked limits.
+All figures below are from schematic netlists, with estimated wire loads, because the core is not drawn yet.
+
+<!-- results: written by tools/results_table.py from the sign-off table.md -->
+
+From `signoff run signoff/cmult.toml` (verdict SIGNOFF OPEN), 2026-12-23, on the circuit of commit ae6a226, schematic netlists at tt, ss_cold, ff_hot and ss_hot, 40 mismatch samples for k_sigma.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| k at 2 kHz, 1/(w\|Zs\|) over the base capacitor, untrimmed | at least 19, at most 23 | 21.047 |  | ff_hot | 21.032 | 21.047 | met on the schematic |
+| least \|Q\| from 1 kHz to 5 kHz | at least 10 | 11.668 |  | ss_hot | 11.668 | 14.544 | met on the schematic |
+| least \|Q\| from 500 Hz to 7 kHz | at least 10 | 10.187 |  | tt | 10.187 | 10.187 | met on the schematic (stretch) |
+| mismatch sigma of k at 2 kHz, relative | at most 0.04 | 0.023903 |  | tt, sigma/mean of 40 samples | 0.023903 | 0.023903 | met on the schematic |
+| stability: peaking of the pin voltage driven through 10 kOhm, 1 Hz to 100 MHz | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
+| source-current THD, 0.4 V peak 5 kHz sine at the pin through 10 kOhm | at most 3 | 0.67983 | % | ss_cold | 0.31802 | 0.67983 | met on the schematic |
+| k under the same sine against its small-signal value at 5 kHz | at most 10 | 0.015938 | % | tt | 0.0028406 | 0.015938 | met on the schematic |
+| quiescent power, enabled | at most 18 | 10.993 | uW | tt | 10.993 | 10.993 | met on the schematic |
+| supply current in power-down, averaged over whole clock periods | at most 100 | 6.5028 | nA | ff_hot | 1.7011 | 6.5028 | met on the schematic |
+| enable to output-stage quiescent current within 5% of its settled value | at most 150 | 39.36 | us | ss_cold | 35.44 | 39.36 | met on the schematic |
+| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.044 |  | tt | 21.044 | 21.044 | met on the schematic |
+| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.048 |  | ff_hot | 21.034 | 21.048 | met on the schematic |
+| Zs model against the transistors, \|Zs\| at 2 kHz | at most 5 |  | % |  |  |  | not measured |
+| self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| sequencer routed with no DRC violation | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| largest DC error of BPQ, CPQ, CNQ against their bias lines | at most 1 | 0.0027401 | mV | ss_hot | 0.0017197 | 0.0027401 | met on the schematic |
+| IN against its run-state DC point when PRE is released | at most 2 | 1.7732 | mV | ff_hot | 0.78583 | 1.7732 | met on the schematic |
+| array current error 200 us after a 0.4 V, 1 kHz sine at the pin through wake-up, its current peak at PRE release | at most 5 | 3.8151 | % | tt | 2.8787 | 3.8151 | met on the schematic |
+| array currents back within 5% after a 50 mV supply step in the run state | at most 50 | 27.441 | ms | ss_hot | 7.3963 | 27.441 | met on the schematic |
+
+<!-- end of results -->
+
+The pin impedance at the four corners, from the zs runs of the same sign-off run:
+
+![k and Q against frequency](doc/plots/zs.png)
+
+The gm/ID tables that the sizing comments quote are generated by tools/gmid.py:
+
+![gm/ID of nfet_01v8 and pfet_01v8](doc/plots/gmid.png)
+
+## Changes from the plan
+
+- Every mirror unit runs at 250 nA and the array at 5 uA, from the 200 nA reference through a 5:4 mirror. At 200 nA the least |Q| at ss_hot was 9.6, because the kit's pfet_01v8 reaches only about 19 /V of gm/ID. Quiescent power stays near 11 uW against 18 uW.
+- The pseudo-resistors are NMOS devices in isolated p-wells on their bias lines, gate-biased from replicas that carry copies of a 6 nA current from the bias block. At the operating point of the zs bench the BPQ pseudo-resistor is 2.0 nS (ss_hot) to 4.8 nS (ff_hot) and the other two 0.9 to 2.1 nS, where a zero-VGS device ranged from 1e-20 S to 1e-13 S. The BPQ corner is then 29 Hz to 67 Hz, above the plan's 50 Hz at ff_hot, which the Q rows absorb.
+- BOOST ends half a period after PRE is released, not before it.
+- The sequencer has four flops that alternate between the two clock edges, so no stage samples data that changes on its own edge.
+
+Each design failure met on the way, with its cause and fix, is in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them are in [doc/design_review.rst](doc/design_review.rst).
+
+## Building and testing
+
+The project needs these tools on the machine:
+
+- `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, [signoff/pending](signoff/pending), and is not a sign-off.
+- ngspice 45, Yosys with read_slang, and the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd).
+- Python 3 with the packages in requirements.txt.
+
+| Command | What it does |
+|---|---|
+| `make test` | the unit tests of the measurement code, then `signoff run` on every configuration in signoff/ (what `.ci/run` calls) |
+| `make` | the same |
+| `make seq` | synthesises rtl/cmult_seq.sv onto sky130_fd_sc_hd and writes build/cmult_seq.spice |
+| `make gmid` | the gm/ID tables in build/gmid |
+| `make gmin` | the zs bench at tt and ss_cold at gmin 1e-15 and 1e-16 |
+| `make plots` | regenerates doc/plots from the tables and the last sign-off run |
+| `signoff sim signoff/cmult.toml BENCH --corner tt` | one bench at one corner while designing |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block: cmult_bias, cmult_input, cmult_qfg, cmult_output, cmult_cbase, cmult_switch, and the levels cmult_core, cmult, cmult_top |
+| rtl/ | the sequencer in SystemVerilog and its Yosys script |
+| benches/ | ngspice decks, one a bench, with the bench reference and clock in parts.spice |
+| cmult/measure.py | the figures of every bench, run as each bench's post script |
+| tests/ | tests of the measurement code on ideal networks simulated in ngspice (decks in tests/cases) |
+| tools/ | gm/ID tables, the sequencer netlist converter, plots, the gmin run and the README table |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes, the review table and plots |
