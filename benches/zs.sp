@@ -10,7 +10,7 @@ Vvsso vsso 0 0
 Xiref iref 0 bench_iref
 
 * DEVICE, RUN STATE
-Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd cmult
+Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd cmult
 
 * PIN DRIVER
 Vsrc src 0 dc {vdd/2} ac 1

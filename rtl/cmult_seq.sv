@@ -7,8 +7,10 @@ module cmult_seq (
   output logic pd_n,
   output logic pre,
   output logic pre_n,
-  output logic boost,
-  output logic boost_n
+  output logic boost,    // IN replica
+  output logic boost_n,
+  output logic boostl,   // bias-line branches
+  output logic boostl_n
 );
 
   logic run_n;       // clears every flop while low
@@ -41,8 +43,9 @@ module cmult_seq (
     else        released <= half;
 
   // BOOST END
-  // Boost outlasts the precharge by half a period, so the replica still holds IN
-  // when the quasi-floating gates are let go. A signal at PIN then moves IN by
+  // The bias-line boost ends at the first falling edge, so the lines are back on
+  // the reference when the quasi-floating gates are let go. The IN replica
+  // outlasts the precharge by half a period, so a signal at PIN then moves IN by
   // only a thirtieth of what the input branch alone would let it.
   always_ff @(negedge clk or negedge run_n)
     if (!run_n) boost_done <= 1'b0;
@@ -57,5 +60,7 @@ module cmult_seq (
   assign pre_n   = released;
   assign boost   = run_n & bias_on & ~boost_done;
   assign boost_n = ~boost;
+  assign boostl   = run_n & bias_on & ~half;
+  assign boostl_n = ~boostl;
 
 endmodule

@@ -1,5 +1,5 @@
-.subckt cmult VDD VSS VDDO VSSO PIN IREF PD PD_N PRE PRE_N BOOST BOOST_N
-Xbias VDD VSS IREFI VBP VCP VCN IRQ IN PD PD_N BOOST BOOST_N cmult_bias
+.subckt cmult VDD VSS VDDO VSSO PIN IREF PD PD_N PRE PRE_N BOOST BOOST_N BOOSTL BOOSTL_N
+Xbias VDD VSS IREFI VBP VCP VCN IRQ IN PD PD_N BOOST BOOST_N BOOSTL BOOSTL_N cmult_bias
 Xcore VDD VSS VDDO VSSO PIN IN BPQ CPQ CNQ VBP VCP VCN IRQ cmult_core
 Xswitch VDD VSS IREF IREFI IN BPQ CPQ CNQ VBP VCP VCN PD PD_N PRE PRE_N cmult_switch
 

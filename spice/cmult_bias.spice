@@ -10,15 +10,16 @@ XMn MID G VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.8 ad=2.9 as=2.9 pd=20.58 ps=2
 XMcn D GC MID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ equal to Mcn
 .ends cmult_bias_nunit
 
-.subckt cmult_bias VDD VSS IREFI VBP VCP VCN IRQ IN PD PD_N BOOST BOOST_N
+.subckt cmult_bias VDD VSS IREFI VBP VCP VCN IRQ IN PD PD_N BOOST BOOST_N BOOSTL BOOSTL_N
 
 * REFERENCE DIODE
-* The reference diode sits on IREFI, which is parted from the heavy VBP line while BOOST
-* is high so that the reference starts on a light node. The line joins it after BOOST.
+* The reference diode sits on IREFI, which is parted from the heavy VBP line while BOOSTL
+* is high so that the reference starts on a light node. The line joins it after BOOSTL, half a
+* period before PRE is released, so the quasi-floating gates are let go at the line's own level.
 XMref ref_mid IREFI VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4/5 of Mp, so 200 nA in sets 250 nA a unit
 XMcref IREFI VCP ref_mid VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 4/5 of Mcp
-XSline_n IREFI BOOST_N VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
-XSline_p IREFI BOOST VBP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.3, a PMOS at L 0.15 leaks 57 nA/um at ff_hot
+XSline_n IREFI BOOSTL_N VBP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
+XSline_p IREFI BOOSTL VBP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 0.3, a PMOS at L 0.15 leaks 57 nA/um at ff_hot
 
 * VCN GENERATOR
 XMvcn_src VCN IREFI VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2/5 of Mp, 125 nA; no cascode, so it starts while VCP is at VDD
@@ -45,7 +46,7 @@ XSvcn_n VCN BOOST vcn_boost VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.2
 XSvcn_p VCN BOOST_N vcn_boost VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no DC current
 XSvcn_park vcn_boost BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so the copy is cut before it moves
 
-* VBP BOOST, 15 UNITS
+* VBP BOOST, 15 UNITS, ON BOOSTL
 * Source and sink are cut on the line side by the same edge, so they stop together.
 * Units that are off would leave their middle nodes floating, which stalls the operating
 * point at ss_cold, so every group of units has a keeper.
@@ -79,14 +80,14 @@ Xvbp_n12 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
 Xvbp_n13 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
 Xvbp_n14 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
 Xvbp_n15 VSS vn_ref vcn_boost vbp_snk vbp_nmid cmult_bias_nunit
-XSsrc_n vbp_src BOOST VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
-XSsrc_p vbp_src BOOST_N VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
-XSsnk_n vbp_snk BOOST VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
-XSsnk_p vbp_snk BOOST_N VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
-XSsrc_park vbp_src BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XSsnk_park vbp_snk BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XKvbp_p vbp_pmid BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XKvbp_n vbp_nmid BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XSsrc_n vbp_src BOOSTL VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
+XSsrc_p vbp_src BOOSTL_N VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
+XSsnk_n vbp_snk BOOSTL VBP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
+XSsnk_p vbp_snk BOOSTL_N VBP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3.75 uA
+XSsrc_park vbp_src BOOSTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XSsnk_park vbp_snk BOOSTL_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XKvbp_p vbp_pmid BOOSTL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XKvbp_n vbp_nmid BOOSTL_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 
 * REPLICA GATE LINE, 10 UNITS
 * C2 couples the rise of IN onto VBP, so the IN replica has a gate line of its own.

@@ -1,6 +1,6 @@
 .subckt cmult_top VDD VSS VDDO VSSO PIN IREF EN RST_N CLK
-Xseq VDD VSS CLK EN RST_N PD PD_N PRE PRE_N BOOST BOOST_N cmult_seq
-Xanalog VDD VSS VDDO VSSO PIN IREF PD PD_N PRE PRE_N BOOST BOOST_N cmult
+Xseq VDD VSS CLK EN RST_N PD PD_N PRE PRE_N BOOST BOOST_N BOOSTL BOOSTL_N cmult_seq
+Xanalog VDD VSS VDDO VSSO PIN IREF PD PD_N PRE PRE_N BOOST BOOST_N BOOSTL BOOSTL_N cmult
 
 * WIRE LOADS
 Cw_pd PD VSS 10f  $ control routing across the macro
@@ -9,4 +9,6 @@ Cw_pre PRE VSS 10f
 Cw_pre_n PRE_N VSS 10f
 Cw_boost BOOST VSS 10f
 Cw_boost_n BOOST_N VSS 10f
+Cw_boostl BOOSTL VSS 10f
+Cw_boostl_n BOOSTL_N VSS 10f
 .ends cmult_top
