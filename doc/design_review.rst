@@ -73,8 +73,8 @@ bench and corner they come from. Rows marked open are on the pending list.
      - Logic leakage at ff_hot, estimated from Liberty at 100 C, came to 38 to 58 nA against a
        30 nA share.
      - budget
-     - Three flops and no port buffers. The transistor-level sequencer draws about 5 nA at
-       ff_hot.
+     - Four flops and no port buffers. The fourth lets every stage sample data that changed on
+       the other clock edge. The transistor-level sequencer draws about 6 nA at ff_hot.
      - pd prints i_seq_na from a separately metered sequencer.
    * - R9
      - CI time with a transistor-level sequencer at four corners and the mismatch runs.
@@ -103,9 +103,10 @@ bench and corner they come from. Rows marked open are on the pending list.
        millivolts, and that error is stored on the gates. At tt the array current was 4.95%
        off after the signal stopped.
      - breaks t_wake under signal
-     - PRE is released one period after the bias as before, and BOOST now ends at the falling
-       edge after that, so the replica holds IN at the release. The same case gives 2.19%, of
-       which 1.7% is the rectification of the pseudo-resistors under the signal itself.
+     - PRE is released one period after the bias as before. BOOST is split: the bias-line
+       branches end at the first falling edge, and the IN replica at the falling edge after
+       the release, so the replica holds IN while the gates are released. The same case
+       gives 0.93% at tt.
      - wake_live at every corner, row live_wake (at most 5%).
    * - S4
      - Through the 758 kOhm of the 500 Hz datasheet filter, the pin offset current of the

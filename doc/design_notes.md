@@ -83,6 +83,9 @@ ngspice left the kit's flops in wrong states, with PRE falling on a falling edge
 Two things were needed.
 The bench clock writes every 5 ns edge as ten PWL segments.
 The sequencer benches limit the step to 50 ns, because with 0.5 us steps a falling-edge flop flipped at ss_cold while its clock and data were steady (power bench, EN 0.26 us before a falling edge).
+With three flops, PRE was released on the same rising edge as PD at ff_hot, because the second rising-edge flop took its neighbour's new output on that edge, and the function bench gave k = 8.5.
+The sequencer now has four flops that alternate between the edges, so each stage samples data that changed half a period earlier, and the benches set trtol = 1.
+A reltol of 1e-4 also cured the race but made the operating point fail at ss_cold.
 
 ### Operating point in power-down at ss_cold
 The middle nodes of stacks that are off in power-down float at ss_cold, and the operating point of the macro failed and fell back to a transient one, which gave a negative settled current in the wake bench.
@@ -100,4 +103,12 @@ It is now integrated on the simulator's own points.
 
 ### Live signal at wake-up
 With BOOST ending half a period before PRE is released, a 0.4 V, 1 kHz signal at PIN left the array current 4.95% off at tt (wake_live bench).
-BOOST now ends at the falling edge after the release, which gives 2.19%, of which about 1.7% comes from the pseudo-resistors rectifying the signal itself.
+The IN replica now holds IN until the falling edge after the release.
+
+### Gates released at the boosted line level
+With one BOOST for both the IN replica and the VBP branches, VBP was still driven by the 15 boost units when PRE was released.
+Their current density sits a few percent off the reference's, so VBP was about 2 mV off and BPQ kept that error after the release.
+Both array halves then ran 3% to 4% above their settled current at every corner, decaying over milliseconds, and the wake_live figure was 3.8% at tt.
+BOOST is now two signals.
+BOOSTL ends at the first falling edge, half a period before PRE is released, and BOOST, which runs the IN replica, ends at the falling edge after the release.
+The final error of the halves at tt fell to 0.7% and the wake_live figure to 0.93%.
