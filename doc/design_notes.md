@@ -112,3 +112,11 @@ Both array halves then ran 3% to 4% above their settled current at every corner,
 BOOST is now two signals.
 BOOSTL ends at the first falling edge, half a period before PRE is released, and BOOST, which runs the IN replica, ends at the falling edge after the release.
 The final error of the halves at tt fell to 0.7% and the wake_live figure to 0.93%.
+
+## Open
+
+### Frozen error with mismatch
+The IN replica holds IN while the gates are released, so the mismatch between the replica and the input branch is stored on BPQ.
+Ten fixed-seed mismatch samples of the wake bench, run outside CI on the circuit of the README's run, gave BPQ 0.04 mV +/- 0.91 mV off VBP at tt and -0.81 mV +/- 0.97 mV at ss_hot, 300 us after EN.
+That is about 2% sigma of array current, so a 3-sigma part stays outside the 5% band until the pseudo-resistor relaxes the error over tens of milliseconds.
+The nominal t_wake row does not see it, and the item is on the pending list.
