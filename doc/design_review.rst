@@ -38,7 +38,7 @@ bench and corner they come from. Rows marked open are on the pending list.
        because CparIN was missing from its Q budget.
      - breaks q_band at ss_hot
      - CBASE bottom plate on PIN, C2 of 10 pF, C1 and C3 kept small. The kit's pfet reaches
-       only about 19 /V, so at 200 nA Q was still 9.6 at ss_hot. Every unit now runs at 250 nA
+       only about 19 /V, so at 200 nA Q was still 9.6 at ss_hot (a schematic run of the core alone with ideal bias-line stand-ins). Every unit now runs at 250 nA
        and the array at 5 uA, which gives 11.7 at ss_hot and keeps power near 11 uW.
      - zs q_min_band at every corner, row q_band. zs prints gm_in_us and cpar_in_pf.
    * - R4
@@ -110,7 +110,7 @@ bench and corner they come from. Rows marked open are on the pending list.
      - wake_live at every corner, row live_wake (at most 5%).
    * - S4
      - Through the 758 kOhm of the 500 Hz datasheet filter, the pin offset current of the
-       array (195 nA sigma from 40 samples of zs at tt) moves the pin by about 150 mV sigma,
+       array (191 nA sigma over the 40 mismatch samples of zs at tt in the README's sign-off run) moves the pin by about 150 mV sigma,
        which leaves no room for a 0.4 V signal at 1.62 V on most parts.
      - limits the filter
      - Open. An offset null on the array is not built yet.

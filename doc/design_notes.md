@@ -6,13 +6,13 @@ Figures are schematic simulations of the block named, at the corners named.
 ## Signal path
 
 ### Q at ss_hot misses 10 at 200 nA per unit
-At 200 nA per unit the least |Q| from 1 to 5 kHz was 9.57 at ss_hot, with gmIN at 7.57 uS (7.48 uS at ff_hot).
+At 200 nA per unit the least |Q| from 1 to 5 kHz was 9.57 at ss_hot, with gmIN at 7.57 uS (7.48 uS at ff_hot), in a run of the core alone with ideal bias-line stand-ins.
 The stretch band at tt gave 8.36.
 The cause is the kit's pfet_01v8, which reaches only about 17 to 19 /V of gm/ID at usable densities at 85 C, and the nfet_01v8, which stays near 21 /V.
 The plan assumed weak-inversion slopes of n = 1.20 and 1.41, which the models do not show.
 CparIN and the inversion level left no room, so the last lever of the plan was taken.
 Every unit now runs at 250 nA, the array at 5 uA, from the same 200 nA reference through a 5:4 mirror.
-The least |Q| at ss_hot is then 11.75 and quiescent power stays near 12 uW against 18 uW.
+The least |Q| at ss_hot is then 11.75 for the core alone and 11.67 for the whole macro in the zs bench, and quiescent power is 10.7 uW at tt against 18 uW (power bench).
 
 ### Rp of 14 to 18 MOhm
 The gate-drain overlaps of the 20 cascodes coupled PIN onto CPQ and CNQ, which then modulated the current through the output resistance of Mp and Mn.
