@@ -184,8 +184,7 @@ def large_figures(ac, tran, frequency, periods):
 
 
 # POWER AND POWER-DOWN BENCHES
-def mean_current(time, current, start, periods, clock):
-    stop = start + periods / clock
+def mean_current(time, current, start, stop):
     if time[0] > start or time[-1] < stop * (1 - 1e-9):
         raise MeasureError(f"transient covers {time[0]:g} to {time[-1]:g} s, not {start:g} to {stop:g} s")
     # integrate on the simulator's own points, so that edge spikes of a nanosecond count in full
@@ -197,21 +196,21 @@ def mean_current(time, current, start, periods, clock):
 
 def power_figures(tran, vdd, start, periods, clock):
     time = tran["scale"]
-    supply, array = need(tran, "ivdd", "ivddo")
-    total = mean_current(time, supply, start, periods, clock) + mean_current(time, array, start, periods, clock)
+    stop = start + periods / clock
+    supply, array = (mean_current(time, v, start, stop) for v in need(tran, "ivdd", "ivddo"))
     return {
-        "p_uw": 1e6 * vdd * total,
-        "i_array_ua": 1e6 * mean_current(time, array, start, periods, clock),
+        "p_uw": 1e6 * vdd * (supply + array),
+        "i_array_ua": 1e6 * array,
     }
 
 
 def pd_figures(tran, start, periods, clock):
     time = tran["scale"]
-    supply, array, sequencer = need(tran, "ivdd", "ivddo", "iseq")
-    total = mean_current(time, supply, start, periods, clock) + mean_current(time, array, start, periods, clock)
+    stop = start + periods / clock
+    supply, array, sequencer = (mean_current(time, v, start, stop) for v in need(tran, "ivdd", "ivddo", "iseq"))
     return {
-        "i_vdd_na": 1e9 * total,
-        "i_seq_na": 1e9 * mean_current(time, sequencer, start, periods, clock),
+        "i_vdd_na": 1e9 * (supply + array),
+        "i_seq_na": 1e9 * sequencer,
     }
 
 
@@ -257,11 +256,21 @@ def settling_time(time, current, settled, band=SETTLE_BAND):
     return float(grid[np.nonzero(outside)[0][-1] + 1])
 
 
+def settled_current(reference, name):
+    """Run-state current of one array half, from the reference operating point."""
+    (values,) = need(reference, name)
+    settled = float(values[0])
+    if settled <= 0:
+        raise MeasureError("settled current is not positive")
+    return settled
+
+
 def wake_figures(tran, reference, vdd):
     """Wake-up time of both array halves against the DC point of the run state, and IN at PRE release."""
     time = tran["scale"]
     enable, pre, vin, source, sink = need(tran, "ven", "vpre", "vin", "ip", "in")
-    source_ref, sink_ref, vin_ref = (float(v[0]) for v in need(reference, "ip", "in", "vin"))
+    source_ref, sink_ref = settled_current(reference, "ip"), settled_current(reference, "in")
+    vin_ref = float(need(reference, "vin")[0][0])
     start = crossing(time, enable, vdd / 2, rising=True)
     release = crossing(time, pre, vdd / 2, rising=False, after=start)
     settled = max(settling_time(time, source, source_ref), settling_time(time, sink, sink_ref))
@@ -279,10 +288,7 @@ def wake_live_figures(tran, reference, window):
     errors = []
     for name in ("ip", "in"):
         (current,) = need(tran, name)
-        (settled,) = (float(v[0]) for v in need(reference, name))
-        if settled <= 0:
-            raise MeasureError("settled current is not positive")
-        errors.append(abs(mean_current(time, current, start, 1, 1 / window) / settled - 1))
+        errors.append(abs(mean_current(time, current, start, time[-1]) / settled_current(reference, name) - 1))
     return {"live_error_pct": 100 * max(errors)}
 
 
@@ -296,9 +302,7 @@ def supply_figures(tran, reference, step):
     recovered, worst = [], 0.0
     for name in ("ip", "in"):
         (current,) = need(tran, name)
-        (settled,) = (float(v[0]) for v in need(reference, name))
-        if settled <= 0:
-            raise MeasureError("settled current is not positive")
+        settled = settled_current(reference, name)
         worst = max(worst, float(np.max(np.abs(current[after] / settled - 1))))
         recovered.append(settling_time(time[after], current[after], settled))
     return {"t_recover_ms": 1e3 * (max(recovered) - step), "step_error_pct": 100 * worst}
