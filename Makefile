@@ -63,10 +63,10 @@ test: unit signoff
 
 # LONG RUNS
 # Outside CI. Each target writes its record under runs/, failures too, and runs at most two
-# simulations at a time.
+# simulations at a time, on the extracted core that the layout target draws.
 .PHONY: drift crossings mc
 
-drift crossings mc: seq
+drift crossings mc: seq layout
 	$(PYTHON) tools/long_runs.py $@ --command "make $@"
 
 clean:

@@ -72,9 +72,18 @@ def header(title, command, started, elapsed):
         f"| Tree | {state} |",
         f"| Date | {started:%Y-%m-%d %H:%M} |",
         f"| Wall time | {elapsed / 60:.1f} min on at most {JOBS} cores |",
-        f"| Netlists | schematic |",
+        f"| Netlists | {netlists()} |",
         "",
     ]
+
+
+def netlists():
+    """Which cells the runs simulate as extracted from their layout, as signoff/cmult.toml lists them."""
+    config = tomllib.loads((ROOT / "signoff/cmult.toml").read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return "schematic"
+    return f"{', '.join(drawn)} extracted from its layout (capacitance only); every other cell schematic"
 
 
 # CONFIGURATION
@@ -365,7 +374,7 @@ def crossings(command):
         cells = []
         for corner in CROSSING_CORNERS:
             run = runs[corner]
-            status = run.rows.get(row["name"], ("no row printed", ""))[0].replace(" on the schematic", "")
+            status = run.rows.get(row["name"], ("no row printed", ""))[0].replace(" on the schematic", "").replace(" on the extracted core", "")
             value = run.figures.get((bench, corner), {}).get(name)
             cells.append(("" if value is None else f"{value:.4g}, ") + status)
         limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
@@ -391,7 +400,7 @@ def crossings(command):
         "temperature and passives that the four corners of the limits leave out. Each corner is one "
         "`signoff sim` run of the three benches, and the status beside each figure is that run's verdict on the "
         "row, against the limit of the specification or of the project as written in the configuration. "
-        "Every figure is from schematic netlists.",
+        f"Netlists: {netlists()}.",
         "",
     ]
     body = intro + corner_table(CROSSING_CORNERS) + ["", "## Rows", ""] + table + ["", summary, "",
