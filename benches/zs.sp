@@ -8,7 +8,9 @@ cmult small-signal impedance of the pin
 Vvdd vdd 0 {vdd}
 Vvddo vddo 0 {vdd}
 Vvsso vsso 0 0
-Xiref iref 0 bench_iref
+* The meter reads what the bench reference sinks at the IREF pin's own voltage.
+Xiref irefm 0 bench_iref
+Viref iref irefm 0
 
 * DEVICE, RUN STATE
 Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd cmult
@@ -26,7 +28,7 @@ Xrep 0 rep 0 cmult_cbase
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.bpq) v(xdut.vbp) v(xdut.cpq) v(xdut.vcp) v(xdut.cnq) v(xdut.vcn) v(xdut.in) v(pin) v(src) v(rep) i(vrep) i(vvddo) i(vvsso)
+save v(xdut.bpq) v(xdut.vbp) v(xdut.cpq) v(xdut.vcp) v(xdut.cnq) v(xdut.vcn) v(xdut.in) v(pin) v(src) v(rep) i(vrep) i(vvddo) i(vvsso) i(viref)
 op
 let bpq = v(xdut.bpq)
 let vbp = v(xdut.vbp)
@@ -38,7 +40,8 @@ let vin = v(xdut.in)
 let ip = -i(vvddo)
 let in = i(vvsso)
 let ioffset = (v(src) - v(pin)) / 10k
-wrdata zs_op.dat bpq vbp cpq vcp cnq vcn vin ip in ioffset
+let iref = i(viref)
+wrdata zs_op.dat bpq vbp cpq vcp cnq vcn vin ip in ioffset iref
 
 ac dec 50 1 100meg
 let vsrc = v(src)

@@ -114,6 +114,9 @@ def capacitance(current, voltage, frequency):
 
 
 # ZS BENCH
+BENCH_IREF = 200e-9
+
+
 def zs_figures(ac, op):
     """Small-signal figures of the pin: k at 2 kHz, least |Q| in two bands, peaking, QFG offset, CparIN."""
     frequency = ac["scale"].real
@@ -151,6 +154,8 @@ def zs_figures(ac, op):
     figures["i_array_ua"] = 1e6 * float(need(op, "ip")[0][0])
     figures["pin_offset_na"] = 1e9 * float(need(op, "ioffset")[0][0])
     figures["pin_offset_abs_na"] = abs(figures["pin_offset_na"])
+    # The bench reference against the 200 nA that the specification's IREF asks for.
+    figures["iref_error_pct"] = 100 * (float(need(op, "iref")[0][0]) / BENCH_IREF - 1)
 
     # IN admittance from the CBASE current it takes: gmIN + jw CparIN. Read at 20 kHz, because
     # below a few kilohertz the QFG high-pass adds a susceptance that would read as CparIN.

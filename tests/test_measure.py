@@ -93,6 +93,12 @@ def test_zs_pin_offset_current_and_sign(tmp_path, current):
     assert figures["pin_offset_abs_na"] == pytest.approx(abs(1e9 * current), rel=1e-3)
 
 
+@pytest.mark.parametrize("current, expected", [("200n", 0.0), ("201n", 0.5), ("198n", -1.0)])
+def test_zs_bench_reference_error(tmp_path, current, expected):
+    folder = simulate(tmp_path, "zs_network.sp", iref=current)
+    assert measure.run("zs", folder, args())["iref_error_pct"] == pytest.approx(expected, abs=1e-6)
+
+
 # LARGE
 def test_large_thd_and_k_drift_of_cubic_conductance(tmp_path):
     figures = measure.run("large", simulate(tmp_path, "large_network.sp"), args())

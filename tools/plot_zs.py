@@ -31,6 +31,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("runs", type=Path, help="folder with one subfolder a corner")
     parser.add_argument("png", type=Path)
+    parser.add_argument("--netlists", default="extracted core",
+                        help="what the runs simulated, for the title")
     args = parser.parse_args()
 
     import matplotlib
@@ -54,7 +56,7 @@ def main():
     for edge in (1e3, 5e3):
         q_axis.axvline(edge, color="grey", lw=0.8)
     q_axis.axhline(10, color="grey", lw=0.8)
-    figure.suptitle("Pin impedance, schematic, zs bench at the four corners", fontsize=10)
+    figure.suptitle(f"Pin impedance, {args.netlists}, zs bench at the four corners", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.png)
 

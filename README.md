@@ -56,40 +56,44 @@ BOOST outlasts PRE so that a signal already at PIN cannot move IN much while the
 ## Results
 
 Every row of the specification is judged by `signoff`, at the corners of the locked limits.
-The table below is from the last whole run, on schematic netlists with estimated wire loads, before the core was drawn. The benches now run the extracted core (signoff/cmult.toml), and no whole run on it has been recorded yet, so its figures are not in this table.
+The table below is from the last whole run. Its transistor rows ran the core (input unit, QFG network, output array and base capacitor) as extracted from its layout, with the bias block, the switch and the sequencer still schematic. Rows with no figure are not built yet and stand in signoff/pending, with pin_offset_sigma, which is unmet (142 nA against 70 nA) after three recorded attempts (runs/input_unit_attempts.md).
 
 <!-- results: written by tools/results_table.py from the sign-off table.md -->
 
-From `signoff run signoff/cmult.toml` (verdict SIGNOFF OPEN), 2026-12-23, on the circuit of commit b2a0efe, schematic netlists at tt, ss_cold, ff_hot and ss_hot, 40 mismatch samples for k_sigma.
+From `signoff run signoff/cmult.toml` (verdict SIGNOFF OPEN) in `.ci/run` on a fresh clone, 2026-12-23, on the circuit of commit 3a42cf8: cmult_core extracted from its layout (capacitance only), cmult_bias, cmult_switch and the sequencer schematic, at tt, ss_cold, ff_hot and ss_hot, 40 mismatch samples for k_sigma and pin_offset_sigma and 10 for t_wake_mismatch. signoff prints "on the schematic" for every row because the bias block and the switch are not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| k at 2 kHz, 1/(w\|Zs\|) over the base capacitor, untrimmed | at least 19, at most 23 | 21.047 |  | ff_hot | 21.032 | 21.047 | met on the schematic |
-| least \|Q\| from 1 kHz to 5 kHz | at least 10 | 11.668 |  | ss_hot | 11.668 | 14.544 | met on the schematic |
-| least \|Q\| from 500 Hz to 7 kHz | at least 10 | 10.187 |  | tt | 10.187 | 10.187 | met on the schematic (stretch) |
-| mismatch sigma of k at 2 kHz, relative | at most 0.04 | 0.023903 |  | tt, sigma/mean of 40 samples | 0.023903 | 0.023903 | met on the schematic |
+| k at 2 kHz, 1/(w\|Zs\|) over the base capacitor, untrimmed | at least 19, at most 23 | 21.249 |  | ff_hot | 21.191 | 21.249 | met on the schematic |
+| least \|Q\| from 1 kHz to 5 kHz | at least 10 | 11.258 |  | ss_hot | 11.258 | 14.155 | met on the schematic |
+| least \|Q\| from 500 Hz to 7 kHz | at least 10 | 9.7533 |  | tt | 9.7533 | 9.7533 | missed on the schematic (stretch) |
+| mismatch sigma of k at 2 kHz, relative | at most 0.04 | 0.018713 |  | tt, sigma/mean of 40 samples | 0.018713 | 0.018713 | met on the schematic |
 | stability: peaking of the pin voltage driven through 10 kOhm, 1 Hz to 100 MHz | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| source-current THD, 0.4 V peak 5 kHz sine at the pin through 10 kOhm | at most 3 | 0.67983 | % | ss_cold | 0.31802 | 0.67983 | met on the schematic |
-| k under the same sine against its small-signal value at 5 kHz | at most 10 | 0.015938 | % | tt | 0.0028406 | 0.015938 | met on the schematic |
-| quiescent power, enabled | at most 18 | 10.696 | uW | tt | 10.696 | 10.696 | met on the schematic |
-| supply current in power-down, averaged over whole clock periods | at most 100 | 6.5991 | nA | ff_hot | 1.7012 | 6.5991 | met on the schematic |
-| enable to output-stage quiescent current within 5% of its settled value | at most 150 | 46.02 | us | ss_cold | 35.43 | 46.02 | met on the schematic |
-| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.044 |  | tt | 21.044 | 21.044 | met on the schematic |
-| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.048 |  | ff_hot | 21.034 | 21.048 | met on the schematic |
+| source-current THD, 0.4 V peak 5 kHz sine at the pin through 10 kOhm | at most 3 | 0.90168 | % | ss_cold | 0.4058 | 0.90168 | met on the schematic |
+| k under the same sine against its small-signal value at 5 kHz | at most 10 | 0.077128 | % | ss_cold | 0.039638 | 0.077128 | met on the schematic |
+| quiescent power, enabled | at most 18 | 10.212 | uW | tt | 10.212 | 10.212 | met on the schematic |
+| supply current in power-down, averaged over whole clock periods | at most 100 | 6.4529 | nA | ff_hot | 1.7247 | 6.4529 | met on the schematic |
+| enable to output-stage quiescent current within 5% of its settled value | at most 150 | 42.05 | us | ss_cold | 35.97 | 42.05 | met on the schematic |
+| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.221 |  | tt | 21.221 | 21.221 | met on the schematic |
+| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.25 |  | ff_hot | 21.192 | 21.25 | met on the schematic |
 | Zs model against the transistors, \|Zs\| at 2 kHz | at most 5 |  | % |  |  |  | not measured |
 | self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | sequencer routed with no DRC violation | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| largest DC error of BPQ, CPQ, CNQ against their bias lines | at most 1 | 0.0027401 | mV | ss_hot | 0.0017197 | 0.0027401 | met on the schematic |
-| IN against its run-state DC point when PRE is released | at most 2 | 1.2828 | mV | ss_hot | 0.052763 | 1.2828 | met on the schematic |
-| array current error 200 us after a 0.4 V, 1 kHz sine at the pin through wake-up, its current peak at PRE release | at most 5 | 2.8156 | % | ss_hot | 0.46083 | 2.8156 | met on the schematic |
-| array currents back within 5% after a 50 mV supply step in the run state | at most 50 | 27.441 | ms | ss_hot | 7.3963 | 27.441 | met on the schematic |
+| largest DC error of BPQ, CPQ, CNQ against their bias lines | at most 1 | 0.028301 | mV | ss_hot | 0.017894 | 0.028301 | met on the schematic |
+| IN against its run-state DC point when PRE is released | at most 0.5 | 0.29635 | mV | ss_cold | 0.05511 | 0.29635 | met on the schematic |
+| array current error 200 us after a 0.4 V, 1 kHz sine at the pin through wake-up, its current peak at PRE release | at most 5 | 0.38656 | % | ss_hot | 0.11335 | 0.38656 | met on the schematic |
+| array currents back within 5% after a 50 mV supply step in the run state | at most 50 | 28.613 | ms | ss_hot | 7.9408 | 28.613 | met on the schematic |
+| mismatch sigma of the DC current at the pin, driven at VDD/2 through 10 kOhm | at most 70 | 142.23 | nA | tt, sigma of 40 samples | 142.23 | 142.23 | missed on the schematic |
+| systematic DC current at the pin, driven at VDD/2 through 10 kOhm, absolute | at most 20 | 12.848 | nA | ff_hot | 7.9944 | 12.848 | met on the schematic |
+| least \|Q\| from 1 kHz to 5 kHz with margin for the extracted core | at least 10.5 | 11.258 |  | ss_hot | 11.258 | 11.258 | met on the schematic |
+| enable to output-stage quiescent current within 5% of the same instance's settled value, each mismatch sample | at most 150 | 79.81 | us | tt sample 5 | 38.78 | 79.81 | met on the schematic |
 
 <!-- end of results -->
 
-The pin impedance at the four corners, from the zs runs of the same sign-off run:
+The pin impedance at the four corners on the extracted core, from the zs runs of the same sign-off run (`make plots` after it):
 
 ![k and Q against frequency](doc/plots/zs.png)
 
@@ -99,7 +103,7 @@ The gm/ID tables that the sizing comments quote are generated by tools/gmid.py:
 
 ## Layout
 
-The core (input unit, QFG network, output array and base capacitor) is drawn by layout/core.py with gdstk and judged by signoff/core.toml: zero DRC errors in both the KLayout and Magic decks, an LVS match, and a core area of 21137 um2 (`signoff run signoff/core.toml`, extracted, with the input unit as one Mp and one Mn).
+The core (input unit, QFG network, output array and base capacitor) is drawn by layout/core.py with gdstk and judged by signoff/core.toml: zero DRC errors in both the KLayout and Magic decks, an LVS match, and a core area of 21137 um2 (`signoff run signoff/core.toml` in `.ci/run` on a fresh clone, 2026-12-23, commit 3a42cf8). The bias block and the switch are not drawn yet.
 The mirror units stand in common-centroid columns with the input unit in the centre and dummies at the row ends, and the 34 MIM units lie above them with every top plate on IN.
 
 ![layout of cmult_core](doc/plots/core_layout.png)
