@@ -2,9 +2,14 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first cut of the circuit. The first round
-found R1 to R9, the second S1 to S4. Each finding is kept below with the case that showed it,
-its severity, what was done and the run that covers it. Figures are schematic and name the
-bench and corner they come from. Rows marked open are on the pending list.
+found R1 to R9, the second S1 to S4. A review of the first cut found the repairs C1 to C7, and
+a review of the plan's Mismatch and Layout sections found R10 to R12. Each finding is kept
+below with the case that showed it, its severity, what was done and the run that covers it.
+Figures of R1 to R9 and S1 to S4 are schematic, from the runs named. Figures of C1 to C7 and
+R10 to R12 name their run and say whether the core was extracted; "fresh-clone run" is
+``.ci/run`` on a fresh clone of commit 3a42cf8, whose sign-off ran the core as extracted
+from its layout with the bias block, the switches and the sequencer on their schematics.
+Rows marked open are on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +115,99 @@ bench and corner they come from. Rows marked open are on the pending list.
      - wake_live at every corner, row live_wake (at most 5%).
    * - S4
      - Through the 758 kOhm of the 500 Hz datasheet filter, the pin offset current of the
-       array (191 nA sigma over the 40 mismatch samples of zs at tt in the README's sign-off run) moves the pin by about 150 mV sigma,
-       which leaves no room for a 0.4 V signal at 1.62 V on most parts.
+       array (191 nA sigma over the 40 mismatch samples of zs at tt, schematic, in the sign-off
+       run of that time) moves the pin by about 150 mV sigma, which leaves no room for a 0.4 V
+       signal at 1.62 V on most parts.
      - limits the filter
-     - Open. An offset null on the array is not built yet.
-     - zs prints pin_offset_na, whose spread the mismatch run reports. Listed as pin_offset_null
-       on the pending list.
+     - Open. Taken up as C2 and R10: the input unit was given more matched area in three
+       recorded attempts, none of which held the other rows. An offset null on the array is
+       not built.
+     - Rows pin_offset_sigma (open on the pending list) and pin_offset_abs; ``make mc``.
+   * - C1
+     - The bench reference, an uncascoded W=2 L=4 NMOS mirror, sank 207 nA at tt and 205 nA
+       at ss_hot at the IREF pin's voltage, so every bias current, gmIN and Q was about 3%
+       optimistic.
+     - flatters Q and power
+     - A self-biased cascode mirror of kit devices (benches/parts.spice). What moved is in
+       the design notes (Bench reference 3% high); the stretch row q_wide fell under 10 at tt.
+     - zs meters the reference at the IREF pin. Row bench_iref (within 0.5%): -0.001% to
+       +0.134% over the four corners, extracted core, ``signoff sim`` of zs on the commit
+       that adds the row.
+   * - C2
+     - The input unit's mismatch reaches the pin multiplied by 20 and gave a 191 nA sigma pin
+       offset, most of sigma k and a frozen wake-up error under mismatch.
+     - breaks the datasheet filter
+     - Three recorded attempts (runs/input_unit_attempts.md, "Input unit mismatch:
+       attempts"): a 4 x 4 series-parallel composite reached 57.9 nA but stacked devices carry
+       12% to 35% more than a unit, and the systematic offset ran to 509 nA at ss_cold, with k
+       at 2 kHz near 18 on the extracted core; exact copies of wider units with a 20 pF C2
+       reached 146 nA and broke the wake-up. The input unit stays one array unit.
+     - Rows pin_offset_sigma (at most 70 nA, open: 142 nA over 40 samples in the fresh-clone
+       run, 178.8 nA over 200 samples in ``make mc`` on commit e92791a, extracted),
+       pin_offset_abs (7.99 to 12.85 nA, fresh-clone run), q_band_hot (11.26 at ss_hot,
+       fresh-clone run) and t_wake_mismatch (38.8 us to 79.8 us over ten samples, fresh-clone
+       run).
+   * - C3
+     - At ss_hot the nominal IN error at PRE release was 1.28 mV and both array halves were
+       still 2.5% high 150 us after EN.
+     - uses the wake-up's mismatch room
+     - A second IRQ unit while BOOSTL is high recharges the pseudo-resistor gate lines, the IN
+       replica takes its gates from VBP, and every Mp is written as the two fingers that are
+       drawn (design notes, Precharge release).
+     - Row pre_release_error tightened to 0.5 mV: 0.055 mV to 0.30 mV in the fresh-clone
+       run, 0.027 mV to 0.36 mV at the seven crossings (runs/crossings.md, commit e92791a).
+   * - C4
+     - cmult_qfg gave each coupler's top plate to IN while its comment and estimates put the
+       bottom plate there.
+     - netlist and layout disagree
+     - Every coupler's top plate is on IN in the netlist, its comment and the layout; the
+       estimated loads were removed when the core was drawn.
+     - LVS of cmult_core, which compares the MIM terminal order (``signoff run
+       signoff/core.toml``, fresh-clone run).
+   * - C5
+     - The large bench read THD and k_large from a 1.2 ms record while the QFG corner is 29 to
+       67 Hz, so class-AB rectification could still be moving the gates.
+     - figures read on an unsettled state
+     - ``make drift`` showed the array current still moving by 4.8% to 11% after 1.2 ms
+       (schematic, commit f6c718f), and 5.6% to 11.3% on the extracted core (commit e92791a).
+       The large bench now records 40 ms and reads its last four periods, where either half is
+       within 0.54% of its current at 60 ms.
+     - runs/drift.md; rows thd and k_large at every corner (0.41% to 0.90% and 0.040% to
+       0.077%, fresh-clone run).
+   * - C6
+     - The array's bodies sat on VDDO and VSSO, and both VSS and VSSO would tap the common
+       substrate, which the extraction shorts.
+     - LVS cannot match
+     - Every NMOS body on the substrate is on VSS and every n-well on VDD; the array's sources
+       stay on VDDO and VSSO.
+     - LVS of cmult_core (fresh-clone run).
+   * - C7, R11
+     - Magic counts metal 4 over metal 3 straight through a MIM, whose layer has no parasitic
+       rule: a metal 4 plate over a whole top plate would put extracted k 4% to 5% high.
+     - breaks the k_2k margin and model_zs
+     - Metal 4 over each MIM is a 2 um stub that reaches 2.5 um over the top plate; no other
+       net runs on metal 4 over the capacitors.
+     - One strapped unit extracted alone in Magic with the kit's rules: 1003.45 fF from PIN to
+       IN against the kit's 1001.21 fF (+0.22%), and +4.37% with a full plate (design notes,
+       Metal 4 over the MIM units). Row k_2k on the extracted core: 21.19 to 21.25
+       (fresh-clone run).
+   * - R10
+     - A 5 x 5 composite input unit adds 24 gate loads on BPQ and IN, and least Q at ss_hot
+       falls to 9.75 to 9.94 on the schematic; a 4 x 4 leaves about 2% of margin.
+     - breaks q_band at ss_hot
+     - The composite was counted and tried (C2, attempt 1); it fell for its systematic
+       offset and its k, not for Q. With the single unit, least Q at ss_hot is 11.26 on the
+       extracted core, so the current per unit was not raised.
+     - Row q_band_hot (at least 10.5 at ss_hot, extracted): 11.26, fresh-clone run; zs prints
+       gm_in_us and cpar_in_pf at every corner.
+   * - R12
+     - In mismatch samples of the wake bench the settled value came from a second macro in
+       the same deck, which draws its own mismatch, so a 3-sigma sample read about 5% off even
+       with a perfect wake-up.
+     - wake-up under mismatch cannot be judged
+     - The wake_mc bench runs the same instance on for 40 ms with the clock stopped and takes
+       each half's settled current from the exponential that the means of three windows at
+       the end of its own record fix.
+     - Row t_wake_mismatch over ten samples at tt (fresh-clone run); measurement tests of
+       wake_mc on ideal exponential tails, a record that has not settled, a growing tail and
+       a sequencer that leaves the run state.

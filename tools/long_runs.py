@@ -459,8 +459,9 @@ def mc(command):
             f"| nominal run: k_2k, pin offset, q_min_band | {nominal.get('k_2k', float('nan')):.4f}, "
             f"{nominal.get('pin_offset_na', float('nan')):.1f} nA, {nominal.get('q_min_band', float('nan')):.3f} |",
             "",
-            "No row of the specification bounds the pin offset. The architecture's target for it is at most 70 nA "
-            "sigma at tt (edelweiss-cmult architecture, section Mismatch).",
+            "No row of the specification bounds the pin offset. The project's row pin_offset_sigma holds it to the "
+            "architecture's target of at most 70 nA sigma at tt (edelweiss-cmult architecture, section Mismatch) over "
+            "the first 40 of these seeds, and this run judges the same row over all of them.",
             "",
             "The specification holds the nominal part to at least 10 for the least |Q| from 1 to 5 kHz. "
             + ("Every sample meets that figure too." if q.min() >= 10 else f"{int(np.sum(q < 10))} of {len(q)} samples fall below 10."),

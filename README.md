@@ -132,7 +132,9 @@ The project needs these tools on the machine:
 | `make seq` | synthesises rtl/cmult_seq.sv onto sky130_fd_sc_hd and writes build/cmult_seq.spice |
 | `make gmid` | the gm/ID tables in build/gmid |
 | `make gmin` | the zs bench at tt and ss_cold at gmin 1e-15 and 1e-16 |
-| `make plots` | regenerates doc/plots from the tables and the last sign-off run |
+| `make layout` | draws the core with layout/core.py into build/layout/cmult_core.gds |
+| `make plots` | regenerates doc/plots from the tables, the layout and the last sign-off run |
+| `make crossings`, `make mc`, `make drift` | the long runs outside CI, which write their records in runs/ |
 | `signoff sim signoff/cmult.toml BENCH --corner tt` | one bench at one corner while designing |
 
 ## Layout of the repository
@@ -144,6 +146,8 @@ The project needs these tools on the machine:
 | benches/ | ngspice decks, one a bench, with the bench reference and clock in parts.spice |
 | cmult/measure.py | the figures of every bench, run as each bench's post script |
 | tests/ | tests of the measurement code on ideal networks simulated in ngspice (decks in tests/cases) |
-| tools/ | gm/ID tables, the sequencer netlist converter, plots, the gmin run and the README table |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tools/ | gm/ID tables, the sequencer netlist converter, plots, the gmin run, the long runs and the README table |
+| layout/ | layout/core.py, which draws cmult_core with gdstk |
+| signoff/ | the sign-off configurations (cmult.toml for the whole circuit, core.toml for the drawn core), the locked limits and the pending list |
+| runs/ | the records of the long runs, each with the command and commit that made it |
 | doc/ | design notes, the review table and plots |

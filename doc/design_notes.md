@@ -1,7 +1,8 @@
 # Design notes
 
 Design failures met while building the circuit, each with its cause and the fix that was taken.
-Figures are schematic simulations of the block named, at the corners named.
+The notes of the first four sections come from schematic simulations of the block named, at the corners named, made while designing and not kept as records.
+The later notes name the run or record that each figure comes from, and whether it was schematic or extracted.
 
 ## Signal path
 
@@ -55,6 +56,7 @@ Its source is now uncascoded.
 ### IN replica on VBP
 C2 coupled the rise of IN onto VBP and cut the replica current to about 4 uA.
 The replica got a gate line of its own.
+That line was later removed again, because its chain of copies set IN off the input branch's balance, and the coupling had by then been cured by the boosted VBP (see IN replica off the input branch's balance).
 
 ### Kicks at the end of BOOST
 The boost cascode gates released their charge onto VCP, and the VBP source and sink stopped at different times, which kicked VBP by 24 mV and IN by 2 to 4 mV.
@@ -90,6 +92,7 @@ A reltol of 1e-4 also cured the race but made the operating point fail at ss_col
 ### Operating point in power-down at ss_cold
 The middle nodes of stacks that are off in power-down float at ss_cold, and the operating point of the macro failed and fell back to a transient one, which gave a negative settled current in the wake bench.
 The sign-off options add rshunt = 1e15, 1 fS on every node, which is a million times below the pseudo-resistors.
+On the extracted core that was not enough, and it is now 1e14 (see Power-down operating point on the extraction).
 
 ## Measurement
 
@@ -113,97 +116,9 @@ BOOST is now two signals.
 BOOSTL ends at the first falling edge, half a period before PRE is released, and BOOST, which runs the IN replica, ends at the falling edge after the release.
 The final error of the halves at tt fell to 0.7% and the wake_live figure to 0.93%.
 
-## Open
+## Benches
 
-### Frozen error with mismatch
-The IN replica holds IN while the gates are released, so the mismatch between the replica and the input branch is stored on BPQ.
-Ten fixed-seed mismatch samples of the wake bench, run outside CI on the circuit of the README's run, gave BPQ 0.04 mV +/- 0.91 mV off VBP at tt and -0.81 mV +/- 0.97 mV at ss_hot, 300 us after EN.
-That is about 2% sigma of array current, so a 3-sigma part stays outside the 5% band until the pseudo-resistor relaxes the error over tens of milliseconds.
-The nominal t_wake row does not see it, and the item is on the pending list.
-
-## Extracted core
-
-### Power-down operating point on the extraction
-With the extracted core the operating point of the wake and pd benches, where the macro starts in power-down, failed at tt and fell back to a transient one, which gave a settled reference of 148 uA instead of 5 uA (wake bench, tt).
-The schematic of the same netlists converged, and neither the parasitic capacitors nor the dummies were the cause.
-The sign-off options now give every node 10 fS (rshunt = 1e14) instead of 1 fS, and the wake bench then converged at tt and ss_cold on the extracted core (t_wake 45.9 us and 46.7 us).
-
-### Layout
-
-The core is drawn by layout/core.py. The mirror units stand in columns at a 2.6 um pitch, each column holding one Mp (two fingers), Mcp, Mcn and Mn, with the input unit or its composite elements in the centre columns and a dummy column at each end. Every strip runs straight up or down on metal 1 to a metal 2 track in the channel beside its row. The 34 MIM units lie above on metal 3 and 4, and each run of like bottom plates in a column is one metal 3 island that drops by via2 onto the tracks of its net. The QFG network sits below the rows, under the capacitors.
-
-### Mp too far from an n-tap
-Magic's full rules flagged LU.3 (p-diffusion more than 15 um from an n-tap) on the first Mp unit, one 40 um finger with its n-tap row above.
-In the rows, the lower half of that finger is more than 15 um from both the tap above it and the tap below Mcp.
-Mp is now two 20 um fingers, with a second n-tap row between the Mp and Mcp rows.
-LVS merges the two fingers back into one W = 40 device, and the rows stay clean with W grown by 25%.
-
-### Cuts off size after snapping
-Cuts were placed at centres off the 5 nm grid, and their two edges were snapped separately, so some licons came out 0.165 or 0.175 um wide (licon.1).
-Cut centres are now put on the grid first.
-
-### Tap contacts near the strip ends
-The last licon of a tap strip sat 0.06 um from its end, which left less than the 0.08 um of li overlap that li.5 asks in one direction.
-Licons now stop 0.12 um from the ends.
-At the corners of the deep n-well rings, the li of the tap columns ended 0.12 um short of the li of the rows (li.3), so the column li now runs into the rows.
-
-### IN drop below the metal 3 minimum area
-The via2 and via3 stack that brings IN down from the first metal 4 finger had 0.125 um2 of metal 3 against 0.24 um2 (met3.6).
-It now has a 0.6 x 0.5 um pad.
-
-### zs bench on the extracted core
-The zs bench drives a replica of the base capacitor, an instance of cmult_cbase, to read its value at each corner.
-With the core extracted flat, cmult_cbase has no definition in the run and ngspice stops with "unknown subckt".
-benches/zs_core.sp is the same deck with the base capacitor's schematic included for the replica.
-
-### Metal 4 over the MIM units
-Every top plate is IN, so the metal 4 is one comb: a 0.8 um finger in each gap between capacitor columns, a bar above the array, and from each finger a 2 um wide stub that reaches 2.5 um over the top plate of the unit to its right with 5 x 4 via3.
-No other net runs on metal 4.
-A strap of 2 um across the whole plate would add about 6.3 fF, 0.63% of the unit (design review, R11), so the stub stops short.
-
-One unit as drawn was extracted alone to check it: the 22.21 um plate, its metal 3 with the via2 strip, the stub, and the finger beside it over one row pitch.
-Magic extracted it with the kit's technology file (`extract all`, `ext2spice cthresh 0`), and ngspice ran that netlist and the kit's model at tt with 1 V AC on IN and PIN held at 0 V, taking C from the imaginary part of the PIN current at 1 kHz.
-A full metal 4 plate over the unit was extracted the same way for comparison.
-
-| Unit | Device | Between the plates | PIN to IN | Against the kit |
-|---|---|---|---|---|
-| kit model, W = L = 22.21 | 1001.21 fF | | 1001.21 fF | |
-| drawn, with the stub | 1001.21 fF | 2.24 fF | 1003.45 fF | +0.22% |
-| full metal 4 plate | 1001.21 fF | 43.73 fF | 1044.93 fF | +4.37% |
-
-Magic extracts the device with W = L = 22.21, so the whole difference is the parasitic between the plates.
-
-### Extracted core
-From `signoff run signoff/core.toml` with the input unit as one Mp and one Mn (n = 1), extracted core with the bias block and the switch network on their schematics:
-
-| Corner | k at 2 kHz | Least Q, 1 to 5 kHz | gmIN (uS) | CparIN (pF) |
-|---|---|---|---|---|
-| tt | 21.220 | 13.90 | 10.02 | 2.159 |
-| ss_cold | 21.198 | 14.55 | 11.82 | 2.252 |
-| ff_hot | 21.250 | 14.10 | 9.07 | 2.077 |
-| ss_hot | 21.192 | 11.55 | 9.17 | 2.234 |
-
-The schematic without wire loads gives k = 21.025 and least Q = 13.90 at tt (`signoff sim signoff/core.toml zs --corner tt --schematic`).
-Most of the rise in k is the 85.5 fF from IN to PIN, 0.43% of the base capacitor.
-The core's bounding box is 21137 um2.
-
-Extracted coupling of the quasi-floating nodes to supplies and bias lines, from the same extraction:
-
-| Net | VSS | VSSO | VDD | VDDO | VBP, VCP, VCN, IRQ | PIN | Total, all nets |
-|---|---|---|---|---|---|---|---|
-| IN | 63.6 fF | 16.3 fF | 2.6 fF | 0.4 fF | 0.6 fF | 85.5 fF | 230.0 fF |
-| BPQ | 82.8 fF | | 13.9 fF | 35.7 fF | 1.1 fF | 27.0 fF | 250.6 fF |
-
-### The 4 x 4 composite input
-The 4 x 4 series-parallel input unit was drawn and extracted with a scratch configuration. It is clean in both DRC decks and matches in LVS, also with every W grown by 25%.
-With that netlist k at 2 kHz is 18.04 at tt and 17.97 to 18.41 over the four corners on the extracted core, and 17.84 at tt on the schematic, with a pin offset near 480 nA.
-The drop below 19 comes from the composite itself, not from the drawing.
-
-# Design notes: bench reference, input unit, precharge release
-
-Figures are schematic simulations of the whole circuit (cmult or cmult_top) from `signoff sim` runs in build/work/circuit, with the run named at each figure.
-
-### Benches
+Figures in the sections from here to Sign-off configuration are schematic simulations of the whole circuit (cmult or cmult_top) from `signoff sim` runs made while designing, named at each figure but not kept as records, unless a record under runs/ is named.
 
 ### Bench reference 3% high
 The uncascoded W=2 L=4 bench mirror sank 206.9 nA at tt, 200.3 nA at ss_cold, 211.3 nA at ff_hot and 205.4 nA at ss_hot at the IREF pin, because its output sits at 0.66 V to 1.34 V while its diode sits at 0.52 V to 0.64 V.
@@ -211,7 +126,7 @@ Every bias current, gmIN and Q was optimistic by that much.
 The bench reference is now a self-biased cascode mirror of kit devices.
 The ideal 200 nA source feeds a wide W=40 L=4 cascode diode stacked on the W=2 L=8 mirror diode, whose gate is the top of the stack, so the bottom pair runs at equal drains of 0.11 V to 0.16 V.
 The output then holds its current from 0.6 V to 1.5 V.
-A deck of the zs circuit with a meter in the IREF line (build/work/circuit/decks/iref_zs.sp) gives:
+A deck of the zs circuit with a meter in the IREF line, made while designing, gave:
 
 | Corner | IREF pin | Current |
 |---|---|---|
@@ -219,6 +134,8 @@ A deck of the zs circuit with a meter in the IREF line (build/work/circuit/decks
 | ss_cold | 0.662 V | 200.00 nA |
 | ff_hot | 1.343 V | 200.27 nA |
 | ss_hot | 0.949 V | 200.11 nA |
+
+The zs bench now carries that meter, and the project row bench_iref holds the reference within 0.5% of 200 nA at every corner: +0.088% at tt, -0.001% at ss_cold, +0.134% at ff_hot and +0.058% at ss_hot on the extracted core (`signoff sim signoff/cmult.toml zs` at the four corners, commit of the row).
 
 What moved, schematic, on the netlists before the core's estimated wire loads were removed (runs base_zs and ref_zs_power, old and new bench reference):
 
@@ -238,10 +155,10 @@ A pulse source whose edges were breakpoints 48 ns apart was meant to hold the st
 A 3 MHz sine on an unconnected RC holds the step at 18 ns through truncation error instead, and it stops at 200 us, after the clock has stopped.
 The run takes about a minute.
 
-### Input unit
+## Input unit
 
 ### Stacked devices carry more than a unit
-A mesh of four stages of four parallel Mp (W=40 L=0.5) carried 23.6% more than one Mp at the unit's gate and drain voltages at tt, and a mesh of Mn (W=10 L=0.8) 12.1% more (DC decks of the devices alone, build/work/circuit/comp3.py).
+A mesh of four stages of four parallel Mp (W=40 L=0.5) carried 23.6% more than one Mp at the unit's gate and drain voltages at tt, and a mesh of Mn (W=10 L=0.8) 12.1% more (DC decks of the devices alone, made while designing and not kept).
 Both halves cause it, and they do not cancel, because the pin offset follows the ratio of the two.
 The cause is not the short channel.
 Longer elements stack no better:
@@ -262,14 +179,14 @@ Element widths corrected at tt (Mp 32.16, Mn 8.94) held the systematic pin offse
 No fixed size correction holds at every corner, and a mesh would also need a replica of thirty meshes to balance IN at PRE release.
 The meshes' middle nodes also float in power-down, which failed the operating point of the wake bench at ss_cold.
 The input unit stays a single copy of an array unit.
-The three attempts are recorded in attempts.md.
+The three attempts are recorded in runs/input_unit_attempts.md ("Input unit mismatch: attempts").
 
 ### Wider units and a larger C2 break the wake-up
 With every unit twice as wide at the same current and C2 doubled to 20 pF (attempt 3), the pin offset sigma at tt fell from 209 nA to 146 nA with least Q at ss_hot 11.23.
 PRE holds BPQ on VBP through wake-up, so the fall of VBP pulled IN through 20 pF of C2 to -0.22 V at ss_cold, the 30-unit replica could not restore it before PRE was released, and the array settled 86% low.
 Reaching 70 nA with exact copies would take about seven times the unit area, which least Q cannot carry, so this was not pursued.
 
-### Precharge release
+## Precharge release
 
 ### VBP low when PRE is released
 At ss_hot IN was 1.28 mV off at PRE release, and both array halves were still 2.5% high 150 us after EN.
@@ -288,18 +205,27 @@ The coupling of IN's rise onto VBP, which once cut the replica current, comes wh
 The nominal error at PRE release is now 0.05 mV to 0.30 mV (wake, run final), 0.30 mV at ss_cold, where VCN and VCP are still settling.
 Over ten mismatch samples at tt the replica's error against each sample's own settled IN is 0.14 mV to 3.35 mV, and the largest frozen current error is 3.3% (wake_mc, run final_mc), so every sample is within 5% by 81 us.
 
+### IN error at PRE release on the extracted core
+With the core extracted, the nominal IN error at PRE release was 1.08 mV to 1.38 mV over the four corners against the 0.5 mV row, and one of the ten wake_mc samples at tt took 353.7 us with a frozen error of 5.3% (`signoff sim` of wake and wake_mc on the extracted core, commit 88e2083).
+The layout draws Mp as two 20 um fingers with a shared drain (see Mp too far from an n-tap), while the netlists wrote one 40 um device.
+Both widths fall in the same bin of the kit's pfet_01v8 model, so the difference lies in the terms that follow each device's own width and junctions; which term moved IN was not isolated.
+The extracted input branch then no longer matched the bias block's units and the 30-unit IN replica, which are schematic.
+Every Mp (input unit, array units, bias units and the reference device) is now written as the two fingers that are drawn.
+The nominal error is then 0.055 mV to 0.30 mV, and the ten wake_mc samples take 38.8 us to 79.8 us (`.ci/run` on a fresh clone, commit 3a42cf8).
+
+### Frozen error with mismatch
+The IN replica holds IN while the gates are released, so the mismatch between the replica and the input branch is stored on BPQ.
+Ten fixed-seed mismatch samples of the wake bench on the schematic, run outside the records, gave BPQ 0.04 mV +/- 0.91 mV off VBP at tt and -0.81 mV +/- 0.97 mV at ss_hot, 300 us after EN.
+That is about 2% sigma of array current, so a 3-sigma part stays outside the 5% band until the pseudo-resistor relaxes the error over tens of milliseconds.
+The second macro that gave the settled value drew its own mismatch, so that figure could not be judged per sample (design review, R12).
+The wake_mc bench now runs the same instance on for 40 ms and takes each half's settled current from its own tail, and the row t_wake_mismatch judges ten samples at tt.
+After the release was mended (see Precharge release), the ten samples on the extracted core took 38.8 us to 79.8 us, every one within 5% and holding (`.ci/run` on a fresh clone, commit 3a42cf8).
+
 ### Floating node of the IRQ boost
 The IRQ boost unit sits behind a switch on BOOSTL, and in power-down both are off, which left the node between them floating and failed the operating point at ss_cold (the wake bench then read a negative settled current).
 A keeper on BOOSTL_N holds it at VSS.
 
-### Open
-
-### Pin offset
-The pin offset sigma at tt is 209 nA over the 40 samples (zs, run final) against 70 nA.
-A mesh input unit reaches it (57.9 nA, attempt 1) only with a systematic offset of up to 509 nA at ss_cold in the kit's models, and exact copies of larger units reach 146 nA at the cost of the wake-up.
-The offset null on the array remains the way to close it.
-
-### Large signal
+## Large signal
 
 ### Gates still moving when the large bench read its figures
 The large bench took THD and k_dev from the last four periods of a 1.2 ms record.
@@ -308,6 +234,7 @@ After 1.2 ms the mean current of either half still moved by 7.5% (tt), 9.3% (ss_
 All three offsets go positive, which fits the NMOS pseudo-resistors: they conduct more while their node is below the line, where the node is the source, than above it, so the swing pumps charge onto the gates.
 THD and k_dev stay far inside their limits (0.70% to 0.90% and 0.016% to 0.083% at ss_cold), but they were read on a state that was not the settled one.
 The large bench now records 40 ms on a 0.5 us step and reads its last four periods, where either half is within 0.45% of its current at 60 ms at every corner.
+On the extracted core the drift is the same in kind: 8.28% (tt), 9.89% (ss_hot), 11.27% (ss_cold) and 5.58% (ff_hot) after 1.2 ms, and at 40 ms either half is within 0.54% of its current at 60 ms (record "Drift under the large-signal sine", commit e92791a).
 It costs about 130 s a corner on one core, against 15 s before (large bench runs of the same record).
 
 ### Rectified offset depends on the time step
@@ -315,17 +242,97 @@ The settled current under the sine moves with the step, because the offset comes
 In variants of the drift bench at fixed steps (schematic, tt and ss_hot, outside the records), 1 us and 2 us put the current 0.3% and 0.6% above the 0.2 us run at tt after 30 ms, and 0.5% and 1.0% above it at ss_hot.
 A 0.5 us step stayed within 0.15% of a 0.1 us run after 10 ms, so the large bench uses 0.5 us, and the drift bench keeps 0.2 us.
 
-### Sign-off configuration
+## Sign-off configuration
 
 ### IN error at PRE release refused at the cold crossings
 At sf_cold, fs_cold and ss_cold_rc_low the wake bench printed in_error_mv of 0.029 to 0.041 mV, and signoff reported pre_release_error as not measured, because it took a value that small under a 2 mV limit for one printed without its prefix ("crossing corners" record, schematic, commit f6c718f).
-The wake bench in the sign-off configuration has no as_printed = ["in_error_mv"], which the zs bench has for qfg_offset_mv.
-ss_cold gave 0.053 mV in the README's sign-off run, so a small improvement of the release would make the same row fail in CI.
-The fix is that one key on the wake bench.
+The wake bench in the sign-off configuration had no as_printed = ["in_error_mv"], which the zs bench has for qfg_offset_mv, and ss_cold gave 0.053 mV in the sign-off run of that time, so a small improvement of the release would have made the same row fail in CI.
+The wake bench now has that key, and the crossings on the extracted core print the row at all seven crossings, 0.027 mV to 0.36 mV (record "Crossing corners", commit e92791a).
 
-### Mismatch
+## Mismatch
 
 ### Pin offset over 200 samples
 Over 200 fixed-seed samples of the zs bench at tt the pin offset was -5.5 nA mean and 198 nA sigma (-550 nA to 487 nA), schematic, record "Mismatch samples of the zs bench" on commit f6c718f.
-That confirms the 191 nA of the 40-sample sign-off run against the 70 nA target, and the item stays open.
+That confirmed the 191 nA of the 40-sample sign-off run of that time against the 70 nA target.
 sigma/mean of k_2k was 0.0192 and the least |Q| from 1 to 5 kHz over the samples 12.39.
+On the extracted core with Mp in two fingers the same 200 samples give 21.8 nA mean and 178.8 nA sigma (-425 nA to 494 nA), sigma/mean of k_2k 0.0193 and a least |Q| of 11.93 (the same record, commit e92791a).
+The row pin_offset_sigma takes the first 40 of those seeds and reads 142 nA, so the 40-sample figure is low by about a fifth against the larger run, and the row stays open on the pending list.
+
+## Extracted core
+
+### Power-down operating point on the extraction
+With the extracted core the operating point of the wake and pd benches, where the macro starts in power-down, failed at tt and fell back to a transient one, which gave a settled reference of 148 uA instead of 5 uA (wake bench, tt).
+The schematic of the same netlists converged, and neither the parasitic capacitors nor the dummies were the cause.
+The sign-off options now give every node 10 fS (rshunt = 1e14) instead of 1 fS, and the wake bench then converged at tt and ss_cold on the extracted core (t_wake 45.9 us and 46.7 us).
+
+### Layout
+
+The core is drawn by layout/core.py. The mirror units stand in columns at a 2.6 um pitch, each column holding one Mp (two fingers), Mcp, Mcn and Mn, with the input unit or its composite elements in the centre columns and a dummy column at each end. Every strip runs straight up or down on metal 1 to a metal 2 track in the channel beside its row. The 34 MIM units lie above on metal 3 and 4, and each run of like bottom plates in a column is one metal 3 island that drops by via2 onto the tracks of its net. The QFG network sits below the rows, under the capacitors.
+
+### Mp too far from an n-tap
+Magic's full rules flagged LU.3 (p-diffusion more than 15 um from an n-tap) on the first Mp unit, one 40 um finger with its n-tap row above.
+In the rows, the lower half of that finger is more than 15 um from both the tap above it and the tap below Mcp.
+Mp is now two 20 um fingers, with a second n-tap row between the Mp and Mcp rows.
+LVS merges parallel fingers, and the rows stay clean with W grown by 25%.
+The netlists now write every Mp as the same two fingers (see IN error at PRE release on the extracted core).
+
+### Cuts off size after snapping
+Cuts were placed at centres off the 5 nm grid, and their two edges were snapped separately, so some licons came out 0.165 or 0.175 um wide (licon.1).
+Cut centres are now put on the grid first.
+
+### Tap contacts near the strip ends
+The last licon of a tap strip sat 0.06 um from its end, which left less than the 0.08 um of li overlap that li.5 asks in one direction.
+Licons now stop 0.12 um from the ends.
+At the corners of the deep n-well rings, the li of the tap columns ended 0.12 um short of the li of the rows (li.3), so the column li now runs into the rows.
+
+### IN drop below the metal 3 minimum area
+The via2 and via3 stack that brings IN down from the first metal 4 finger had 0.125 um2 of metal 3 against 0.24 um2 (met3.6).
+It now has a 0.6 x 0.5 um pad.
+
+### zs bench on the extracted core
+The zs bench drives a replica of the base capacitor, an instance of cmult_cbase, to read its value at each corner.
+With the core extracted flat, cmult_cbase has no definition in the run and ngspice stops with "unknown subckt".
+The zs bench now includes the base capacitor's schematic for the replica, and the decks no longer include the core's schematic.
+
+### Metal 4 over the MIM units
+Every top plate is IN, so the metal 4 is one comb: a 0.8 um finger in each gap between capacitor columns, a bar above the array, and from each finger a 2 um wide stub that reaches 2.5 um over the top plate of the unit to its right with 5 x 4 via3.
+No other net runs on metal 4.
+A strap of 2 um across the whole plate would add about 6.3 fF, 0.63% of the unit (design review, R11), so the stub stops short.
+
+One unit as drawn was extracted alone to check it: the 22.21 um plate, its metal 3 with the via2 strip, the stub, and the finger beside it over one row pitch.
+Magic extracted it with the kit's technology file (`extract all`, `ext2spice cthresh 0`), and ngspice ran that netlist and the kit's model at tt with 1 V AC on IN and PIN held at 0 V, taking C from the imaginary part of the PIN current at 1 kHz.
+A full metal 4 plate over the unit was extracted the same way for comparison.
+
+| Unit | Device | Between the plates | PIN to IN | Against the kit |
+|---|---|---|---|---|
+| kit model, W = L = 22.21 | 1001.21 fF | | 1001.21 fF | |
+| drawn, with the stub | 1001.21 fF | 2.24 fF | 1003.45 fF | +0.22% |
+| full metal 4 plate | 1001.21 fF | 43.73 fF | 1044.93 fF | +4.37% |
+
+Magic extracts the device with W = L = 22.21, so the whole difference is the parasitic between the plates.
+
+### Extracted core
+From the zs runs of `signoff run signoff/cmult.toml` in `.ci/run` on a fresh clone of commit 3a42cf8, extracted core with the bias block and the switch network on their schematics:
+
+| Corner | k at 2 kHz | Least Q, 1 to 5 kHz | gmIN (uS) | CparIN (pF) |
+|---|---|---|---|---|
+| tt | 21.220 | 13.51 | 9.73 | 2.175 |
+| ss_cold | 21.198 | 14.16 | 11.48 | 2.269 |
+| ff_hot | 21.249 | 13.68 | 8.78 | 2.097 |
+| ss_hot | 21.191 | 11.26 | 8.94 | 2.243 |
+
+The same circuit with the core's schematic, which has no wire loads, gives k = 21.025, least Q = 13.82, gmIN = 9.86 uS and CparIN = 2.290 pF at tt (`signoff sim signoff/cmult.toml zs --corner tt --schematic`, the commit that adds the row bench_iref).
+Most of the rise in k is the 85.5 fF from IN to PIN, 0.43% of the base capacitor.
+The core's bounding box is 21137 um2.
+
+Extracted coupling of the quasi-floating nodes to supplies and bias lines, from the same extraction:
+
+| Net | VSS | VSSO | VDD | VDDO | VBP, VCP, VCN, IRQ | PIN | Total, all nets |
+|---|---|---|---|---|---|---|---|
+| IN | 63.6 fF | 16.3 fF | 2.6 fF | 0.4 fF | 0.6 fF | 85.5 fF | 230.0 fF |
+| BPQ | 82.8 fF | | 13.9 fF | 35.7 fF | 1.1 fF | 27.0 fF | 250.6 fF |
+
+### The 4 x 4 composite input
+The 4 x 4 series-parallel input unit of attempt 1 was drawn and extracted with a scratch configuration. It is clean in both DRC decks and matches in LVS, also with every W grown by 25%.
+With that netlist k at 2 kHz is 18.04 at tt and 17.97 to 18.41 over the four corners on the extracted core, and 17.84 at tt on the schematic, with a pin offset near 480 nA.
+The drop below 19 comes from the composite itself, not from the drawing.

@@ -3,11 +3,11 @@
 | Item | Value |
 |---|---|
 | Command | `make drift` |
-| Circuit | commit f6c718f (Array bodies on VDD and VSS with sources on VDDO and VSSO; coupler top plates on IN), spice/, rtl/, signoff/ and cmult/ as committed |
-| Tree | not clean: `Makefile` (M), `benches/large.sp` (M), `benches/drift.sp` (??), `benches/long.toml` (??), `tools/long_runs.py` (??) |
-| Date | 2026-12-23 09:15 |
-| Wall time | 22.0 min on at most 2 cores |
-| Netlists | schematic |
+| Circuit | commit e92791a (Long runs draw the core first and name the netlists they simulate; a whole run on a fresh clone was made, so its pending row goes), spice/, rtl/, signoff/ and cmult/ as committed |
+| Tree | clean |
+| Date | 2026-12-23 15:24 |
+| Wall time | 30.8 min on at most 2 cores |
+| Netlists | cmult_core extracted from its layout (capacitance only); every other cell schematic |
 
 The large bench drives a 0.4 V peak, 5 kHz sine into the pin through 10 kOhm and takes THD and k_dev from the last four periods of its record. The BPQ high-pass corner lies at 29 to 67 Hz, so the gates may still move when those periods are read. The drift bench holds the same sine for 60 ms with the large bench's 0.2 us step and records the offsets of BPQ, CPQ and CNQ against their bias lines and the mean current of each array half (VDDO and VSSO), each averaged over whole periods.
 
@@ -22,8 +22,8 @@ It runs at every corner of the limits, so that the large bench's record can be j
 
 ## Conclusion
 
-The mean current moves by up to 11.01% after 1.2 ms (ss_cold), more than 1%, so the large bench must read its figures after the shift has settled.
-The large bench records 40 ms. At its end either half is within 0.45% of its current at the end of the drift record at every corner (ss_hot worst), which is settled by the same measure.
+The mean current moves by up to 11.27% after 1.2 ms (ss_cold), more than 1%, so the large bench must read its figures after the shift has settled.
+The large bench records 40 ms. At its end either half is within 0.54% of its current at the end of the drift record at every corner (ss_hot worst), which is settled by the same measure.
 
 ## Drift
 
@@ -31,85 +31,85 @@ The large bench records 40 ms. At its end either half is within 0.45% of its cur
 
 | End of period | BPQ-VBP (mV) | CPQ-VCP (mV) | CNQ-VCN (mV) | I(VDDO) (uA) | I(VSSO) (uA) | THD (%) | k_dev (%) |
 |---|---|---|---|---|---|---|---|
-| 0, operating point | -0.0011 | -0.0017 | -0.0012 | 4.9460 | 4.9562 | | |
-| 0.2 ms | -1.3944 | -1.1810 | -1.2996 | 5.2627 | 5.1199 | 13.8711 | 6.2407 |
-| 0.6 ms | -0.5102 | 0.2939 | 0.4130 | 5.1903 | 5.2017 | 4.3679 | 2.0894 |
-| 1.2 ms | -0.0615 | 1.2646 | 1.5875 | 5.1483 | 5.1594 | 0.5521 | 0.0163 |
-| 2 ms | 0.4732 | 2.0626 | 2.5239 | 5.0992 | 5.1100 | 0.5626 | 0.0210 |
-| 5 ms | 1.9515 | 3.2199 | 3.7875 | 4.9674 | 4.9777 | 0.5915 | 0.0344 |
-| 10 ms | 3.2569 | 3.7877 | 4.3480 | 4.8547 | 4.8645 | 0.6176 | 0.0468 |
-| 20 ms | 4.1245 | 4.1280 | 4.6789 | 4.7814 | 4.7909 | 0.6354 | 0.0554 |
-| 30 ms | 4.3127 | 4.2017 | 4.7489 | 4.7656 | 4.7751 | 0.6393 | 0.0573 |
-| 40 ms | 4.3545 | 4.2177 | 4.7646 | 4.7621 | 4.7716 | 0.6401 | 0.0577 |
-| 45 ms | 4.3608 | 4.2202 | 4.7671 | 4.7616 | 4.7711 | 0.6403 | 0.0578 |
-| 60 ms | 4.3659 | 4.2222 | 4.7690 | 4.7612 | 4.7707 | 0.6404 | 0.0578 |
+| 0, operating point | -0.0115 | -0.0179 | -0.0123 | 4.7555 | 4.7655 | | |
+| 0.2 ms | -1.4960 | -1.2983 | -1.4046 | 5.0876 | 4.9410 | 14.0260 | 6.3350 |
+| 0.6 ms | -0.5693 | 0.3247 | 0.4789 | 5.0149 | 5.0261 | 4.4262 | 2.1195 |
+| 1.2 ms | -0.0990 | 1.4355 | 1.8087 | 4.9724 | 4.9834 | 0.5864 | 0.0147 |
+| 2 ms | 0.4642 | 2.3574 | 2.8801 | 4.9226 | 4.9333 | 0.5983 | 0.0201 |
+| 5 ms | 2.0430 | 3.7055 | 4.3477 | 4.7874 | 4.7975 | 0.6313 | 0.0356 |
+| 10 ms | 3.4816 | 4.3679 | 5.0037 | 4.6685 | 4.6782 | 0.6618 | 0.0505 |
+| 20 ms | 4.4944 | 4.7835 | 5.4081 | 4.5869 | 4.5962 | 0.6840 | 0.0614 |
+| 30 ms | 4.7354 | 4.8800 | 5.5059 | 4.5677 | 4.5769 | 0.6894 | 0.0641 |
+| 40 ms | 4.7946 | 4.9065 | 5.5297 | 4.5630 | 4.5722 | 0.6907 | 0.0648 |
+| 45 ms | 4.8038 | 4.9106 | 5.5337 | 4.5622 | 4.5715 | 0.6909 | 0.0649 |
+| 60 ms | 4.8110 | 4.9136 | 5.5367 | 4.5617 | 4.5709 | 0.6911 | 0.0649 |
 
-- After 1.2 ms the mean current of either half moves by up to 7.53% of its value at 1.2 ms.
-- At 40 ms, the end of the large bench's record, either half is within 0.02% of its current at 60 ms.
-- THD and k_dev of the last four periods read 0.6404% and 0.0578% at 60 ms, against 0.5521% and 0.0163% at 1.2 ms.
+- After 1.2 ms the mean current of either half moves by up to 8.28% of its value at 1.2 ms.
+- At 40 ms, the end of the large bench's record, either half is within 0.03% of its current at 60 ms.
+- THD and k_dev of the last four periods read 0.6911% and 0.0649% at 60 ms, against 0.5864% and 0.0147% at 1.2 ms.
 
 ### ss_hot
 
 | End of period | BPQ-VBP (mV) | CPQ-VCP (mV) | CNQ-VCN (mV) | I(VDDO) (uA) | I(VSSO) (uA) | THD (%) | k_dev (%) |
 |---|---|---|---|---|---|---|---|
-| 0, operating point | -0.0018 | -0.0027 | -0.0022 | 4.9464 | 4.9547 | | |
-| 0.2 ms | -1.5410 | -1.3672 | -1.5176 | 5.3549 | 5.1652 | 15.0446 | 7.1299 |
-| 0.6 ms | -0.5268 | 0.0147 | 0.0309 | 5.2810 | 5.2903 | 4.6915 | 2.3735 |
-| 1.2 ms | -0.2525 | 0.7468 | 0.9369 | 5.2561 | 5.2653 | 0.4744 | 0.0025 |
-| 2 ms | 0.0949 | 1.5026 | 1.8596 | 5.2249 | 5.2340 | 0.4797 | 0.0017 |
-| 5 ms | 1.2238 | 3.0755 | 3.7191 | 5.1261 | 5.1349 | 0.4967 | 0.0157 |
-| 10 ms | 2.6074 | 4.0659 | 4.8098 | 5.0090 | 5.0175 | 0.5177 | 0.0334 |
-| 20 ms | 4.1965 | 4.8160 | 5.5771 | 4.8787 | 4.8869 | 0.5427 | 0.0547 |
-| 30 ms | 4.9569 | 5.1458 | 5.9102 | 4.8179 | 4.8259 | 0.5551 | 0.0653 |
-| 40 ms | 5.3283 | 5.3045 | 6.0747 | 4.7885 | 4.7964 | 0.5612 | 0.0706 |
-| 45 ms | 5.4356 | 5.3510 | 6.1164 | 4.7800 | 4.7879 | 0.5630 | 0.0722 |
-| 60 ms | 5.6016 | 5.4283 | 6.1949 | 4.7670 | 4.7748 | 0.5658 | 0.0745 |
+| 0, operating point | -0.0189 | -0.0283 | -0.0228 | 4.7966 | 4.8045 | | |
+| 0.2 ms | -1.6247 | -1.4589 | -1.6082 | 5.2203 | 5.0261 | 15.1818 | 7.2205 |
+| 0.6 ms | -0.5709 | 0.0061 | 0.0428 | 5.1464 | 5.1554 | 4.7435 | 2.4016 |
+| 1.2 ms | -0.2883 | 0.8130 | 1.0373 | 5.1214 | 5.1304 | 0.4961 | 0.0056 |
+| 2 ms | 0.0703 | 1.6484 | 2.0541 | 5.0902 | 5.0991 | 0.5019 | 0.0009 |
+| 5 ms | 1.2409 | 3.3995 | 4.1203 | 4.9910 | 4.9995 | 0.5206 | 0.0145 |
+| 10 ms | 2.6921 | 4.5081 | 5.3426 | 4.8723 | 4.8805 | 0.5439 | 0.0342 |
+| 20 ms | 4.3964 | 5.3459 | 6.2036 | 4.7376 | 4.7454 | 0.5724 | 0.0585 |
+| 30 ms | 5.2390 | 5.7252 | 6.5890 | 4.6727 | 4.6804 | 0.5870 | 0.0711 |
+| 40 ms | 5.6643 | 5.9154 | 6.7858 | 4.6404 | 4.6480 | 0.5945 | 0.0775 |
+| 45 ms | 5.7906 | 5.9722 | 6.8408 | 4.6308 | 4.6384 | 0.5967 | 0.0795 |
+| 60 ms | 5.9922 | 6.0650 | 6.9331 | 4.6156 | 4.6232 | 0.6003 | 0.0826 |
 
-- After 1.2 ms the mean current of either half moves by up to 9.32% of its value at 1.2 ms.
-- At 40 ms, the end of the large bench's record, either half is within 0.45% of its current at 60 ms.
-- THD and k_dev of the last four periods read 0.5658% and 0.0745% at 60 ms, against 0.4744% and 0.0025% at 1.2 ms.
+- After 1.2 ms the mean current of either half moves by up to 9.89% of its value at 1.2 ms.
+- At 40 ms, the end of the large bench's record, either half is within 0.54% of its current at 60 ms.
+- THD and k_dev of the last four periods read 0.6003% and 0.0826% at 60 ms, against 0.4961% and 0.0056% at 1.2 ms.
 
 ### ss_cold
 
 | End of period | BPQ-VBP (mV) | CPQ-VCP (mV) | CNQ-VCN (mV) | I(VDDO) (uA) | I(VSSO) (uA) | THD (%) | k_dev (%) |
 |---|---|---|---|---|---|---|---|
-| 0, operating point | -0.0011 | -0.0016 | -0.0019 | 4.8441 | 4.8520 | | |
-| 0.2 ms | -1.6947 | -1.4981 | -1.6220 | 5.2431 | 5.0681 | 14.3815 | 6.6151 |
-| 0.6 ms | -0.8919 | -0.1500 | -0.0994 | 5.1754 | 5.1845 | 4.5126 | 2.2139 |
-| 1.2 ms | -0.5439 | 0.8019 | 1.0302 | 5.1401 | 5.1491 | 0.6989 | 0.0158 |
-| 2 ms | -0.1073 | 1.7196 | 2.1013 | 5.0969 | 5.1057 | 0.7124 | 0.0203 |
-| 5 ms | 1.2697 | 3.4168 | 4.0114 | 4.9659 | 4.9743 | 0.7540 | 0.0342 |
-| 10 ms | 2.8547 | 4.3809 | 5.0219 | 4.8222 | 4.8302 | 0.8024 | 0.0507 |
-| 20 ms | 4.5105 | 5.1137 | 5.7564 | 4.6781 | 4.6857 | 0.8552 | 0.0690 |
-| 30 ms | 5.2187 | 5.4158 | 6.0620 | 4.6181 | 4.6255 | 0.8786 | 0.0772 |
-| 40 ms | 5.5312 | 5.5506 | 6.1939 | 4.5919 | 4.5993 | 0.8891 | 0.0809 |
-| 45 ms | 5.6145 | 5.5850 | 6.2324 | 4.5850 | 4.5923 | 0.8919 | 0.0819 |
-| 60 ms | 5.7340 | 5.6357 | 6.2817 | 4.5750 | 4.5824 | 0.8959 | 0.0834 |
+| 0, operating point | -0.0115 | -0.0158 | -0.0192 | 4.8073 | 4.8153 | | |
+| 0.2 ms | -1.7357 | -1.5490 | -1.6724 | 5.2141 | 5.0366 | 14.4586 | 6.6551 |
+| 0.6 ms | -0.9219 | -0.1327 | -0.0676 | 5.1460 | 5.1553 | 4.5497 | 2.2249 |
+| 1.2 ms | -0.5691 | 0.8976 | 1.1482 | 5.1104 | 5.1195 | 0.7084 | 0.0126 |
+| 2 ms | -0.1261 | 1.8887 | 2.2980 | 5.0668 | 5.0757 | 0.7225 | 0.0173 |
+| 5 ms | 1.2739 | 3.7144 | 4.3408 | 4.9346 | 4.9432 | 0.7657 | 0.0318 |
+| 10 ms | 2.8931 | 4.7407 | 5.4108 | 4.7893 | 4.7975 | 0.8160 | 0.0490 |
+| 20 ms | 4.6015 | 5.5160 | 6.1878 | 4.6423 | 4.6501 | 0.8713 | 0.0683 |
+| 30 ms | 5.3428 | 5.8409 | 6.5138 | 4.5804 | 4.5879 | 0.8962 | 0.0771 |
+| 40 ms | 5.6750 | 5.9849 | 6.6597 | 4.5529 | 4.5604 | 0.9075 | 0.0811 |
+| 45 ms | 5.7651 | 6.0267 | 6.7009 | 4.5455 | 4.5530 | 0.9106 | 0.0822 |
+| 60 ms | 5.8944 | 6.0809 | 6.7560 | 4.5349 | 4.5423 | 0.9151 | 0.0838 |
 
-- After 1.2 ms the mean current of either half moves by up to 11.01% of its value at 1.2 ms.
-- At 40 ms, the end of the large bench's record, either half is within 0.37% of its current at 60 ms.
-- THD and k_dev of the last four periods read 0.8959% and 0.0834% at 60 ms, against 0.6989% and 0.0158% at 1.2 ms.
+- After 1.2 ms the mean current of either half moves by up to 11.27% of its value at 1.2 ms.
+- At 40 ms, the end of the large bench's record, either half is within 0.40% of its current at 60 ms.
+- THD and k_dev of the last four periods read 0.9151% and 0.0838% at 60 ms, against 0.7084% and 0.0126% at 1.2 ms.
 
 ### ff_hot
 
 | End of period | BPQ-VBP (mV) | CPQ-VCP (mV) | CNQ-VCN (mV) | I(VDDO) (uA) | I(VSSO) (uA) | THD (%) | k_dev (%) |
 |---|---|---|---|---|---|---|---|
-| 0, operating point | -0.0011 | -0.0019 | -0.0009 | 5.0716 | 5.0849 | | |
-| 0.2 ms | -0.9568 | -0.7765 | -0.9016 | 5.3241 | 5.2125 | 13.2201 | 5.7859 |
-| 0.6 ms | -0.1249 | 0.5525 | 0.6981 | 5.2551 | 5.2695 | 4.1849 | 1.9350 |
-| 1.2 ms | 0.2970 | 1.3207 | 1.6677 | 5.2156 | 5.2297 | 0.3357 | 0.0117 |
-| 2 ms | 0.7760 | 1.8723 | 2.3278 | 5.1715 | 5.1854 | 0.3413 | 0.0155 |
-| 5 ms | 1.9458 | 2.5630 | 3.0615 | 5.0661 | 5.0794 | 0.3546 | 0.0250 |
-| 10 ms | 2.7400 | 2.8732 | 3.3549 | 4.9960 | 5.0090 | 0.3638 | 0.0317 |
-| 20 ms | 3.0741 | 2.9992 | 3.4746 | 4.9669 | 4.9797 | 0.3677 | 0.0345 |
-| 30 ms | 3.1080 | 3.0123 | 3.4847 | 4.9639 | 4.9767 | 0.3681 | 0.0348 |
-| 40 ms | 3.1115 | 3.0136 | 3.4860 | 4.9636 | 4.9764 | 0.3682 | 0.0348 |
-| 45 ms | 3.1118 | 3.0137 | 3.4861 | 4.9636 | 4.9764 | 0.3682 | 0.0348 |
-| 60 ms | 3.1119 | 3.0138 | 3.4861 | 4.9636 | 4.9764 | 0.3682 | 0.0348 |
+| 0, operating point | -0.0118 | -0.0203 | -0.0095 | 4.7747 | 4.7875 | | |
+| 0.2 ms | -1.0565 | -0.9049 | -1.0052 | 5.0451 | 4.9286 | 13.4447 | 5.9219 |
+| 0.6 ms | -0.1611 | 0.6261 | 0.8220 | 4.9756 | 4.9894 | 4.2640 | 1.9795 |
+| 1.2 ms | 0.2924 | 1.5635 | 1.9786 | 4.9354 | 4.9490 | 0.3639 | 0.0109 |
+| 2 ms | 0.8127 | 2.2470 | 2.7838 | 4.8903 | 4.9035 | 0.3707 | 0.0156 |
+| 5 ms | 2.1195 | 3.1061 | 3.6970 | 4.7796 | 4.7923 | 0.3873 | 0.0277 |
+| 10 ms | 3.0633 | 3.4951 | 4.0690 | 4.7016 | 4.7139 | 0.3995 | 0.0368 |
+| 20 ms | 3.5053 | 3.6690 | 4.2329 | 4.6656 | 4.6777 | 0.4053 | 0.0411 |
+| 30 ms | 3.5594 | 3.6908 | 4.2537 | 4.6612 | 4.6733 | 0.4061 | 0.0417 |
+| 40 ms | 3.5659 | 3.6934 | 4.2561 | 4.6607 | 4.6727 | 0.4061 | 0.0417 |
+| 45 ms | 3.5666 | 3.6936 | 4.2564 | 4.6606 | 4.6727 | 0.4062 | 0.0417 |
+| 60 ms | 3.5669 | 3.6937 | 4.2565 | 4.6606 | 4.6727 | 0.4062 | 0.0417 |
 
-- After 1.2 ms the mean current of either half moves by up to 4.84% of its value at 1.2 ms.
+- After 1.2 ms the mean current of either half moves by up to 5.58% of its value at 1.2 ms.
 - At 40 ms, the end of the large bench's record, either half is within 0.00% of its current at 60 ms.
-- THD and k_dev of the last four periods read 0.3682% and 0.0348% at 60 ms, against 0.3357% and 0.0117% at 1.2 ms.
+- THD and k_dev of the last four periods read 0.4062% and 0.0417% at 60 ms, against 0.3639% and 0.0109% at 1.2 ms.
 
 ## Large bench
 
@@ -117,10 +117,10 @@ Up to 1.2 ms the drift bench is the large bench as first written (a 1.2 ms recor
 
 | Corner | drift, 1.2 ms: THD, k_dev (%) | drift, 40 ms: THD, k_dev (%) | large bench: THD, k_dev (%) | large bench run |
 |---|---|---|---|---|
-| tt | 0.5521, 0.0163 | 0.6401, 0.0577 | 0.6390, 0.0553 | 131 s |
-| ss_hot | 0.4744, 0.0025 | 0.5612, 0.0706 | 0.5593, 0.0670 | 134 s |
-| ss_cold | 0.6989, 0.0158 | 0.8891, 0.0809 | 0.8836, 0.0771 | 127 s |
-| ff_hot | 0.3357, 0.0117 | 0.3682, 0.0348 | 0.3679, 0.0328 | 129 s |
+| tt | 0.5864, 0.0147 | 0.6907, 0.0648 | 0.6892, 0.0622 | 195 s |
+| ss_hot | 0.4961, 0.0056 | 0.5945, 0.0775 | 0.5921, 0.0735 | 200 s |
+| ss_cold | 0.7084, 0.0126 | 0.9075, 0.0811 | 0.9017, 0.0771 | 207 s |
+| ff_hot | 0.3639, 0.0109 | 0.4061, 0.0417 | 0.4058, 0.0396 | 196 s |
 
 ## Failures and errors
 
@@ -130,5 +130,5 @@ None.
 
 | Command | Exit | Wall time |
 |---|---|---|
-| `signoff sim benches/long.toml drift --corner tt,ss_hot,ss_cold,ff_hot --samples 0 -j 2 --out build/work/runs/drift` | 0 | 1027 s |
-| `signoff sim benches/long.toml large --corner tt,ss_hot,ss_cold,ff_hot --samples 0 -j 2 --out build/work/runs/drift_large` | 0 | 263 s |
+| `signoff sim benches/long.toml drift --corner tt,ss_hot,ss_cold,ff_hot --samples 0 -j 2 --out build/work/runs/drift` | 0 | 1399 s |
+| `signoff sim benches/long.toml large --corner tt,ss_hot,ss_cold,ff_hot --samples 0 -j 2 --out build/work/runs/drift_large` | 0 | 405 s |

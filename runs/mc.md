@@ -3,11 +3,11 @@
 | Item | Value |
 |---|---|
 | Command | `make mc` |
-| Circuit | commit f6c718f (Array bodies on VDD and VSS with sources on VDDO and VSSO; coupler top plates on IN), spice/, rtl/, signoff/ and cmult/ as committed |
-| Tree | not clean: `Makefile` (M), `benches/large.sp` (M), `benches/drift.sp` (??), `benches/long.toml` (??), `tools/long_runs.py` (??) |
-| Date | 2026-12-23 09:45 |
-| Wall time | 4.3 min on at most 2 cores |
-| Netlists | schematic |
+| Circuit | commit e92791a (Long runs draw the core first and name the netlists they simulate; a whole run on a fresh clone was made, so its pending row goes), spice/, rtl/, signoff/ and cmult/ as committed |
+| Tree | clean |
+| Date | 2026-12-23 15:21 |
+| Wall time | 4.2 min on at most 2 cores |
+| Netlists | cmult_core extracted from its layout (capacitance only); every other cell schematic |
 
 The zs bench at tt with fixed-seed mismatch samples (seeds 1 to 200), each a whole draw of every device's mismatch.
 
@@ -18,15 +18,15 @@ The zs bench at tt with fixed-seed mismatch samples (seeds 1 to 200), each a who
 | Figure | Value |
 |---|---|
 | samples with figures | 200 of 200 |
-| sigma/mean of k_2k, signoff's k_sigma statistic | 0.01924, met on the schematic (at most 0.04) |
-| k_2k, mean and sample sigma | 21.0766, 0.4054 |
-| k_2k, least and greatest | 20.2492, 22.1958 |
-| pin offset (zs.pin_offset_na), mean | -5.5 nA |
-| pin offset, sample sigma | 197.9 nA |
-| pin offset, least and greatest | -550.1 nA, 487.0 nA |
-| least \|Q\| from 1 to 5 kHz (zs.q_min_band), least over the samples | 12.393 (seed 104) |
-| q_min_band, mean and sample sigma | 13.951, 0.648 |
-| nominal run: k_2k, pin offset, q_min_band | 21.0430, 10.2 nA, 14.037 |
+| sigma/mean of k_2k, signoff's k_sigma statistic | 0.01930, met on the schematic (at most 0.04) |
+| k_2k, mean and sample sigma | 21.2493, 0.4101 |
+| k_2k, least and greatest | 20.0699, 22.4607 |
+| pin offset (zs.pin_offset_na), mean | 21.8 nA |
+| pin offset, sample sigma | 178.8 nA |
+| pin offset, least and greatest | -424.6 nA, 493.6 nA |
+| least \|Q\| from 1 to 5 kHz (zs.q_min_band), least over the samples | 11.925 (seed 1) |
+| q_min_band, mean and sample sigma | 13.493, 0.582 |
+| nominal run: k_2k, pin offset, q_min_band | 21.2200, 10.1 nA, 13.507 |
 
 No row of the specification bounds the pin offset. The architecture's target for it is at most 70 nA sigma at tt (edelweiss-cmult architecture, section Mismatch).
 
@@ -34,10 +34,12 @@ The specification holds the nominal part to at least 10 for the least |Q| from 1
 
 ## Failures and errors
 
-None.
+- `signoff sim` exited with 1.
+- row q_wide, missed on the schematic: 9.75333 (at least 10) at tt
+- row pin_offset_sigma, missed on the schematic: 178.7646 nA (at most 70) at tt, sigma of 200 samples
 
 ## Simulations
 
 | Command | Exit | Wall time |
 |---|---|---|
-| `signoff sim benches/long.toml zs --corner tt --samples 200 -j 2 --out build/work/runs/mc` | 0 | 256 s |
+| `signoff sim benches/long.toml zs --corner tt --samples 200 -j 2 --out build/work/runs/mc` | 1 | 254 s |
