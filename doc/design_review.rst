@@ -143,7 +143,7 @@ Rows marked open are on the pending list.
        at 2 kHz near 18 on the extracted core; exact copies of wider units with a 20 pF C2
        reached 146 nA and broke the wake-up. The input unit stays one array unit.
      - Rows pin_offset_sigma (at most 70 nA, open: 142 nA over 40 samples in the fresh-clone
-       run, 178.8 nA over 200 samples in ``make mc`` on commit e92791a, extracted),
+       run, 178.8 nA over 200 samples in ``make mc`` on commit 4eaacc7, extracted),
        pin_offset_abs (7.99 to 12.85 nA, fresh-clone run), q_band_hot (11.26 at ss_hot,
        fresh-clone run) and t_wake_mismatch (38.8 us to 79.8 us over ten samples, fresh-clone
        run).

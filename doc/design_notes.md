@@ -255,7 +255,7 @@ The wake bench now has that key, and the crossings on the extracted core print t
 Over 200 fixed-seed samples of the zs bench at tt the pin offset was -5.5 nA mean and 198 nA sigma (-550 nA to 487 nA), schematic, record "Mismatch samples of the zs bench" on commit f6c718f.
 That confirmed the 191 nA of the 40-sample sign-off run of that time against the 70 nA target.
 sigma/mean of k_2k was 0.0192 and the least |Q| from 1 to 5 kHz over the samples 12.39.
-On the extracted core with Mp in two fingers the same 200 samples give 21.8 nA mean and 178.8 nA sigma (-425 nA to 494 nA), sigma/mean of k_2k 0.0193 and a least |Q| of 11.93 (the same record, commit e92791a).
+On the extracted core with Mp in two fingers the same 200 samples give 21.8 nA mean and 178.8 nA sigma (-425 nA to 494 nA), sigma/mean of k_2k 0.0193 and a least |Q| of 11.93 (the same record, commit 4eaacc7).
 The row pin_offset_sigma takes the first 40 of those seeds and reads 142 nA, so the 40-sample figure is low by about a fifth against the larger run, and the row stays open on the pending list.
 
 ## Extracted core

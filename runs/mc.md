@@ -3,10 +3,10 @@
 | Item | Value |
 |---|---|
 | Command | `make mc` |
-| Circuit | commit e92791a (Long runs draw the core first and name the netlists they simulate; a whole run on a fresh clone was made, so its pending row goes), spice/, rtl/, signoff/ and cmult/ as committed |
+| Circuit | commit 4eaacc7 (Crossings, mismatch samples and drift re-run on the extracted core; design notes in one order with the extracted figures; review rows C1 to C7 and R10 to R12; README commands for the layout and the long runs), spice/, rtl/, signoff/ and cmult/ as committed |
 | Tree | clean |
-| Date | 2026-12-23 15:21 |
-| Wall time | 4.2 min on at most 2 cores |
+| Date | 2026-12-23 15:56 |
+| Wall time | 5.5 min on at most 2 cores |
 | Netlists | cmult_core extracted from its layout (capacitance only); every other cell schematic |
 
 The zs bench at tt with fixed-seed mismatch samples (seeds 1 to 200), each a whole draw of every device's mismatch.
@@ -28,7 +28,7 @@ The zs bench at tt with fixed-seed mismatch samples (seeds 1 to 200), each a who
 | q_min_band, mean and sample sigma | 13.493, 0.582 |
 | nominal run: k_2k, pin offset, q_min_band | 21.2200, 10.1 nA, 13.507 |
 
-No row of the specification bounds the pin offset. The architecture's target for it is at most 70 nA sigma at tt (edelweiss-cmult architecture, section Mismatch).
+No row of the specification bounds the pin offset. The project's row pin_offset_sigma holds it to the architecture's target of at most 70 nA sigma at tt (edelweiss-cmult architecture, section Mismatch) over the first 40 of these seeds, and this run judges the same row over all of them.
 
 The specification holds the nominal part to at least 10 for the least |Q| from 1 to 5 kHz. Every sample meets that figure too.
 
@@ -42,4 +42,4 @@ The specification holds the nominal part to at least 10 for the least |Q| from 1
 
 | Command | Exit | Wall time |
 |---|---|---|
-| `signoff sim benches/long.toml zs --corner tt --samples 200 -j 2 --out build/work/runs/mc` | 1 | 254 s |
+| `signoff sim benches/long.toml zs --corner tt --samples 200 -j 2 --out build/work/runs/mc` | 1 | 328 s |
