@@ -60,7 +60,7 @@ The table below is from the last whole run. Its transistor rows ran the core (in
 
 <!-- results: written by tools/results_table.py from the sign-off table.md -->
 
-From `signoff run signoff/cmult.toml` (verdict SIGNOFF OPEN) in `.ci/run` on a fresh clone, 2026-12-23, on the circuit of commit 3a42cf8: cmult_core extracted from its layout (capacitance only), cmult_bias, cmult_switch and the sequencer schematic, at tt, ss_cold, ff_hot and ss_hot, 40 mismatch samples for k_sigma and pin_offset_sigma and 10 for t_wake_mismatch. signoff prints "on the schematic" for every row because the bias block and the switch are not drawn yet.
+From `signoff run signoff/cmult.toml` (verdict SIGNOFF OPEN) in `.ci/run` on a fresh clone, 2026-12-23, on the circuit of commit 66125e8: cmult_core extracted from its layout (capacitance only), cmult_bias, cmult_switch and the sequencer schematic, at tt, ss_cold, ff_hot and ss_hot, 40 mismatch samples for k_sigma and pin_offset_sigma and 10 for t_wake_mismatch. signoff prints "on the schematic" for every row because the bias block and the switch are not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,12 +82,13 @@ From `signoff run signoff/cmult.toml` (verdict SIGNOFF OPEN) in `.ci/run` on a f
 | sequencer routed with no DRC violation | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| largest DC error of BPQ, CPQ, CNQ against their bias lines | at most 1 | 0.028301 | mV | ss_hot | 0.017894 | 0.028301 | met on the schematic |
+| largest DC error of BPQ, CPQ, CNQ against their bias lines | at most 1 | 0.028302 | mV | ss_hot | 0.017894 | 0.028302 | met on the schematic |
 | IN against its run-state DC point when PRE is released | at most 0.5 | 0.29635 | mV | ss_cold | 0.05511 | 0.29635 | met on the schematic |
 | array current error 200 us after a 0.4 V, 1 kHz sine at the pin through wake-up, its current peak at PRE release | at most 5 | 0.38656 | % | ss_hot | 0.11335 | 0.38656 | met on the schematic |
 | array currents back within 5% after a 50 mV supply step in the run state | at most 50 | 28.613 | ms | ss_hot | 7.9408 | 28.613 | met on the schematic |
 | mismatch sigma of the DC current at the pin, driven at VDD/2 through 10 kOhm | at most 70 | 142.23 | nA | tt, sigma of 40 samples | 142.23 | 142.23 | missed on the schematic |
 | systematic DC current at the pin, driven at VDD/2 through 10 kOhm, absolute | at most 20 | 12.848 | nA | ff_hot | 7.9944 | 12.848 | met on the schematic |
+| bench reference against 200 nA, sunk at the IREF pin's own voltage | at least -0.5, at most 0.5 | 0.13368 | % | ff_hot | -0.00094158 | 0.13368 | met on the schematic |
 | least \|Q\| from 1 kHz to 5 kHz with margin for the extracted core | at least 10.5 | 11.258 |  | ss_hot | 11.258 | 11.258 | met on the schematic |
 | enable to output-stage quiescent current within 5% of the same instance's settled value, each mismatch sample | at most 150 | 79.81 | us | tt sample 5 | 38.78 | 79.81 | met on the schematic |
 
