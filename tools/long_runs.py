@@ -78,9 +78,8 @@ def header(title, command, started, elapsed):
 
 
 def netlists():
-    """Which cells the runs simulate as extracted from their layout, as signoff/cmult.toml lists them."""
-    config = tomllib.loads((ROOT / "signoff/cmult.toml").read_text())
-    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    """Which cells the runs simulate as extracted from their layout, as the configuration lists them."""
+    drawn = [cell["name"] for cell in load_toml(CONFIG)["cell"] if cell.get("layout")]
     if not drawn:
         return "schematic"
     return f"{', '.join(drawn)} extracted from its layout (capacitance only); every other cell schematic"
@@ -88,9 +87,9 @@ def netlists():
 
 # CONFIGURATION
 def load_toml(path):
-    """Corners, benches and rows of a configuration, with its includes added in."""
+    """Corners, cells, benches and rows of a configuration, with its includes added in."""
     data = tomllib.loads((ROOT / path).read_text())
-    merged = {"corner": [], "bench": [], "spec": []}
+    merged = {"corner": [], "cell": [], "bench": [], "spec": []}
     if "include" in data:
         for key, values in load_toml(data["include"]).items():
             merged[key] += values
@@ -374,7 +373,7 @@ def crossings(command):
         cells = []
         for corner in CROSSING_CORNERS:
             run = runs[corner]
-            status = run.rows.get(row["name"], ("no row printed", ""))[0].replace(" on the schematic", "").replace(" on the extracted core", "")
+            status = run.rows.get(row["name"], ("no row printed", ""))[0].replace(" on the schematic", "")
             value = run.figures.get((bench, corner), {}).get(name)
             cells.append(("" if value is None else f"{value:.4g}, ") + status)
         limit = limit_text(row) + (" (stretch)" if row.get("stretch") else "")
