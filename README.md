@@ -111,8 +111,8 @@ The mirror units stand in common-centroid columns with the input unit in the cen
 
 ## Changes from the plan
 
-- Every mirror unit runs at 250 nA and the array at 5 uA, from the 200 nA reference through a 5:4 mirror. In a schematic run of the core alone at 200 nA, with ideal bias-line stand-ins, the least |Q| at ss_hot was 9.6, because the kit's pfet_01v8 reaches only about 19 /V of gm/ID. Quiescent power stays near 11 uW against 18 uW.
-- The pseudo-resistors are NMOS devices in isolated p-wells on their bias lines, gate-biased from replicas that carry copies of a 6 nA current from the bias block. At the operating point of the zs bench the BPQ pseudo-resistor is 2.0 nS (ss_hot) to 4.8 nS (ff_hot) and the other two 0.9 to 2.1 nS, where a zero-VGS device ranged from 1e-20 S to 1e-13 S. The BPQ corner is then 29 Hz to 67 Hz, above the plan's 50 Hz at ff_hot, which the Q rows absorb.
+- Every mirror unit runs at 250 nA and the array at 5 uA, from the 200 nA reference through a 5:4 mirror. In a schematic run of the core alone at 200 nA, with ideal bias-line stand-ins, the least |Q| at ss_hot was 9.6, because the kit's pfet_01v8 reaches only about 19 /V of gm/ID. Quiescent power is 10.2 uW at tt against 18 uW (p_quiescent in the results table).
+- The pseudo-resistors are NMOS devices in isolated p-wells on their bias lines, gate-biased from replicas that carry copies of a 6 nA current from the bias block. At the operating point of the zs bench, in schematic runs made while designing before the core was drawn, the BPQ pseudo-resistor was 2.0 nS (ss_hot) to 4.8 nS (ff_hot) and the other two 0.9 to 2.1 nS, where a zero-VGS device ranged from 1e-20 S to 1e-13 S. The BPQ corner is then 29 Hz to 67 Hz, above the plan's 50 Hz at ff_hot, which the Q rows absorb.
 - BOOST is split. The bias-line branches (BOOSTL) end at the first falling edge as planned, and the IN replica (BOOST) ends half a period after PRE is released, not before it.
 - The sequencer has four flops that alternate between the two clock edges, so no stage samples data that changes on its own edge.
 
