@@ -40,3 +40,17 @@ Vclk src 0 pwl(0 0 5u 0
 + {5u + 4*period + period/2 + 0.0n} {vdd*1.0} {5u + 4*period + period/2 + 0.5n} {vdd*0.9} {5u + 4*period + period/2 + 1.0n} {vdd*0.8} {5u + 4*period + period/2 + 1.5n} {vdd*0.7} {5u + 4*period + period/2 + 2.0n} {vdd*0.6} {5u + 4*period + period/2 + 2.5n} {vdd*0.5} {5u + 4*period + period/2 + 3.0n} {vdd*0.4} {5u + 4*period + period/2 + 3.5n} {vdd*0.3} {5u + 4*period + period/2 + 4.0n} {vdd*0.2} {5u + 4*period + period/2 + 4.5n} {vdd*0.1} {5u + 4*period + period/2 + 5.0n} {vdd*0.0})
 Rsource src OUT 1k
 .ends bench_clock_burst
+
+* 500 HZ LOW-PASS RESISTOR
+* 758 kOhm of res_xhigh_po against 420 pF, as eight 94.7 kOhm segments of 1.41 um width that
+* the datasheet's filter draws in series. The body tracks to its nominal within the heads' 0.1%.
+.subckt lowpass_500 IN OUT SUB
+XR1 IN n1 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+XR2 n1 n2 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+XR3 n2 n3 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+XR4 n3 n4 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+XR5 n4 n5 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+XR6 n5 n6 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+XR7 n6 n7 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+XR8 n7 OUT SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+.ends lowpass_500

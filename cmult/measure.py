@@ -7,6 +7,7 @@ is missing, malformed or does not allow the figure to be taken.
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -383,33 +384,191 @@ def function_figures(tran, frequency, periods):
     return {"k_tran": capacitance(ipin, vpin, frequency) / capacitance(irep, vrep, frequency)}
 
 
+# NOISE BENCH
+BOLTZMANN = 1.380649e-23
+FILTER_CORNER = 500.0
+FILTER_WAKE_BAND = 1e-3
+DENSITY_POINTS = (10.0, 100.0, 1e3, 10e3, 100e3)
+
+
+def thermal_density(temperature):
+    """4kT in W/Hz at a temperature in C."""
+    return 4 * BOLTZMANN * (temperature + 273.15)
+
+
+def integrate(frequency, power):
+    """Integral of a power density over frequency, trapezoids on the sweep's own points."""
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not increasing")
+    return float(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2))
+
+
+def density_at(frequency, density, at):
+    """Noise density at `at`, linear in log-log between the two nearest points."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the noise sweep")
+    return math.exp(np.interp(math.log(at), np.log(frequency), np.log(density)))
+
+
+def noise_ratio(probe, output, source, temperature):
+    """Noise power of a node over 4kT Re(Z) of the same node, at the probe's lowest frequency.
+
+    The probe is a noise run whose input is a current source into the node, so output over input
+    density is |Z|. Far below the QFG corner the node's phase is under 2 degrees and |Z| stands
+    for Re(Z). A node held by a resistor in equilibrium gives 1.
+    """
+    out, into = need(probe, output, source)
+    if into[0] <= 0:
+        raise MeasureError(f"{source}: no input-referred noise")
+    return float(out[0] * into[0] / thermal_density(temperature))
+
+
+def noise_figures(pin, probes, temperature):
+    """Current noise density at the pin, its integral through the 500 Hz filter, and the pseudo-resistor check."""
+    frequency = pin["scale"].real
+    (density,) = need(pin, "in_density")
+    if np.any(density <= 0):
+        raise MeasureError("in_density: not positive")
+    figures = {f"in_{label}_pa": 1e12 * density_at(frequency, density, at)
+               for label, at in zip(("10", "100", "1k", "10k", "100k"), DENSITY_POINTS)}
+    weight = 1 / (1 + (frequency / FILTER_CORNER) ** 2)
+    figures["in_filter_na"] = 1e9 * math.sqrt(integrate(frequency, density ** 2 * weight))
+
+    ratios = {node: noise_ratio(probe, f"{node}_out", f"{node}_in", temperature) for node, probe in probes.items()}
+    for node, ratio in ratios.items():
+        figures[f"{node}_noise_ratio"] = ratio
+    figures["pseudo_noise_ratio"] = min(ratios.values())
+    return figures
+
+
+# FILTER BENCH
+def filter_contributions(summary, instance):
+    """Integrated output noise, in V, of every device of `instance` that the noise summary lists."""
+    total = 0.0
+    found = 0
+    for line in summary.splitlines():
+        match = re.match(r"^onoise_total_\w*?\.?(\S+?) = (\S+)$", line.strip())
+        if not match or f".{instance}." not in f".{match[1]}" or match[1].endswith(("_thermal", "_1overf")):
+            continue
+        total += float(match[2]) ** 2
+        found += 1
+    return math.sqrt(total), found
+
+
+def filter_figures(op, ac, noise, summary, temperature):
+    """Corner frequency, offset, resistor operating point and output noise of the 500 Hz low-pass."""
+    vdrv, vpin, idrv = (float(value[0]) for value in need(op, "vdrv", "vpin", "idrv"))
+    if idrv == 0:
+        raise MeasureError("no current in the filter resistor")
+    resistance = (vdrv - vpin) / idrv
+    # A false operating point of res_xhigh_po puts its inner nodes at hundreds of volts.
+    string = [float(values[0]) for name, values in op.items() if name.startswith("xfilter.")]
+    if not string:
+        raise MeasureError("no inner node of the filter resistor")
+    highest = max(abs(value) for value in string + [vdrv, vpin])
+
+    frequency = ac["scale"].real
+    response = np.abs(need(ac, "vpin")[0] / need(ac, "vdrv")[0])
+    level = response[0] / math.sqrt(2)
+    below = np.nonzero(response < level)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError("the response never falls 3 dB within the sweep")
+    i = below[0]
+    fraction = (response[i - 1] - level) / (response[i - 1] - response[i])
+    corner = math.exp(math.log(frequency[i - 1]) + fraction * math.log(frequency[i] / frequency[i - 1]))
+
+    noise_frequency = noise["scale"].real
+    (density,) = need(noise, "vn")
+    simulated = math.sqrt(integrate(noise_frequency, density ** 2))
+    # The body of res_xhigh_po is a behavioural resistor, which .noise leaves silent. Its thermal
+    # noise is added here from the resistance at the operating point and the filter's own response.
+    gain = np.interp(np.log(noise_frequency), np.log(frequency), response)
+    resistor = math.sqrt(thermal_density(temperature) * resistance * integrate(noise_frequency, gain ** 2))
+    listed, count = filter_contributions(summary, "xfilter")
+    if count == 0:
+        raise MeasureError("the noise summary lists no device of the filter resistor")
+
+    return {
+        "f_3db_hz": corner,
+        "r_op_kohm": 1e-3 * resistance,
+        "string_max_v": highest,
+        "out_offset_mv": 1e3 * (vpin - vdrv),
+        "noise_sim_uv": 1e6 * simulated,
+        "noise_resistor_uv": 1e6 * resistor,
+        "noise_total_uv": 1e6 * math.sqrt(simulated ** 2 + resistor ** 2),
+        "poly_noise_ratio": listed / resistor,
+    }
+
+
+def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND):
+    """Largest move of the filter output after EN, and the time until it stays within `band` of its settled value."""
+    time = tran["scale"]
+    enable, vpin = need(tran, "ven", "vpin")
+    settled = float(need(reference, "vpin")[0][0])
+    level = (float(np.max(enable)) + float(np.min(enable))) / 2
+    start = crossing(time, enable, level, rising=True)
+    after = time >= start
+    deviation = vpin[after] - settled
+    worst = int(np.argmax(np.abs(deviation)))
+    outside = np.abs(deviation) > band
+    if outside[-1]:
+        raise MeasureError(f"output ends {1e3 * deviation[-1]:+.2f} mV from its settled value")
+    last = np.nonzero(outside)[0]
+    if len(last) == 0:
+        settle = 0.0
+    else:
+        # interpolate the last exit from the band
+        i = last[-1]
+        times = time[after]
+        edge = math.copysign(band, deviation[i])
+        settle = times[i] + (edge - deviation[i]) * (times[i + 1] - times[i]) / (deviation[i + 1] - deviation[i]) - start
+    return {
+        "pin_excursion_mv": 1e3 * float(deviation[worst]),
+        "t_settle_us": 1e6 * settle,
+    }
+
+
 # COMMAND LINE
 def run(bench, folder, args):
     folder = Path(folder)
-    if bench == "zs":
-        return zs_figures(read_wrdata(folder / "zs_ac.dat"), read_wrdata(folder / "zs_op.dat"))
-    if bench == "large":
-        return large_figures(read_wrdata(folder / "large_ac.dat"), read_wrdata(folder / "large_tran.dat"), args.frequency, args.periods)
-    if bench == "power":
-        return power_figures(read_wrdata(folder / "power_tran.dat"), args.vdd, args.start, args.periods, args.clock)
-    if bench == "pd":
-        return pd_figures(read_wrdata(folder / "pd_tran.dat"), args.start, args.periods, args.clock)
-    if bench == "wake":
-        return wake_figures(read_wrdata(folder / "wake_tran.dat"), read_wrdata(folder / "wake_ref.dat"), args.vdd)
-    if bench == "wake_mc":
-        return wake_mc_figures(read_wrdata(folder / "wake_mc_tran.dat"), args.vdd)
-    if bench == "wake_live":
-        return wake_live_figures(read_wrdata(folder / "wake_live.dat"), read_wrdata(folder / "wake_ref.dat"), args.window)
-    if bench == "supply":
-        return supply_figures(read_wrdata(folder / "supply_tran.dat"), read_wrdata(folder / "supply_ref.dat"), args.start)
-    if bench == "function":
-        return function_figures(read_wrdata(folder / "function_tran.dat"), args.frequency, args.periods)
-    raise MeasureError(f"unknown bench {bench}")
+    if bench not in BENCHES:
+        raise MeasureError(f"unknown bench {bench}")
+    return BENCHES[bench](folder, args)
+
+
+BENCHES = {
+    "zs": lambda folder, args: zs_figures(read_wrdata(folder / "zs_ac.dat"), read_wrdata(folder / "zs_op.dat")),
+    "large": lambda folder, args: large_figures(read_wrdata(folder / "large_ac.dat"), read_wrdata(folder / "large_tran.dat"),
+                                                args.frequency, args.periods),
+    "power": lambda folder, args: power_figures(read_wrdata(folder / "power_tran.dat"), args.vdd, args.start, args.periods, args.clock),
+    "pd": lambda folder, args: pd_figures(read_wrdata(folder / "pd_tran.dat"), args.start, args.periods, args.clock),
+    "wake": lambda folder, args: wake_figures(read_wrdata(folder / "wake_tran.dat"), read_wrdata(folder / "wake_ref.dat"), args.vdd),
+    "wake_mc": lambda folder, args: wake_mc_figures(read_wrdata(folder / "wake_mc_tran.dat"), args.vdd),
+    "wake_live": lambda folder, args: wake_live_figures(read_wrdata(folder / "wake_live.dat"), read_wrdata(folder / "wake_ref.dat"),
+                                                        args.window),
+    "supply": lambda folder, args: supply_figures(read_wrdata(folder / "supply_tran.dat"), read_wrdata(folder / "supply_ref.dat"),
+                                                  args.start),
+    "function": lambda folder, args: function_figures(read_wrdata(folder / "function_tran.dat"), args.frequency, args.periods),
+    "noise": lambda folder, args: noise_figures(read_wrdata(folder / "noise_pin.dat"),
+                                                {node: read_wrdata(folder / f"noise_{node}.dat") for node in ("bpq", "cpq", "cnq")},
+                                                args.temp),
+    "filter_wake": lambda folder, args: filter_wake_figures(read_wrdata(folder / "filter_wake_tran.dat"),
+                                                            read_wrdata(folder / "filter_wake_ref.dat")),
+    "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_ac.dat"),
+                                                  read_wrdata(folder / "filter_noise.dat"), read_text(folder / "filter_noise_sum.txt"),
+                                                  args.temp),
+}
+
+
+def read_text(path):
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    return path.read_text()
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of one bench run.")
-    parser.add_argument("bench", choices=("zs", "large", "power", "pd", "wake", "wake_mc", "wake_live", "supply", "function"))
+    parser.add_argument("bench", choices=tuple(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--frequency", type=float, default=5e3)
     parser.add_argument("--periods", type=int, default=4)
@@ -417,9 +576,12 @@ def main(argv=None):
     parser.add_argument("--clock", type=float, default=32768.0)
     parser.add_argument("--window", type=float, default=100e-6)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
     args = parser.parse_args(argv)
     if args.bench in ("power", "wake", "wake_mc") and not math.isfinite(args.vdd):
         parser.error("needs --vdd or SIGNOFF_VDD")
+    if args.bench in ("noise", "filter") and not math.isfinite(args.temp):
+        parser.error("needs --temp or SIGNOFF_TEMP")
 
     try:
         figures = run(args.bench, args.dir, args)

@@ -4,6 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from cmult import measure
@@ -25,7 +26,7 @@ def simulate(tmp_path, case, **params):
 
 
 def args(**values):
-    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8, window=100e-6)
+    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8, window=100e-6, temp=27.0)
     defaults.update(values)
     return type("Args", (), defaults)
 
@@ -228,6 +229,106 @@ def test_function_k_of_ideal_capacitor(tmp_path):
 def test_function_k_scales_with_load(tmp_path):
     folder = simulate(tmp_path, "function_network.sp", ceq="210p")
     assert measure.run("function", folder, args(frequency=2e3, periods=2))["k_tran"] == pytest.approx(10.5, rel=1e-3)
+
+
+# NOISE
+def thermal_current(resistance, temperature=27):
+    return math.sqrt(4 * 1.380649e-23 * (temperature + 273.15) / resistance)
+
+
+def test_noise_of_resistor_at_the_pin(tmp_path):
+    figures = measure.run("noise", simulate(tmp_path, "noise_network.sp"), args(temp=27))
+    density = thermal_current(1e6)
+    band = math.sqrt(500 * (math.atan(100e3 / 500) - math.atan(10 / 500)))
+    for name in ("in_10_pa", "in_1k_pa", "in_100k_pa"):
+        assert figures[name] == pytest.approx(1e12 * density, rel=1e-3)
+    assert figures["in_filter_na"] == pytest.approx(1e9 * density * band, rel=1e-2)
+    for name in ("bpq_noise_ratio", "cpq_noise_ratio", "cnq_noise_ratio", "pseudo_noise_ratio"):
+        assert figures[name] == pytest.approx(1, rel=1e-3)
+
+
+def test_noise_density_scales_with_resistance(tmp_path):
+    figures = measure.run("noise", simulate(tmp_path, "noise_network.sp", rpin="4meg"), args(temp=27))
+    assert figures["in_1k_pa"] == pytest.approx(1e12 * thermal_current(4e6), rel=1e-3)
+
+
+def probe(ratio, temperature=27):
+    """A noise run of a node whose noise power is `ratio` times 4kT Re(Z), with Z = 100 MOhm."""
+    impedance = 1e8
+    out = math.sqrt(ratio * 4 * 1.380649e-23 * (temperature + 273.15) * impedance)
+    return {"scale": np.array([0.1, 1.0]), "out": np.array([out, out]), "in": np.array([out / impedance] * 2)}
+
+
+@pytest.mark.parametrize("ratios", [(0.5, 0.9, 0.8), (0.9, 0.8, 0.5)])
+def test_noise_takes_the_quietest_node(ratios):
+    pin = {"scale": np.array([10.0, 1e5]), "in_density": np.array([1e-12, 1e-12])}
+    probes = {}
+    for node, ratio in zip(("bpq", "cpq", "cnq"), ratios):
+        data = probe(ratio)
+        probes[node] = {"scale": data["scale"], f"{node}_out": data["out"], f"{node}_in": data["in"]}
+    figures = measure.noise_figures(pin, probes, 27)
+    assert figures["pseudo_noise_ratio"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["bpq_noise_ratio"] == pytest.approx(ratios[0], rel=1e-6)
+
+
+def test_noise_needs_a_temperature(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(SystemExit):
+        measure.main(["noise", "--dir", str(tmp_path)])
+
+
+# FILTER
+def test_filter_of_ideal_network(tmp_path):
+    figures = measure.run("filter", simulate(tmp_path, "filter_network.sp"), args(temp=27))
+    assert figures["f_3db_hz"] == pytest.approx(500, rel=2e-3)
+    assert figures["r_op_kohm"] == pytest.approx(1000, rel=1e-4)
+    assert figures["out_offset_mv"] == pytest.approx(-10, rel=1e-4)
+    # kT/C over the sweep, and the simulated resistor counted once by the simulator and once by hand
+    assert figures["noise_sim_uv"] == pytest.approx(1e6 * math.sqrt(1.380649e-23 * 300.15 / 318.31e-12), rel=2e-2)
+    assert figures["noise_resistor_uv"] == pytest.approx(figures["noise_sim_uv"], rel=1e-3)
+    assert figures["noise_total_uv"] == pytest.approx(math.sqrt(2) * figures["noise_sim_uv"], rel=1e-3)
+    assert figures["poly_noise_ratio"] == pytest.approx(1, rel=1e-2)
+
+
+def test_filter_corner_and_offset_sign(tmp_path):
+    figures = measure.run("filter", simulate(tmp_path, "filter_network.sp", r="2meg", ioff="-10n"), args(temp=27))
+    assert figures["f_3db_hz"] == pytest.approx(250, rel=2e-3)
+    assert figures["out_offset_mv"] == pytest.approx(20, rel=1e-4)
+
+
+def test_filter_without_resistor_noise_listed_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_network.sp")
+    summary = folder / "filter_noise_sum.txt"
+    summary.write_text("\n".join(line for line in summary.read_text().splitlines() if "xfilter" not in line) + "\n")
+    with pytest.raises(measure.MeasureError, match="lists no device"):
+        measure.run("filter", folder, args(temp=27))
+
+
+def test_filter_missing_summary_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_network.sp")
+    (folder / "filter_noise_sum.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.run("filter", folder, args(temp=27))
+
+
+def kicked_rc(kick, band=1e-3, tau=318.31e-6, resistance=1e6, width=10e-6, delay=10e-6):
+    """Peak of the output after the pulse, and the time from EN until it stays within band."""
+    peak = kick * resistance * (1 - math.exp(-width / tau))
+    return peak, delay + width + tau * math.log(abs(peak) / band)
+
+
+@pytest.mark.parametrize("kick", ["3u", "-1.5u"])
+def test_filter_wake_of_kicked_rc(tmp_path, kick):
+    figures = measure.run("filter_wake", simulate(tmp_path, "filter_wake_network.sp", kick=kick), args())
+    peak, settle = kicked_rc(float(kick[:-1]) * 1e-6)
+    assert figures["pin_excursion_mv"] == pytest.approx(1e3 * peak, rel=1e-2)
+    assert figures["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
+
+
+def test_filter_wake_unsettled_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_network.sp", kick="1m")
+    with pytest.raises(measure.MeasureError, match="ends"):
+        measure.run("filter_wake", folder, args())
 
 
 # BROKEN INPUTS

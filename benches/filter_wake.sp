@@ -1,0 +1,62 @@
+cmult wake-up as the capacitor of the 500 Hz low-pass
+.include $ROOT/spice/cmult.spice
+.include $ROOT/spice/cmult_top.spice
+.include $ROOT/benches/parts.spice
+.param period=30.517578u
+.param t_en={5u + period + 0.5u}
+
+* SUPPLIES AND REFERENCE
+Vvdd vdd 0 {vdd}
+Vvddo vddo 0 {vdd}
+Vvsso vsso 0 0
+Xiref iref 0 bench_iref
+
+* CONTROLS
+* EN rises 0.5 us after a rising CLK edge, as in the wake bench, and the clock stops low after
+* five periods.
+Xclock clk bench_clock_burst
+Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
+Rrst rst_src rst_n 1k
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 5n} {vdd})
+Ren en_src en 1k
+
+* DEVICE AND FILTER
+Xtop vdd 0 vddo vsso pin iref en rst_n clk cmult_top
+Vdrv drv 0 {vdd/2}
+Xfilter drv pin 0 lowpass_500
+
+* RUN-STATE REFERENCE
+* A second macro with its own filter, held in the run state, gives the settled output.
+Vvdd2 vdd2 0 {vdd}
+Vvddo2 vddo2 0 {vdd}
+Vvsso2 vsso2 0 0
+Xiref2 iref2 0 bench_iref
+Xsettled vdd2 0 vddo2 vsso2 pin2 iref2 0 vdd2 0 vdd2 0 vdd2 0 vdd2 cmult
+Vdrv2 drv2 0 {vdd/2}
+Xfilter2 drv2 pin2 0 lowpass_500
+
+* STEP LIMIT WHILE THE CLOCK RUNS
+* As in the wake_mc bench, a 3 MHz sine on an unconnected RC holds the step near 50 ns until
+* 200 us, after the sequence has ended.
+Btick tick 0 v = (time < 200u) ? sin(2 * pi * 3meg * time) : 0
+Rtick tick tick_rc 1k
+Ctick tick_rc 0 1p
+
+.option trtol=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(en) v(pin) v(pin2) v(drv2)
+op
+let vpin = v(pin2)
+let vdrv = v(drv2)
+wrdata filter_wake_ref.dat vpin vdrv
+
+tran 0.1u 3m 0 5u
+let ven = v(en)
+let vpin = v(pin)
+wrdata filter_wake_tran.dat ven vpin
+.endc
+.end
