@@ -53,6 +53,10 @@ BOOSTL drives VBP from 15 units at the unit's current density, and BOOST drives 
 BOOSTL ends first so that the gates are released at the line's own level.
 BOOST outlasts PRE so that a signal already at PIN cannot move IN much while the gates are released.
 
+The RTL is checked in Icarus against an event model of this table (benches/cmult_seq_tb.sv, run by `signoff sim signoff/cmult.toml seq_rtl`), with EN rising at swept clock phases, EN glitches, EN falling and RST_N asserted at every step of the sequence, clock duties of 40%, 50% and 60%, and a reset test that counts unknown outputs.
+Inputs are never changed in the same picosecond as a clock edge, where an RTL simulation shows only its own event order.
+A clock that stops during the wake-up holds every output where it is, so BOOST stays on after PRE is released until the clock runs again or EN falls, which is why CLK must run whenever EN is high.
+
 ## Results
 
 Every row of the specification is judged by `signoff`, at the corners of the locked limits.
