@@ -41,10 +41,11 @@ doc/plots/core_layout.png: build/layout/cmult_core.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@
 
 # PLOTS AND RECORDED RUNS
-# plots reads the zs runs of the last sign-off run.
+# plots reads the zs and model runs of the last sign-off run.
 plots:
 	$(PYTHON) tools/gmid.py --out build/gmid --plot doc/plots/gmid.png
 	$(PYTHON) tools/plot_zs.py build/signoff/cmult/spec/zs doc/plots/zs.png
+	$(PYTHON) tools/plot_model.py build/signoff/cmult/spec/model doc/plots/zs_model.png
 
 gmin:
 	$(PYTHON) tools/zs_gmin.py --corner tt --corner ss_cold --gmin 1e-15 --gmin 1e-16

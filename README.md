@@ -146,6 +146,7 @@ The project needs these tools on the machine:
 | rtl/ | the sequencer in SystemVerilog and its Yosys script |
 | benches/ | ngspice decks, one a bench, with the bench reference and clock in parts.spice |
 | cmult/measure.py | the figures of every bench, run as each bench's post script |
+| model/ | the Zs(s) model, whose parameters come from block runs, run as the model bench |
 | tests/ | tests of the measurement code on ideal networks simulated in ngspice (decks in tests/cases) |
 | tools/ | gm/ID tables, the sequencer netlist converter, plots, the gmin run, the long runs and the README table |
 | layout/ | layout/core.py, which draws cmult_core with gdstk |
