@@ -65,9 +65,9 @@ test: unit signoff
 # LONG RUNS
 # Outside CI. Each target writes its record under runs/, failures too, and runs at most two
 # simulations at a time, on the extracted core that the layout target draws.
-.PHONY: drift crossings mc
+.PHONY: drift crossings mc compliance
 
-drift crossings mc: seq layout
+drift crossings mc compliance: seq layout
 	$(PYTHON) tools/long_runs.py $@ --command "make $@"
 
 clean:

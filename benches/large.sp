@@ -15,7 +15,9 @@ Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd cmult
 
 * PIN DRIVER
 * 0.41 V at the source leaves at least 0.4 V peak at the pin behind 10 kOhm at every corner.
-Vsrc src 0 dc {vdd/2} ac 1 sin({vdd/2} 0.41 5k)
+* pin_dc moves the pin off half the supply for the compliance sweep of the long runs.
+.param pin_dc=0
+Vsrc src 0 dc {vdd/2 + pin_dc} ac 1 sin({vdd/2 + pin_dc} 0.41 5k)
 Rdrv src pin 10k
 
 * CBASE REPLICA

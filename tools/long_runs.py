@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Runs the long benches outside CI through signoff sim and writes their records under runs/.
 
-    python3 tools/long_runs.py drift|crossings|mc --command "make drift"
+    python3 tools/long_runs.py drift|crossings|mc|compliance --command "make drift"
 """
 import argparse
 import csv
@@ -34,6 +34,10 @@ CROSSING_CORNERS = ("sf_hot", "sf_cold", "fs_hot", "fs_cold", "ff_hot_1v62", "ss
 CROSSING_BENCHES = ("zs", "pd", "wake")
 
 MC_SAMPLES = 200
+FILTER_WAKE_SAMPLES = 40
+
+COMPLIANCE_CORNERS = ("ss_cold", "ss_hot", "ff_hot_1v62")
+COMPLIANCE_OFFSETS = (-0.25, -0.2, -0.15, -0.1, 0.0, 0.1, 0.15, 0.2, 0.25)
 
 
 # PROVENANCE
@@ -124,10 +128,12 @@ def limit_text(row):
 class Run:
     """One signoff sim call, its output kept as printed."""
 
-    def __init__(self, benches, corners, out, samples=0):
+    def __init__(self, benches, corners, out, samples=0, at=None):
         self.out = WORK / out
         self.command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
                         "--samples", str(samples), "-j", str(JOBS), "--out", str(self.out)]
+        if at:
+            self.command += ["--at", at]
         started = time.monotonic()
         result = subprocess.run(self.command, cwd=ROOT, capture_output=True, text=True)
         self.elapsed = time.monotonic() - started
@@ -138,7 +144,8 @@ class Run:
 
         self.figures, self.errors, self.rows = {}, {}, {}
         for line in self.output.splitlines():
-            bench = re.match(r"^(\w+) (\w+): (.*)$", line)
+            # a run under --at names its parameters after the corner, as in "large ss_cold pin_dc=0.1"
+            bench = re.match(r"^(\w+) (\w+(?: \w+=[-0-9.eE+]+)*): (.*)$", line)
             row = re.match(r"^row (\w+), ([^:]+): (.*)$", line)
             if row:
                 self.rows[row[1]] = (row[2], row[3])
@@ -167,7 +174,7 @@ def failure_lines(run, label=None):
         if not status.startswith("met"):
             lines.append(f"- {prefix}row {name}, {status}: {rest}")
     unknown = [line for line in run.output.splitlines()
-               if not re.match(r"^(\w+ \w+( mismatch)?: |row \w+, |Not a sign-off)", line)]
+               if not re.match(r"^(\w+ \w+( \w+=[-0-9.eE+]+)*( mismatch)?: |row \w+, |Not a sign-off)", line)]
     lines += [f"- {prefix}signoff printed: {line}" for line in unknown]
     return lines
 
@@ -415,7 +422,8 @@ def crossings(command):
 # MONTE CARLO
 def mc(command):
     started = datetime.datetime.now()
-    run = Run(["zs"], ["tt"], "mc", samples=MC_SAMPLES)
+    run = Run(["zs", "filter"], ["tt"], "mc", samples=MC_SAMPLES)
+    wake = Run(["filter_wake"], ["tt"], "mc_filter_wake", samples=FILTER_WAKE_SAMPLES)
 
     samples, errors = {}, []
     for index in range(1, MC_SAMPLES + 1):
@@ -468,9 +476,67 @@ def mc(command):
         ]
     else:
         body += ["No sample gave its figures.", ""]
-    body += ["## Failures and errors", ""] + ((failure_lines(run) + errors) or ["None."]) + [""]
-    body += commands_section([run])
-    write_record("mc.md", "Mismatch samples of the zs bench", command, started, body)
+    body += filter_section(run, wake)
+    filter_errors = [f"- {line}" for line in sample_errors(run, "filter", MC_SAMPLES, ("out_offset_mv",))
+                     + sample_errors(wake, "filter_wake", FILTER_WAKE_SAMPLES, ("pin_excursion_mv", "t_settle_us"))]
+    body += ["## Failures and errors", ""] + ((failure_lines(run) + failure_lines(wake) + errors + filter_errors) or ["None."]) + [""]
+    body += commands_section([run, wake])
+    write_record("mc.md", "Mismatch samples of the zs bench and the datasheet filter", command, started, body)
+
+
+def sample_figures(run, bench, count, names):
+    """Figures of each mismatch sample of one bench, read from its post script's log."""
+    samples = {}
+    for index in range(1, count + 1):
+        log = run.folder(bench, f"tt_sample_{index}") / "post.log"
+        try:
+            figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
+        except (OSError, ValueError):
+            continue
+        if all(name in figures for name in names):
+            samples[index] = figures
+    return samples
+
+
+def sample_errors(run, bench, count, names):
+    found = sample_figures(run, bench, count, names)
+    return [f"{bench} sample {index}: no figures" for index in range(1, count + 1) if index not in found]
+
+
+def filter_section(run, wake):
+    """Output offset and wake-up of the datasheet's 500 Hz low-pass over the mismatch samples."""
+    lines = ["## Datasheet filter", "",
+             "The filter bench (758 kOhm of res_xhigh_po against this Ceq, driven at half the supply) over the same "
+             f"seeds, and the filter_wake bench over the first {FILTER_WAKE_SAMPLES}. The output offset is the filter "
+             "output against its driver at the operating point.", ""]
+    offsets = sample_figures(run, "filter", MC_SAMPLES, ("out_offset_mv",))
+    wakes = sample_figures(wake, "filter_wake", FILTER_WAKE_SAMPLES, ("pin_excursion_mv", "t_settle_us"))
+    lines += ["| Figure | Value |", "|---|---|"]
+    if offsets:
+        offset = np.array([s["out_offset_mv"] for s in offsets.values()])
+        resistance = np.array([s["r_op_kohm"] for s in offsets.values() if "r_op_kohm" in s])
+        lines += [
+            f"| samples with figures, filter | {len(offsets)} of {MC_SAMPLES} |",
+            f"| output offset, mean and sample sigma | {offset.mean():.2f} mV, {offset.std(ddof=1):.2f} mV |",
+            f"| output offset, least and greatest | {offset.min():.2f} mV, {offset.max():.2f} mV |",
+        ]
+        if len(resistance):
+            lines.append(f"| resistance at the operating point, mean and sample sigma | {resistance.mean():.1f} kOhm, "
+                         f"{resistance.std(ddof=1):.2f} kOhm |")
+    else:
+        lines.append("| filter | no sample gave its figures |")
+    if wakes:
+        excursion = np.array([s["pin_excursion_mv"] for s in wakes.values()])
+        settle = np.array([s["t_settle_us"] for s in wakes.values()])
+        lines += [
+            f"| samples with figures, filter_wake | {len(wakes)} of {FILTER_WAKE_SAMPLES} |",
+            f"| largest output move after EN, least and greatest | {excursion.min():.1f} mV, {excursion.max():.1f} mV |",
+            f"| time until the output stays within 1 mV of its settled value, mean and greatest | {settle.mean():.0f} us, "
+            f"{settle.max():.0f} us |",
+        ]
+    else:
+        lines.append("| filter_wake | no sample gave its figures |")
+    return lines + [""]
 
 
 def csv_rows(run):
@@ -479,6 +545,59 @@ def csv_rows(run):
         return []
     with path.open() as handle:
         return [row for row in csv.reader(handle)][1:]
+
+
+# PIN COMPLIANCE
+def compliance(command):
+    started = datetime.datetime.now()
+    at = "pin_dc=" + ",".join(f"{offset:g}" for offset in COMPLIANCE_OFFSETS)
+    run = Run(["large"], COMPLIANCE_CORNERS, "compliance", at=at)
+    rows = {row["name"]: row for row in load_toml(CONFIG)["spec"]}
+    thd_max, k_dev_max = rows["thd"]["max"], rows["k_large"]["max"]
+
+    table = ["| Pin offset (V) | " + " | ".join(f"{corner}: THD (%), k_dev (%)" for corner in COMPLIANCE_CORNERS) + " |",
+             "|---|" + "---|" * len(COMPLIANCE_CORNERS)]
+    meets = {}
+    for offset in COMPLIANCE_OFFSETS:
+        cells = []
+        for corner in COMPLIANCE_CORNERS:
+            figures = run.figures.get(("large", f"{corner} pin_dc={offset:g}"))
+            if figures is None:
+                cells.append("failed")
+                meets[(offset, corner)] = False
+                continue
+            good = figures["thd_pct"] <= thd_max and figures["k_dev_pct"] <= k_dev_max
+            meets[(offset, corner)] = good
+            cells.append(f"{figures['thd_pct']:.3f}, {figures['k_dev_pct']:.3f}" + ("" if good else ", missed"))
+        table.append(f"| {offset:+g} | " + " | ".join(cells) + " |")
+
+    def reach(sign):
+        """Largest offset of one sign up to which every step meets both rows at every corner."""
+        reached = 0.0
+        for offset in sorted((o for o in COMPLIANCE_OFFSETS if o * sign > 0), key=abs):
+            if not all(meets[(offset, corner)] for corner in COMPLIANCE_CORNERS):
+                break
+            reached = abs(offset)
+        return reached
+
+    nominal = all(meets.get((0.0, corner), False) for corner in COMPLIANCE_CORNERS)
+    up, down = reach(1), reach(-1)
+    summary = [
+        f"With the pin held off half the supply by a DC offset, a 0.4 V peak, 5 kHz sine met THD at most {thd_max:g}% "
+        f"and k_dev at most {k_dev_max:g}% at every corner of the sweep up to {up:g} V above and {down:g} V below "
+        "half the supply (the sweep's steps, so the true edge lies between the step reached and the next one).",
+        "" if nominal else "The sweep's zero offset did not meet both rows at every corner, so no range is claimed.",
+    ]
+    intro = [
+        "The large bench (0.4 V peak at 5 kHz through 10 kOhm) with its source moved by pin_dc, at the corners of "
+        "low supply. It gives the DC range around half the supply in which the pin still takes a 0.4 V peak signal, "
+        f"which bounds the driver's resistance against the pin's offset current. Netlists: {netlists()}.",
+        "",
+    ]
+    body = intro + corner_table(COMPLIANCE_CORNERS) + ["", "## Result", ""] + [line for line in summary if line]
+    body += ["", "## Sweep", ""] + table + [""]
+    body += ["## Failures and errors", ""] + (failure_lines(run) or ["None."]) + [""] + commands_section([run])
+    write_record("compliance.md", "Pin compliance at low supply", command, started, body)
 
 
 # RECORD
@@ -499,7 +618,7 @@ def write_record(name, title, command, started, body):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("target", choices=("drift", "crossings", "mc", "drift-figures"))
+    parser.add_argument("target", choices=("drift", "crossings", "mc", "compliance", "drift-figures"))
     parser.add_argument("--command", default=None, help="the command to name in the record")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
@@ -514,7 +633,7 @@ def main():
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return 0
-    {"drift": drift, "crossings": crossings, "mc": mc}[args.target](command)
+    {"drift": drift, "crossings": crossings, "mc": mc, "compliance": compliance}[args.target](command)
     return 0
 
 
