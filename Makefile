@@ -41,11 +41,12 @@ doc/plots/core_layout.png: build/layout/cmult_core.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@
 
 # PLOTS AND RECORDED RUNS
-# plots reads the zs and model runs of the last sign-off run.
+# plots reads the bench runs of the last sign-off run.
 plots:
 	$(PYTHON) tools/gmid.py --out build/gmid --plot doc/plots/gmid.png
 	$(PYTHON) tools/plot_zs.py build/signoff/cmult/spec/zs doc/plots/zs.png
 	$(PYTHON) tools/plot_model.py build/signoff/cmult/spec/model doc/plots/zs_model.png
+	$(PYTHON) tools/plot_datasheet.py build/signoff/cmult/spec doc/plots
 
 gmin:
 	$(PYTHON) tools/zs_gmin.py --corner tt --corner ss_cold --gmin 1e-15 --gmin 1e-16
