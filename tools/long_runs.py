@@ -557,11 +557,17 @@ def compliance(command):
 
     table = ["| Pin offset (V) | " + " | ".join(f"{corner}: THD (%), k_dev (%)" for corner in COMPLIANCE_CORNERS) + " |",
              "|---|" + "---|" * len(COMPLIANCE_CORNERS)]
+    # signoff prints the swept value in its own format (pin_dc=0.0), so labels are read as numbers
+    swept = {}
+    for (bench, label), figures in run.figures.items():
+        match = re.fullmatch(r"(\w+) pin_dc=([-0-9.eE+]+)", label)
+        if bench == "large" and match:
+            swept[(match[1], float(match[2]))] = figures
     meets = {}
     for offset in COMPLIANCE_OFFSETS:
         cells = []
         for corner in COMPLIANCE_CORNERS:
-            figures = run.figures.get(("large", f"{corner} pin_dc={offset:g}"))
+            figures = swept.get((corner, offset))
             if figures is None:
                 cells.append("failed")
                 meets[(offset, corner)] = False
