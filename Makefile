@@ -4,18 +4,24 @@ export TMPDIR ?= /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SEQ_NETLIST := build/cmult_seq.spice
+SEQ_FINAL := build/flow/results/sky130hd/cmult_seq/base/6_final.v
+SEQ_PORTS := clk,en,rst_n,pd,pd_n,pre,pre_n,boost,boost_n,boostl,boostl_n  # as cmult_top places them
 
-.PHONY: all seq gmid plots gmin unit signoff test clean
+.PHONY: all flow seq gmid plots gmin unit signoff test clean
 
 all: test
 
-# SEQUENCER TO KIT CELLS
+# SEQUENCER THROUGH THE FLOW
+# The kit's OpenROAD flow routes the sequencer, and its final netlist becomes the SPICE subcircuit.
+flow: $(SEQ_FINAL)
+
+$(SEQ_FINAL): rtl/cmult_seq.sv flow/config.mk flow/cmult_seq.sdc flow/run.sh
+	flow/run.sh
+
 seq: $(SEQ_NETLIST)
 
-$(SEQ_NETLIST): rtl/cmult_seq.sv rtl/cmult_seq.tcl tools/seq_netlist.py
-	mkdir -p build
-	yosys -q -l build/cmult_seq.yosys.log -c rtl/cmult_seq.tcl
-	$(PYTHON) tools/seq_netlist.py build/cmult_seq.v $@
+$(SEQ_NETLIST): $(SEQ_FINAL) tools/seq_netlist.py
+	$(PYTHON) tools/seq_netlist.py --ports $(SEQ_PORTS) $< $@
 
 # GM/ID TABLES
 gmid: build/gmid/tt.csv
@@ -35,10 +41,15 @@ build/layout/cmult_core.gds: layout/core.py
 
 signoff: layout
 
-plots: doc/plots/core_layout.png
+plots: doc/plots/core_layout.png doc/plots/seq_layout.png
 
 doc/plots/core_layout.png: build/layout/cmult_core.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@
+
+# Wells, implants and cell boundaries are hidden, because they cover the rows of fill cells.
+doc/plots/seq_layout.png: $(SEQ_FINAL) tools/plot_layout.py
+	$(PYTHON) tools/plot_layout.py --width 600 --hide 64/20,64/59,78/44,81/4,93/44,94/20,95/20,122/16,236/0 \
+	  $(dir $(SEQ_FINAL))6_final.gds $@
 
 # PLOTS AND RECORDED RUNS
 # plots reads the zs runs of the last sign-off run.
@@ -53,7 +64,7 @@ gmin:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq gmid
+signoff: flow seq gmid
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -19,7 +19,9 @@ def main():
     parser.add_argument("gds", type=Path)
     parser.add_argument("png", type=Path)
     parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--hide", default="", help="more layers to hide, as 64/20,81/4")
     args = parser.parse_args()
+    hidden = HIDDEN | {tuple(int(n) for n in layer.split("/")) for layer in args.hide.split(",") if layer}
 
     view = lay.LayoutView()
     view.load_layout(str(args.gds), 0)
@@ -33,7 +35,7 @@ def main():
     while not entry.at_end():
         layer = entry.current().dup()
         key = (layer.source_layer, layer.source_datatype)
-        if key in HIDDEN or key[1] in (5, 16):
+        if key in hidden or key[1] in (5, 16):
             layer.visible = False
         elif key in OUTLINED:
             layer.dither_pattern = 1

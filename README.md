@@ -109,6 +109,28 @@ The mirror units stand in common-centroid columns with the input unit in the cen
 
 ![layout of cmult_core](doc/plots/core_layout.png)
 
+The sequencer is placed and routed by the kit's stock OpenROAD flow (flow/run.sh, `make flow`) on sky130hd, in a 45 um by 45 um block.
+The flow repairs and times two corners, ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, under the 5% derate of flow/cmult_seq.sdc.
+The seq_flow bench reads the final block back into OpenROAD with both Liberty corners, the SDC and the flow's extracted parasitics, and runs the router's DRC check on it.
+In the flow run and seq_flow bench of the commit that introduced them (`signoff sim signoff/cmult.toml seq_flow`), the block had no DRC violation, and its worst setup and hold slack, both at the fast corner, were 15257.45 ns and 15257.93 ns.
+The slack is about half a clock period because every path between flops runs from one clock edge to the other.
+EN and RST_N are not timed, because they reach the flops only through the asynchronous clear.
+
+Every bench of cmult_top simulates the flow's final netlist (6_final.v) on the kit's transistor-level cells, through tools/seq_netlist.py, without the routing's parasitics.
+The final netlist holds 26 cells where the synthesis-only netlist of commit 3d28196 held 13. The flow added a delay buffer (clkdlybuf4s15_1) on each of the two control inputs and the eight outputs, and a clock tree of three clkbuf_4 with one clkbuf_1 as a balancing load. Its tap and fill cells carry no logic and are left out of the netlist.
+We ran pd, power, wake and function with `signoff sim` at one corner each, on this netlist and on the synthesis-only one:
+
+| Bench, corner | Synthesis only | Flow | Unit |
+|---|---|---|---|
+| pd i_vdd_na, tt | 2.2568 | 4.5355 | nA |
+| pd i_vdd_na, ff_hot | 6.4529 | 12.431 | nA |
+| power p_uw, tt | 10.212 | 10.216 | uW |
+| wake t_wake_us, tt | 38.64 | 38.63 | us |
+| wake in_error_mv, tt | 0.0681 | 0.0926 | mV |
+| function k_tran, tt | 21.221 | 21.221 | |
+
+![layout of cmult_seq](doc/plots/seq_layout.png)
+
 ## Changes from the plan
 
 - Every mirror unit runs at 250 nA and the array at 5 uA, from the 200 nA reference through a 5:4 mirror. In a schematic run of the core alone at 200 nA, with ideal bias-line stand-ins, the least |Q| at ss_hot was 9.6, because the kit's pfet_01v8 reaches only about 19 /V of gm/ID. Quiescent power is 10.2 uW at tt against 18 uW (p_quiescent in the results table).
@@ -124,13 +146,15 @@ The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, [signoff/pending](signoff/pending), and is not a sign-off.
 - ngspice 45, Yosys with read_slang, and the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd).
+- OpenROAD, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with its sky130hd platform.
 - Python 3 with the packages in requirements.txt.
 
 | Command | What it does |
 |---|---|
 | `make test` | the unit tests of the measurement code, then `signoff run` on every configuration in signoff/ (what `.ci/run` calls) |
 | `make` | the same |
-| `make seq` | synthesises rtl/cmult_seq.sv onto sky130_fd_sc_hd and writes build/cmult_seq.spice |
+| `make flow` | runs the sequencer through the OpenROAD flow into build/flow, in about a minute |
+| `make seq` | writes build/cmult_seq.spice from the flow's final netlist |
 | `make gmid` | the gm/ID tables in build/gmid |
 | `make gmin` | the zs bench at tt and ss_cold at gmin 1e-15 and 1e-16 |
 | `make layout` | draws the core with layout/core.py into build/layout/cmult_core.gds |
@@ -143,11 +167,12 @@ The project needs these tools on the machine:
 | Path | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block: cmult_bias, cmult_input, cmult_qfg, cmult_output, cmult_cbase, cmult_switch, and the levels cmult_core, cmult, cmult_top |
-| rtl/ | the sequencer in SystemVerilog and its Yosys script |
+| rtl/ | the sequencer in SystemVerilog |
+| flow/ | the sequencer's flow configuration, SDC and run script, and the OpenROAD script of the seq_flow bench |
 | benches/ | ngspice decks, one a bench, with the bench reference and clock in parts.spice |
 | cmult/measure.py | the figures of every bench, run as each bench's post script |
 | tests/ | tests of the measurement code on ideal networks simulated in ngspice (decks in tests/cases) |
-| tools/ | gm/ID tables, the sequencer netlist converter, plots, the gmin run, the long runs and the README table |
+| tools/ | gm/ID tables, the sequencer netlist converter, the seq_flow bench, plots, the gmin run, the long runs and the README table |
 | layout/ | layout/core.py, which draws cmult_core with gdstk |
 | signoff/ | the sign-off configurations (cmult.toml for the whole circuit, core.toml for the drawn core), the locked limits and the pending list |
 | runs/ | the records of the long runs, each with the command and commit that made it |
