@@ -336,3 +336,37 @@ Extracted coupling of the quasi-floating nodes to supplies and bias lines, from 
 The 4 x 4 series-parallel input unit of attempt 1 was drawn and extracted with a scratch configuration. It is clean in both DRC decks and matches in LVS, also with every W grown by 25%.
 With that netlist k at 2 kHz is 18.04 at tt and 17.97 to 18.41 over the four corners on the extracted core, and 17.84 at tt on the schematic, with a pin offset near 480 nA.
 The drop below 19 comes from the composite itself, not from the drawing.
+
+## Noise and the datasheet filter
+
+### Pseudo-resistors at three quarters of their thermal noise
+The noise bench drives each QFG node from a current source against its bias line and compares the node's noise power at 0.1 Hz with 4kT Re(Z) of the same node, which a resistor in equilibrium must give exactly.
+The kit's nfet_01v8 (tnoimod 1) gives 0.746 at tt and 0.708 to 0.766 at the other corners (`signoff sim signoff/cmult.toml noise` at the four corners, commit 470dd86, extracted core).
+So the pseudo-resistors make noise in .noise, but about 25% less power than their conductance implies.
+Their share of the pin noise lies below the QFG corner, where the flicker noise of the mirror dominates by far, so the estimate is not corrected for it.
+The project row qfg_noise holds the ratio at 0.5 or more, so that a model or netlist change that silences them is seen.
+
+### Silent res_xhigh_po body
+In the same runs the filter's resistor string contributes only 0.037 of its expected thermal noise.
+The kit models the body of res_xhigh_po as a resistor whose value is an expression of its own voltage, and ngspice gives such a resistor no noise; only the two 68 Ohm heads of each segment are noisy.
+The filter bench therefore adds 4kT R integrated over the filter's own response by hand (noise_resistor_uv) and prints the simulated and the total noise apart.
+At about 3 uV rms against 1.8 mV from the multiplier the correction does not matter for this filter.
+The same expression drops the body's temperature coefficient: the resistance at the operating point reads 872.4 kOhm at both ss_cold and ss_hot.
+
+### Pin noise from the input NMOS
+The current noise at the pin is 41 pA/rtHz at 1 kHz and 286 pA/rtHz at 10 Hz at tt, and the 500 Hz filter's output carries 1.84 mV rms from 1 Hz to 100 kHz (noise and filter benches at commit 470dd86).
+The per-device summary of the filter's noise run gives 1.72 mV of that to one device, the input unit's Mn, almost all of it flicker noise, which the mirror returns to the pin twenty times.
+A larger Mn would cut it at the cost of CparIN and of Q at ss_hot, so it is stated in the datasheet and not changed.
+
+### Filter output pushed at wake-up
+With the pin behind the filter's 758 kOhm in place of the benches' 10 kOhm, the current that the two array halves do not yet balance during BOOST and just after the PRE release moves the output by up to 0.55 V at tt, and it takes 1.65 ms to stay within 1 mV of its settled value (filter_wake at tt, commit 470dd86).
+The wake-up of the array itself is unchanged, since t_wake is judged on the array currents.
+Nothing in the macro limits this, because the driver sets the pin and the filter's time constant is 318 us.
+The datasheet asks for the filter's output to be ignored for 2 ms after EN and gives the excursion at each corner.
+
+## Sequencer
+
+### Port buffers of the stock flow
+The flow puts a delay buffer (clkdlybuf4s15_1) on each input and output and a small clock tree on the sequencer, 26 cells in place of the 13 that Yosys alone gave.
+The power-down current at ff_hot rose from 6.45 nA to 12.43 nA (pd at ff_hot on both netlists, extracted core), still well under 100 nA, and power, wake and function at tt moved by less than 0.1%.
+The plan had asked for no port buffers to save leakage. The buffers were kept, because the limit is met eight times over and the routed netlist is what is drawn.
