@@ -37,7 +37,7 @@ MC_SAMPLES = 200
 FILTER_WAKE_SAMPLES = 40
 
 COMPLIANCE_CORNERS = ("ss_cold", "ss_hot", "ff_hot_1v62")
-COMPLIANCE_OFFSETS = (-0.25, -0.2, -0.15, -0.1, 0.0, 0.1, 0.15, 0.2, 0.25)
+COMPLIANCE_OFFSETS = (-0.4, -0.35, -0.3, -0.25, -0.2, -0.1, 0.0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4)
 
 
 # PROVENANCE
@@ -588,10 +588,13 @@ def compliance(command):
 
     nominal = all(meets.get((0.0, corner), False) for corner in COMPLIANCE_CORNERS)
     up, down = reach(1), reach(-1)
+    last = max(abs(offset) for offset in COMPLIANCE_OFFSETS)
+    edge = ("the sweep's last step, so the edge lies beyond it" if last in (up, down) else
+            "the sweep's steps, so the true edge lies between the step reached and the next one")
     summary = [
         f"With the pin held off half the supply by a DC offset, a 0.4 V peak, 5 kHz sine met THD at most {thd_max:g}% "
         f"and k_dev at most {k_dev_max:g}% at every corner of the sweep up to {up:g} V above and {down:g} V below "
-        "half the supply (the sweep's steps, so the true edge lies between the step reached and the next one).",
+        f"half the supply ({edge}).",
         "" if nominal else "The sweep's zero offset did not meet both rows at every corner, so no range is claimed.",
     ]
     intro = [
