@@ -77,9 +77,9 @@ test: unit signoff
 # LONG RUNS
 # Outside CI. Each target writes its record under runs/, failures too, and runs at most two
 # simulations at a time, on the extracted core that the layout target draws.
-.PHONY: drift crossings mc compliance
+.PHONY: drift crossings mc compliance filter_mc
 
-drift crossings mc compliance: seq layout
+drift crossings mc compliance filter_mc: seq layout
 	$(PYTHON) tools/long_runs.py $@ --command "make $@"
 
 clean:

@@ -388,6 +388,8 @@ def function_figures(tran, frequency, periods):
 BOLTZMANN = 1.380649e-23
 FILTER_CORNER = 500.0
 FILTER_WAKE_BAND = 1e-3
+FILTER_TAIL_WINDOW = 0.2e-3
+FILTER_TAIL_SPACING = 0.3e-3
 DENSITY_POINTS = (10.0, 100.0, 1e3, 10e3, 100e3)
 
 
@@ -500,11 +502,19 @@ def filter_figures(op, ac, noise, summary, temperature):
     }
 
 
-def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND):
-    """Largest move of the filter output after EN, and the time until it stays within `band` of its settled value."""
+def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND, own_tail=False):
+    """Largest move of the filter output after EN, and the time until it stays within `band` of its settled value.
+
+    The settled value is the reference macro's operating point, or with `own_tail` the asymptote of
+    the record's own tail. A mismatch sample needs its own tail, because the reference macro draws
+    another mismatch and its pin offset current moves the filter's output by tens of millivolts.
+    """
     time = tran["scale"]
     enable, vpin = need(tran, "ven", "vpin")
-    settled = float(need(reference, "vpin")[0][0])
+    if own_tail:
+        settled = tail_value(time, vpin, window=FILTER_TAIL_WINDOW, spacing=FILTER_TAIL_SPACING)
+    else:
+        settled = float(need(reference, "vpin")[0][0])
     level = (float(np.max(enable)) + float(np.min(enable))) / 2
     start = crossing(time, enable, level, rising=True)
     after = time >= start
@@ -553,7 +563,7 @@ BENCHES = {
                                                 {node: read_wrdata(folder / f"noise_{node}.dat") for node in ("bpq", "cpq", "cnq")},
                                                 args.temp),
     "filter_wake": lambda folder, args: filter_wake_figures(read_wrdata(folder / "filter_wake_tran.dat"),
-                                                            read_wrdata(folder / "filter_wake_ref.dat")),
+                                                            read_wrdata(folder / "filter_wake_ref.dat"), own_tail=args.own_tail),
     "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_ac.dat"),
                                                   read_wrdata(folder / "filter_noise.dat"), read_text(folder / "filter_noise_sum.txt"),
                                                   args.temp),
@@ -577,6 +587,7 @@ def main(argv=None):
     parser.add_argument("--window", type=float, default=100e-6)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    parser.add_argument("--own-tail", action="store_true", help="filter_wake: settle against the record's own tail")
     args = parser.parse_args(argv)
     if args.bench in ("power", "wake", "wake_mc") and not math.isfinite(args.vdd):
         parser.error("needs --vdd or SIGNOFF_VDD")

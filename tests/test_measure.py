@@ -26,7 +26,7 @@ def simulate(tmp_path, case, **params):
 
 
 def args(**values):
-    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8, window=100e-6, temp=27.0)
+    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8, window=100e-6, temp=27.0, own_tail=False)
     defaults.update(values)
     return type("Args", (), defaults)
 
@@ -321,6 +321,21 @@ def kicked_rc(kick, band=1e-3, tau=318.31e-6, resistance=1e6, width=10e-6, delay
 def test_filter_wake_of_kicked_rc(tmp_path, kick):
     figures = measure.run("filter_wake", simulate(tmp_path, "filter_wake_network.sp", kick=kick), args())
     peak, settle = kicked_rc(float(kick[:-1]) * 1e-6)
+    assert figures["pin_excursion_mv"] == pytest.approx(1e3 * peak, rel=1e-2)
+    assert figures["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
+
+
+def test_filter_wake_own_tail_ignores_the_reference(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_network.sp", kick="3u")
+    reference = folder / "filter_wake_ref.dat"
+    lines = reference.read_text().splitlines()
+    # a reference 50 mV off, as a second macro with its own mismatch would give
+    lines[1] = " ".join([lines[1].split()[0], f"{float(lines[1].split()[1]) + 0.05:.10e}", lines[1].split()[2]])
+    reference.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="ends"):
+        measure.run("filter_wake", folder, args())
+    figures = measure.run("filter_wake", folder, args(own_tail=True))
+    peak, settle = kicked_rc(3e-6)
     assert figures["pin_excursion_mv"] == pytest.approx(1e3 * peak, rel=1e-2)
     assert figures["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
 

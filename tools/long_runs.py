@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Runs the long benches outside CI through signoff sim and writes their records under runs/.
 
-    python3 tools/long_runs.py drift|crossings|mc|compliance --command "make drift"
+    python3 tools/long_runs.py drift|crossings|mc|compliance|filter_mc --command "make drift"
 """
 import argparse
 import csv
@@ -423,7 +423,6 @@ def crossings(command):
 def mc(command):
     started = datetime.datetime.now()
     run = Run(["zs", "filter"], ["tt"], "mc", samples=MC_SAMPLES)
-    wake = Run(["filter_wake"], ["tt"], "mc_filter_wake", samples=FILTER_WAKE_SAMPLES)
 
     samples, errors = {}, []
     for index in range(1, MC_SAMPLES + 1):
@@ -476,12 +475,41 @@ def mc(command):
         ]
     else:
         body += ["No sample gave its figures.", ""]
-    body += filter_section(run, wake)
-    filter_errors = [f"- {line}" for line in sample_errors(run, "filter", MC_SAMPLES, ("out_offset_mv",))
-                     + sample_errors(wake, "filter_wake", FILTER_WAKE_SAMPLES, ("pin_excursion_mv", "t_settle_us"))]
-    body += ["## Failures and errors", ""] + ((failure_lines(run) + failure_lines(wake) + errors + filter_errors) or ["None."]) + [""]
-    body += commands_section([run, wake])
+    body += filter_offset_section(run)
+    filter_errors = [f"- {line}" for line in sample_errors(run, "filter", MC_SAMPLES, ("out_offset_mv",))]
+    body += ["## Failures and errors", ""] + ((failure_lines(run) + errors + filter_errors) or ["None."]) + [""]
+    body += commands_section([run])
     write_record("mc.md", "Mismatch samples of the zs bench and the datasheet filter", command, started, body)
+
+
+def filter_mc(command):
+    """Wake-up of the datasheet filter over mismatch samples, each against its own settled output."""
+    started = datetime.datetime.now()
+    run = Run(["filter_wake_mc"], ["tt"], "filter_mc", samples=FILTER_WAKE_SAMPLES)
+    names = ("pin_excursion_mv", "t_settle_us")
+    wakes = sample_figures(run, "filter_wake_mc", FILTER_WAKE_SAMPLES, names)
+    body = ["The filter_wake deck (758 kOhm of res_xhigh_po against this Ceq, EN raised with the sequencer acting) "
+            f"at tt over fixed-seed mismatch samples (seeds 1 to {FILTER_WAKE_SAMPLES}). Each sample's settled output is "
+            "the asymptote of its own record's tail, not the reference macro's operating point, because that macro "
+            f"draws its own mismatch. Netlists: {netlists()}.", ""]
+    body += corner_table(["tt"]) + ["", "| Figure | Value |", "|---|---|"]
+    if wakes:
+        excursion = np.array([s["pin_excursion_mv"] for s in wakes.values()])
+        settle = np.array([s["t_settle_us"] for s in wakes.values()])
+        body += [
+            f"| samples with figures | {len(wakes)} of {FILTER_WAKE_SAMPLES} |",
+            f"| largest output move after EN, least and greatest | {excursion.min():.1f} mV, {excursion.max():.1f} mV |",
+            f"| largest output move after EN, mean absolute | {np.abs(excursion).mean():.1f} mV |",
+            f"| time until the output stays within 1 mV of its settled value, mean and sample sigma | {settle.mean():.0f} us, "
+            f"{settle.std(ddof=1) if len(settle) > 1 else float('nan'):.0f} us |",
+            f"| the same, greatest | {settle.max():.0f} us (seed {list(wakes)[int(np.argmax(settle))]}) |",
+        ]
+    else:
+        body.append("| filter_wake_mc | no sample gave its figures |")
+    errors = [f"- {line}" for line in sample_errors(run, "filter_wake_mc", FILTER_WAKE_SAMPLES, names)]
+    body += ["", "## Failures and errors", ""] + ((failure_lines(run) + errors) or ["None."]) + [""]
+    body += commands_section([run])
+    write_record("filter_mc.md", "Wake-up of the datasheet filter over mismatch samples", command, started, body)
 
 
 def sample_figures(run, bench, count, names):
@@ -503,40 +531,24 @@ def sample_errors(run, bench, count, names):
     return [f"{bench} sample {index}: no figures" for index in range(1, count + 1) if index not in found]
 
 
-def filter_section(run, wake):
-    """Output offset and wake-up of the datasheet's 500 Hz low-pass over the mismatch samples."""
+def filter_offset_section(run):
+    """Output offset of the datasheet's 500 Hz low-pass over the mismatch samples."""
     lines = ["## Datasheet filter", "",
              "The filter bench (758 kOhm of res_xhigh_po against this Ceq, driven at half the supply) over the same "
-             f"seeds, and the filter_wake bench over the first {FILTER_WAKE_SAMPLES}. The output offset is the filter "
-             "output against its driver at the operating point.", ""]
-    offsets = sample_figures(run, "filter", MC_SAMPLES, ("out_offset_mv",))
-    wakes = sample_figures(wake, "filter_wake", FILTER_WAKE_SAMPLES, ("pin_excursion_mv", "t_settle_us"))
-    lines += ["| Figure | Value |", "|---|---|"]
-    if offsets:
-        offset = np.array([s["out_offset_mv"] for s in offsets.values()])
-        resistance = np.array([s["r_op_kohm"] for s in offsets.values() if "r_op_kohm" in s])
-        lines += [
-            f"| samples with figures, filter | {len(offsets)} of {MC_SAMPLES} |",
-            f"| output offset, mean and sample sigma | {offset.mean():.2f} mV, {offset.std(ddof=1):.2f} mV |",
-            f"| output offset, least and greatest | {offset.min():.2f} mV, {offset.max():.2f} mV |",
-        ]
-        if len(resistance):
-            lines.append(f"| resistance at the operating point, mean and sample sigma | {resistance.mean():.1f} kOhm, "
-                         f"{resistance.std(ddof=1):.2f} kOhm |")
-    else:
-        lines.append("| filter | no sample gave its figures |")
-    if wakes:
-        excursion = np.array([s["pin_excursion_mv"] for s in wakes.values()])
-        settle = np.array([s["t_settle_us"] for s in wakes.values()])
-        lines += [
-            f"| samples with figures, filter_wake | {len(wakes)} of {FILTER_WAKE_SAMPLES} |",
-            f"| largest output move after EN, least and greatest | {excursion.min():.1f} mV, {excursion.max():.1f} mV |",
-            f"| time until the output stays within 1 mV of its settled value, mean and greatest | {settle.mean():.0f} us, "
-            f"{settle.max():.0f} us |",
-        ]
-    else:
-        lines.append("| filter_wake | no sample gave its figures |")
-    return lines + [""]
+             "seeds. The output offset is the filter output against its driver at the operating point.", ""]
+    offsets = sample_figures(run, "filter", MC_SAMPLES, ("out_offset_mv", "r_op_kohm"))
+    if not offsets:
+        return lines + ["No sample gave its figures.", ""]
+    offset = np.array([s["out_offset_mv"] for s in offsets.values()])
+    resistance = np.array([s["r_op_kohm"] for s in offsets.values()])
+    return lines + [
+        "| Figure | Value |", "|---|---|",
+        f"| samples with figures | {len(offsets)} of {MC_SAMPLES} |",
+        f"| output offset, mean and sample sigma | {offset.mean():.2f} mV, {offset.std(ddof=1):.2f} mV |",
+        f"| output offset, least and greatest | {offset.min():.2f} mV, {offset.max():.2f} mV |",
+        f"| resistance at the operating point, mean and sample sigma | {resistance.mean():.1f} kOhm, {resistance.std(ddof=1):.2f} kOhm |",
+        "",
+    ]
 
 
 def csv_rows(run):
@@ -627,7 +639,7 @@ def write_record(name, title, command, started, body):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("target", choices=("drift", "crossings", "mc", "compliance", "drift-figures"))
+    parser.add_argument("target", choices=("drift", "crossings", "mc", "compliance", "filter_mc", "drift-figures"))
     parser.add_argument("--command", default=None, help="the command to name in the record")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args()
@@ -642,7 +654,7 @@ def main():
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return 0
-    {"drift": drift, "crossings": crossings, "mc": mc, "compliance": compliance}[args.target](command)
+    {"drift": drift, "crossings": crossings, "mc": mc, "compliance": compliance, "filter_mc": filter_mc}[args.target](command)
     return 0
 
 

@@ -1,12 +1,12 @@
-# Mismatch samples of the zs bench
+# Mismatch samples of the zs bench and the datasheet filter
 
 | Item | Value |
 |---|---|
 | Command | `make mc` |
-| Circuit | commit 4eaacc7 (Crossings, mismatch samples and drift re-run on the extracted core; design notes in one order with the extracted figures; review rows C1 to C7 and R10 to R12; README commands for the layout and the long runs), spice/, rtl/, signoff/ and cmult/ as committed |
+| Circuit | commit 7764592 (Merge branch 'seqflow'), spice/, rtl/, signoff/ and cmult/ as committed |
 | Tree | clean |
-| Date | 2026-12-23 15:56 |
-| Wall time | 5.5 min on at most 2 cores |
+| Date | 2026-12-23 17:37 |
+| Wall time | 93.5 min on at most 2 cores |
 | Netlists | cmult_core extracted from its layout (capacitance only); every other cell schematic |
 
 The zs bench at tt with fixed-seed mismatch samples (seeds 1 to 200), each a whole draw of every device's mismatch.
@@ -32,14 +32,69 @@ No row of the specification bounds the pin offset. The project's row pin_offset_
 
 The specification holds the nominal part to at least 10 for the least |Q| from 1 to 5 kHz. Every sample meets that figure too.
 
+## Datasheet filter
+
+The filter bench (758 kOhm of res_xhigh_po against this Ceq, driven at half the supply) over the same seeds, and the filter_wake bench over the first 40. The output offset is the filter output against its driver at the operating point.
+
+| Figure | Value |
+|---|---|
+| samples with figures, filter | 200 of 200 |
+| output offset, mean and sample sigma | -16.22 mV, 133.31 mV |
+| output offset, least and greatest | -367.64 mV, 317.49 mV |
+| resistance at the operating point, mean and sample sigma | 758.6 kOhm, 1.37 kOhm |
+| samples with figures, filter_wake | 1 of 40 |
+| largest output move after EN, least and greatest | -511.4 mV, -511.4 mV |
+| time until the output stays within 1 mV of its settled value, mean and greatest | 1088 us, 1088 us |
+
 ## Failures and errors
 
 - `signoff sim` exited with 1.
 - row q_wide, missed on the schematic: 9.75333 (at least 10) at tt
 - row pin_offset_sigma, missed on the schematic: 178.7646 nA (at most 70) at tt, sigma of 200 samples
+- `signoff sim` exited with 1.
+- filter_wake sample 1: no figures
+- filter_wake sample 2: no figures
+- filter_wake sample 3: no figures
+- filter_wake sample 4: no figures
+- filter_wake sample 5: no figures
+- filter_wake sample 6: no figures
+- filter_wake sample 7: no figures
+- filter_wake sample 8: no figures
+- filter_wake sample 9: no figures
+- filter_wake sample 10: no figures
+- filter_wake sample 11: no figures
+- filter_wake sample 12: no figures
+- filter_wake sample 13: no figures
+- filter_wake sample 15: no figures
+- filter_wake sample 16: no figures
+- filter_wake sample 17: no figures
+- filter_wake sample 18: no figures
+- filter_wake sample 19: no figures
+- filter_wake sample 20: no figures
+- filter_wake sample 21: no figures
+- filter_wake sample 22: no figures
+- filter_wake sample 23: no figures
+- filter_wake sample 24: no figures
+- filter_wake sample 25: no figures
+- filter_wake sample 26: no figures
+- filter_wake sample 27: no figures
+- filter_wake sample 28: no figures
+- filter_wake sample 29: no figures
+- filter_wake sample 30: no figures
+- filter_wake sample 31: no figures
+- filter_wake sample 32: no figures
+- filter_wake sample 33: no figures
+- filter_wake sample 34: no figures
+- filter_wake sample 35: no figures
+- filter_wake sample 36: no figures
+- filter_wake sample 37: no figures
+- filter_wake sample 38: no figures
+- filter_wake sample 39: no figures
+- filter_wake sample 40: no figures
 
 ## Simulations
 
 | Command | Exit | Wall time |
 |---|---|---|
-| `signoff sim benches/long.toml zs --corner tt --samples 200 -j 2 --out build/work/runs/mc` | 1 | 328 s |
+| `signoff sim benches/long.toml zs filter --corner tt --samples 200 -j 2 --out build/work/runs/mc` | 1 | 1183 s |
+| `signoff sim benches/long.toml filter_wake --corner tt --samples 40 -j 2 --out build/work/runs/mc_filter_wake` | 1 | 4427 s |
