@@ -45,7 +45,8 @@ Rows marked open are on the pending list.
      - CBASE bottom plate on PIN, C2 of 10 pF, C1 and C3 kept small. The kit's pfet reaches
        only about 19 /V, so at 200 nA Q was still 9.6 at ss_hot (a schematic run of the core alone with ideal bias-line stand-ins). Every unit now runs at 250 nA
        and the array at 5 uA, which gives 11.7 at ss_hot and keeps power near 11 uW.
-     - zs q_min_band at every corner, row q_band. zs prints gm_in_us and cpar_in_pf.
+     - zs q_min_band at every corner, row q_band. zs prints gm_in_us and cpar_in_pf, and the
+       model bench prints gmIN and CparIN of the input stage's own run at every corner.
    * - R4
      - The wake-up charge through IN was undercounted, so IN was 10 to 120 mV short when PRE
        was released and the error stayed frozen for seconds.
@@ -72,15 +73,18 @@ Rows marked open are on the pending list.
      - Through the 758 kOhm of the datasheet filter, the offset current of the two array
        halves puts the pin far off mid-supply.
      - risk
-     - Taken up again as S4.
-     - see S4.
+     - Taken up again as S4. The wake-up move of the filter output (about 0.5 V at every
+       corner through 758 kOhm) is stated in the datasheet with the time after which the
+       output may be used.
+     - see S4; row filter_settle.
    * - R8
      - Logic leakage at ff_hot, estimated from Liberty at 100 C, came to 38 to 58 nA against a
        30 nA share.
      - budget
-     - Four flops and no port buffers. The fourth lets every stage sample data that changed on
-       the other clock edge. The transistor-level sequencer draws about 6 nA at ff_hot.
-     - pd prints i_seq_na from a separately metered sequencer.
+     - Four flops. The fourth lets every stage sample data that changed on the other clock
+       edge. The stock OpenROAD flow adds a buffer on every port and a small clock tree, which
+       were kept: the routed sequencer draws 12.1 nA at ff_hot, against 6 nA without them.
+     - pd prints i_seq_na from a separately metered sequencer; row i_pd (12.4 nA at ff_hot).
    * - R9
      - CI time with a transistor-level sequencer at four corners and the mismatch runs.
      - risk
@@ -122,7 +126,11 @@ Rows marked open are on the pending list.
      - Open. Taken up as C2 and R10: the input unit was given more matched area in three
        recorded attempts, none of which held the other rows. An offset null on the array is
        not built.
-     - Rows pin_offset_sigma (open on the pending list) and pin_offset_abs; ``make mc``.
+     - Rows pin_offset_sigma (open on the pending list) and pin_offset_abs; ``make mc``
+       records the filter's output offset over 200 samples, ``make filter_mc`` its wake-up
+       over 40, and ``make compliance`` the pin range that takes a 0.4 V signal at 1.62 V. The datasheet
+       gives the largest driver resistance from both, and the filter and filter_wake benches
+       run the filter at every corner (rows filter_op, filter_settle).
    * - C1
      - The bench reference, an uncascoded W=2 L=4 NMOS mirror, sank 207 nA at tt and 205 nA
        at ss_hot at the IREF pin's voltage, so every bias current, gmIN and Q was about 3%

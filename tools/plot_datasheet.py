@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from cmult import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
+COLORS = ("tab:blue", "tab:orange", "tab:green", "tab:red")
 FREQUENCY = 5e3
 PERIODS = 4
 
@@ -44,7 +45,7 @@ def large(runs, axes):
 
 def wake(runs, axes):
     current_axis, pre_axis = axes
-    for corner in CORNERS:
+    for corner, color in zip(CORNERS, COLORS):
         tran = measure.read_wrdata(runs / "wake" / corner / "wake_tran.dat")
         reference = measure.read_wrdata(runs / "wake" / corner / "wake_ref.dat")
         time = tran["scale"]
@@ -52,9 +53,9 @@ def wake(runs, axes):
         for name, style in (("ip", "-"), ("in", "--")):
             settled = measure.settled_current(reference, name)
             grid, averaged = measure.smoothed(time, tran[name])
-            line = current_axis.plot(1e6 * (grid - start), averaged / settled, style, lw=1,
-                                     label=f"{corner} {'VDDO' if name == 'ip' else 'VSSO'}")
-        pre_axis.plot(1e6 * (time - start), tran["vpre"], lw=1, color=line[0].get_color(), label=corner)
+            current_axis.plot(1e6 * (grid - start), averaged / settled, style, lw=1, color=color,
+                              label=f"{corner} {'VDDO' if name == 'ip' else 'VSSO'}")
+        pre_axis.plot(1e6 * (time - start), tran["vpre"], lw=1, color=color, label=corner)
     current_axis.axhspan(0.95, 1.05, color="grey", alpha=0.2)
     current_axis.set_ylim(0, 2)
     current_axis.set_xlabel("time after EN (us)")
@@ -64,7 +65,7 @@ def wake(runs, axes):
     pre_axis.set_ylabel("PRE (V)")
     pre_axis.set_title("precharge release", fontsize=9)
     for axis in axes:
-        axis.set_xlim(-20, 300)
+        axis.set_xlim(-10, 120)
 
 
 def noise(runs, axis):

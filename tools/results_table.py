@@ -34,7 +34,7 @@ SOURCES = {
     "filter_wake": TRANSISTORS + ", routed sequencer, res_xhigh_po",
     "model": "model from schematic blocks, against the extracted core",
     "seq_rtl": "RTL in Icarus",
-    "seq_flow": "routed sequencer, OpenSTA",
+    "seq_flow": "routed sequencer in OpenROAD",
 }
 
 

@@ -60,41 +60,45 @@ A clock that stops during the wake-up holds every output where it is, so BOOST s
 ## Results
 
 Every row of the specification is judged by `signoff`, at the corners of the locked limits.
-The table below is from the last whole run. Its transistor rows ran the core (input unit, QFG network, output array and base capacitor) as extracted from its layout, with the bias block, the switch and the sequencer still schematic. Rows with no figure are not built yet and stand in signoff/pending, with pin_offset_sigma, which is unmet (142 nA against 70 nA) after three recorded attempts (runs/input_unit_attempts.md).
+The table below is from the last whole run. Its transistor rows ran the core (input unit, QFG network, output array and base capacitor) as extracted from its layout, with the bias block and the switch still schematic and the sequencer as the routed netlist of the OpenROAD flow on the kit's transistor-level cells. The last column names what each row simulated. pin_offset_sigma is unmet (142 nA against 70 nA) after three recorded attempts (runs/input_unit_attempts.md) and stands in signoff/pending with its best figure.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same table with the model, the noise estimate, the pin offset and the 500 Hz filter.
 
 <!-- results: written by tools/results_table.py from the sign-off table.md -->
 
-From `signoff run signoff/cmult.toml` (verdict SIGNOFF OPEN) in `.ci/run` on a fresh clone, 2026-12-23, on the circuit of commit 66125e8: cmult_core extracted from its layout (capacitance only), cmult_bias, cmult_switch and the sequencer schematic, at tt, ss_cold, ff_hot and ss_hot, 40 mismatch samples for k_sigma and pin_offset_sigma and 10 for t_wake_mismatch. signoff prints "on the schematic" for every row because the bias block and the switch are not drawn yet.
+From `signoff run signoff/cmult.toml` (verdict SIGNOFF OPEN) in `.ci/run` on a fresh clone, 2026-12-23, on the circuit of commit c9b478c: cmult_core extracted from its layout (capacitance only), cmult_bias and cmult_switch schematic, the sequencer as the OpenROAD flow's routed netlist, at tt, ss_cold, ff_hot and ss_hot, 40 mismatch samples for k_sigma and pin_offset_sigma and 10 for t_wake_mismatch.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| k at 2 kHz, 1/(w\|Zs\|) over the base capacitor, untrimmed | at least 19, at most 23 | 21.249 |  | ff_hot | 21.191 | 21.249 | met on the schematic |
-| least \|Q\| from 1 kHz to 5 kHz | at least 10 | 11.258 |  | ss_hot | 11.258 | 14.155 | met on the schematic |
-| least \|Q\| from 500 Hz to 7 kHz | at least 10 | 9.7533 |  | tt | 9.7533 | 9.7533 | missed on the schematic (stretch) |
-| mismatch sigma of k at 2 kHz, relative | at most 0.04 | 0.018713 |  | tt, sigma/mean of 40 samples | 0.018713 | 0.018713 | met on the schematic |
-| stability: peaking of the pin voltage driven through 10 kOhm, 1 Hz to 100 MHz | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic |
-| source-current THD, 0.4 V peak 5 kHz sine at the pin through 10 kOhm | at most 3 | 0.90168 | % | ss_cold | 0.4058 | 0.90168 | met on the schematic |
-| k under the same sine against its small-signal value at 5 kHz | at most 10 | 0.077128 | % | ss_cold | 0.039638 | 0.077128 | met on the schematic |
-| quiescent power, enabled | at most 18 | 10.212 | uW | tt | 10.212 | 10.212 | met on the schematic |
-| supply current in power-down, averaged over whole clock periods | at most 100 | 6.4529 | nA | ff_hot | 1.7247 | 6.4529 | met on the schematic |
-| enable to output-stage quiescent current within 5% of its settled value | at most 150 | 42.05 | us | ss_cold | 35.97 | 42.05 | met on the schematic |
-| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.221 |  | tt | 21.221 | 21.221 | met on the schematic |
-| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.25 |  | ff_hot | 21.192 | 21.25 | met on the schematic |
-| Zs model against the transistors, \|Zs\| at 2 kHz | at most 5 |  | % |  |  |  | not measured |
-| self-checking sequencer bench, failed checks | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| sequencer routed with no DRC violation | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| largest DC error of BPQ, CPQ, CNQ against their bias lines | at most 1 | 0.028302 | mV | ss_hot | 0.017894 | 0.028302 | met on the schematic |
-| IN against its run-state DC point when PRE is released | at most 0.5 | 0.29635 | mV | ss_cold | 0.05511 | 0.29635 | met on the schematic |
-| array current error 200 us after a 0.4 V, 1 kHz sine at the pin through wake-up, its current peak at PRE release | at most 5 | 0.38656 | % | ss_hot | 0.11335 | 0.38656 | met on the schematic |
-| array currents back within 5% after a 50 mV supply step in the run state | at most 50 | 28.613 | ms | ss_hot | 7.9408 | 28.613 | met on the schematic |
-| mismatch sigma of the DC current at the pin, driven at VDD/2 through 10 kOhm | at most 70 | 142.23 | nA | tt, sigma of 40 samples | 142.23 | 142.23 | missed on the schematic |
-| systematic DC current at the pin, driven at VDD/2 through 10 kOhm, absolute | at most 20 | 12.848 | nA | ff_hot | 7.9944 | 12.848 | met on the schematic |
-| bench reference against 200 nA, sunk at the IREF pin's own voltage | at least -0.5, at most 0.5 | 0.13368 | % | ff_hot | -0.00094158 | 0.13368 | met on the schematic |
-| least \|Q\| from 1 kHz to 5 kHz with margin for the extracted core | at least 10.5 | 11.258 |  | ss_hot | 11.258 | 11.258 | met on the schematic |
-| enable to output-stage quiescent current within 5% of the same instance's settled value, each mismatch sample | at most 150 | 79.81 | us | tt sample 5 | 38.78 | 79.81 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| k at 2 kHz, 1/(w\|Zs\|) over the base capacitor, untrimmed | at least 19, at most 23 | 21.249 |  | ff_hot | 21.191 | 21.249 | met on the schematic | extracted core, schematic bias and switch |
+| least \|Q\| from 1 kHz to 5 kHz | at least 10 | 11.258 |  | ss_hot | 11.258 | 14.155 | met on the schematic | extracted core, schematic bias and switch |
+| least \|Q\| from 500 Hz to 7 kHz | at least 10 | 9.7533 |  | tt | 9.7533 | 9.7533 | missed on the schematic (stretch) | extracted core, schematic bias and switch |
+| mismatch sigma of k at 2 kHz, relative | at most 0.04 | 0.018713 |  | tt, sigma/mean of 40 samples | 0.018713 | 0.018713 | met on the schematic | extracted core, schematic bias and switch |
+| stability: peaking of the pin voltage driven through 10 kOhm, 1 Hz to 100 MHz | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core, schematic bias and switch |
+| source-current THD, 0.4 V peak 5 kHz sine at the pin through 10 kOhm | at most 3 | 0.90168 | % | ss_cold | 0.4058 | 0.90168 | met on the schematic | extracted core, schematic bias and switch |
+| k under the same sine against its small-signal value at 5 kHz | at most 10 | 0.077128 | % | ss_cold | 0.039638 | 0.077128 | met on the schematic | extracted core, schematic bias and switch |
+| quiescent power, enabled | at most 18 | 10.216 | uW | tt | 10.216 | 10.216 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| supply current in power-down, averaged over whole clock periods | at most 100 | 12.431 | nA | ff_hot | 3.5352 | 12.431 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| enable to output-stage quiescent current within 5% of its settled value | at most 150 | 42.03 | us | ss_cold | 35.96 | 42.03 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.221 |  | tt | 21.221 | 21.221 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.25 |  | ff_hot | 21.192 | 21.25 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| Zs model against the transistors, \|Zs\| at 2 kHz | at most 5 | 1.1692 | % | ff_hot | 0.95343 | 1.1692 | met on the schematic | model from schematic blocks, against the extracted core |
+| self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| sequencer routed with no DRC violation | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer in OpenROAD |
+| worst setup slack, slow and fast corners, 5% derate | at least 0 | 15257 | ns | tt | 15257 | 15257 | met | routed sequencer in OpenROAD |
+| worst hold slack, slow and fast corners, 5% derate | at least 0 | 15258 | ns | tt | 15258 | 15258 | met | routed sequencer in OpenROAD |
+| noise power of each QFG node at 0.1 Hz against 4kT Re(Z) of that node, so that the noise estimate counts the pseudo-resistors | at least 0.5 | 0.70799 |  | ss_cold | 0.70799 | 0.76091 | met on the schematic | extracted core, schematic bias and switch |
+| datasheet filter: enable to the filter output staying within 1 mV of its settled value | at most 2500 | 2313.8 | us | ss_cold | 1076.2 | 2313.8 | met on the schematic | extracted core, schematic bias and switch, routed sequencer, res_xhigh_po |
+| largest node voltage of the datasheet filter's res_xhigh_po string at its operating point | at most 2 | 0.99 | V | ff_hot | 0.81 | 0.99 | met on the schematic | extracted core, schematic bias and switch, res_xhigh_po |
+| largest DC error of BPQ, CPQ, CNQ against their bias lines | at most 1 | 0.028302 | mV | ss_hot | 0.017894 | 0.028302 | met on the schematic | extracted core, schematic bias and switch |
+| IN against its run-state DC point when PRE is released | at most 0.5 | 0.3243 | mV | ss_cold | 0.092216 | 0.3243 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| array current error 200 us after a 0.4 V, 1 kHz sine at the pin through wake-up, its current peak at PRE release | at most 5 | 0.39348 | % | ss_hot | 0.092786 | 0.39348 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| array currents back within 5% after a 50 mV supply step in the run state | at most 50 | 28.613 | ms | ss_hot | 7.9408 | 28.613 | met on the schematic | extracted core, schematic bias and switch |
+| mismatch sigma of the DC current at the pin, driven at VDD/2 through 10 kOhm | at most 70 | 142.23 | nA | tt, sigma of 40 samples | 142.23 | 142.23 | missed on the schematic | extracted core, schematic bias and switch |
+| systematic DC current at the pin, driven at VDD/2 through 10 kOhm, absolute | at most 20 | 12.848 | nA | ff_hot | 7.9944 | 12.848 | met on the schematic | extracted core, schematic bias and switch |
+| bench reference against 200 nA, sunk at the IREF pin's own voltage | at least -0.5, at most 0.5 | 0.13368 | % | ff_hot | -0.00094158 | 0.13368 | met on the schematic | extracted core, schematic bias and switch |
+| least \|Q\| from 1 kHz to 5 kHz with margin for the extracted core | at least 10.5 | 11.258 |  | ss_hot | 11.258 | 11.258 | met on the schematic | extracted core, schematic bias and switch |
+| enable to output-stage quiescent current within 5% of the same instance's settled value, each mismatch sample | at most 150 | 77.99 | us | tt sample 4 | 38.9 | 77.99 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
 
 <!-- end of results -->
 
@@ -108,7 +112,7 @@ The gm/ID tables that the sizing comments quote are generated by tools/gmid.py:
 
 ## Layout
 
-The core (input unit, QFG network, output array and base capacitor) is drawn by layout/core.py with gdstk and judged by signoff/core.toml: zero DRC errors in both the KLayout and Magic decks, an LVS match, and a core area of 21137 um2 (`signoff run signoff/core.toml` in `.ci/run` on a fresh clone, 2026-12-23, commit 3a42cf8). The bias block and the switch are not drawn yet.
+The core (input unit, QFG network, output array and base capacitor) is drawn by layout/core.py with gdstk and judged by signoff/core.toml: zero DRC errors in both the KLayout and Magic decks, an LVS match, and a core area of 21137 um2 (`signoff run signoff/core.toml` in `.ci/run` on a fresh clone, 2026-12-23, commit c9b478c). The bias block and the switch are not drawn, because the specification draws only the core. signoff still fails the core's row core_k_2k for their missing layouts, so that row stands in the pending list with a reason that starts with 'tool:', and its schematic item, which simulates the extracted core, is met.
 The mirror units stand in common-centroid columns with the input unit in the centre and dummies at the row ends, and the 34 MIM units lie above them with every top plate on IN.
 
 ![layout of cmult_core](doc/plots/core_layout.png)
@@ -162,8 +166,8 @@ The project needs these tools on the machine:
 | `make gmid` | the gm/ID tables in build/gmid |
 | `make gmin` | the zs bench at tt and ss_cold at gmin 1e-15 and 1e-16 |
 | `make layout` | draws the core with layout/core.py into build/layout/cmult_core.gds |
-| `make plots` | regenerates doc/plots from the tables, the layout and the last sign-off run |
-| `make crossings`, `make mc`, `make drift` | the long runs outside CI, which write their records in runs/ |
+| `make plots` | regenerates doc/plots, the README's and the datasheet's curves, from the tables, the layout and the last sign-off run |
+| `make crossings`, `make mc`, `make drift`, `make compliance`, `make filter_mc` | the long runs outside CI, which write their records in runs/ |
 | `signoff sim signoff/cmult.toml BENCH --corner tt` | one bench at one corner while designing |
 
 ## Layout of the repository
@@ -176,9 +180,9 @@ The project needs these tools on the machine:
 | benches/ | ngspice decks, one a bench, with the bench reference and clock in parts.spice |
 | cmult/measure.py | the figures of every bench, run as each bench's post script |
 | model/ | the Zs(s) model, whose parameters come from block runs, run as the model bench |
-| tests/ | tests of the measurement code on ideal networks simulated in ngspice (decks in tests/cases) |
+| tests/ | tests of the measurement code, the model and the tools, on ideal networks simulated in ngspice and small cases in tests/cases, and the planted faults in tests/faults |
 | tools/ | gm/ID tables, the sequencer netlist converter, the seq_flow bench, plots, the gmin run, the long runs and the README table |
 | layout/ | layout/core.py, which draws cmult_core with gdstk |
 | signoff/ | the sign-off configurations (cmult.toml for the whole circuit, core.toml for the drawn core), the locked limits and the pending list |
 | runs/ | the records of the long runs, each with the command and commit that made it |
-| doc/ | design notes, the review table and plots |
+| doc/ | the datasheet, design notes, the review table and plots |

@@ -364,6 +364,16 @@ The wake-up of the array itself is unchanged, since t_wake is judged on the arra
 Nothing in the macro limits this, because the driver sets the pin and the filter's time constant is 318 us.
 The datasheet asks for the filter's output to be ignored for 2 ms after EN and gives the excursion at each corner.
 
+### Filter wake-up under mismatch judged against another macro
+In `make mc` on commit 7764592, 39 of the 40 filter_wake samples gave no figures (record "Mismatch samples of the zs bench and the datasheet filter"). Sample 1 ended 414 mV from its settled value.
+The settled value was the operating point of the reference macro in the same deck, which draws its own mismatch, and through 758 kOhm the two macros' pin offset currents put their outputs hundreds of millivolts apart. This is R12 of the review met again.
+The mismatch run of the filter's wake-up is now `make filter_mc`, whose samples settle against the asymptote of their own record's tail. The nominal filter_wake bench keeps the reference macro, which has no mismatch at the corners.
+
+### Filter output still drifting at 3 ms in some mismatch samples
+In `make filter_mc` some samples give no figures because their record does not end on a decaying tail. In sample 14 the output falls to its lowest point near 2.0 ms and then rises by 1.1 mV up to 3 ms, so a second, slower component is still moving when the record ends.
+The slow part is most likely the quasi-floating gates relaxing through their pseudo-resistors (2 to 5 ms), which moves the array's offset current and, through 758 kOhm, the output. The nominal corners do not show it, because their halves are balanced.
+A longer record (tens of milliseconds, as the wake_mc bench uses) is needed to give those samples a settling time. It was not run, so the datasheet states the samples that settled and counts the others.
+
 ## Sequencer
 
 ### Port buffers of the stock flow
