@@ -390,7 +390,7 @@ FILTER_CORNER = 500.0
 FILTER_WAKE_BAND = 1e-3
 FILTER_TAIL_WINDOW = 0.2e-3
 FILTER_TAIL_SPACING = 0.3e-3
-DENSITY_POINTS = (10.0, 100.0, 1e3, 10e3, 100e3)
+DENSITY_POINTS = {"10": 10.0, "100": 100.0, "1k": 1e3, "10k": 10e3, "100k": 100e3}
 
 
 def thermal_density(temperature):
@@ -431,8 +431,7 @@ def noise_figures(pin, probes, temperature):
     (density,) = need(pin, "in_density")
     if np.any(density <= 0):
         raise MeasureError("in_density: not positive")
-    figures = {f"in_{label}_pa": 1e12 * density_at(frequency, density, at)
-               for label, at in zip(("10", "100", "1k", "10k", "100k"), DENSITY_POINTS)}
+    figures = {f"in_{label}_pa": 1e12 * density_at(frequency, density, at) for label, at in DENSITY_POINTS.items()}
     weight = 1 / (1 + (frequency / FILTER_CORNER) ** 2)
     figures["in_filter_na"] = 1e9 * math.sqrt(integrate(frequency, density ** 2 * weight))
 
@@ -471,13 +470,7 @@ def filter_figures(op, ac, noise, summary, temperature):
 
     frequency = ac["scale"].real
     response = np.abs(need(ac, "vpin")[0] / need(ac, "vdrv")[0])
-    level = response[0] / math.sqrt(2)
-    below = np.nonzero(response < level)[0]
-    if len(below) == 0 or below[0] == 0:
-        raise MeasureError("the response never falls 3 dB within the sweep")
-    i = below[0]
-    fraction = (response[i - 1] - level) / (response[i - 1] - response[i])
-    corner = math.exp(math.log(frequency[i - 1]) + fraction * math.log(frequency[i] / frequency[i - 1]))
+    corner = math.exp(crossing(np.log(frequency), response, response[0] / math.sqrt(2), rising=False, after=-math.inf))
 
     noise_frequency = noise["scale"].real
     (density,) = need(noise, "vn")

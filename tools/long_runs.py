@@ -82,11 +82,14 @@ def header(title, command, started, elapsed):
 
 
 def netlists():
-    """Which cells the runs simulate as extracted from their layout, as the configuration lists them."""
-    drawn = [cell["name"] for cell in load_toml(CONFIG)["cell"] if cell.get("layout")]
-    if not drawn:
-        return "schematic"
-    return f"{', '.join(drawn)} extracted from its layout (capacitance only); every other cell schematic"
+    """Which cells the runs simulate as extracted from their layout or from a built netlist, as the configuration lists them."""
+    cells = load_toml(CONFIG)["cell"]
+    drawn = [cell["name"] for cell in cells if cell.get("layout")]
+    built = [f"{cell['name']} from {cell['schematic']}" for cell in cells
+             if not cell.get("layout") and isinstance(cell.get("schematic"), str) and cell["schematic"].startswith("build/")]
+    parts = [f"{', '.join(drawn)} extracted from its layout (capacitance only)"] if drawn else []
+    parts += built
+    return "; ".join(parts + ["every other cell schematic"]) if parts else "schematic"
 
 
 # CONFIGURATION
@@ -424,18 +427,7 @@ def mc(command):
     started = datetime.datetime.now()
     run = Run(["zs", "filter"], ["tt"], "mc", samples=MC_SAMPLES)
 
-    samples, errors = {}, []
-    for index in range(1, MC_SAMPLES + 1):
-        log = run.folder("zs", f"tt_sample_{index}") / "post.log"
-        try:
-            figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
-        except (OSError, ValueError) as error:
-            errors.append(f"- sample {index}: no figures ({error})")
-            continue
-        if all(name in figures for name in ("k_2k", "pin_offset_na", "q_min_band")):
-            samples[index] = figures
-        else:
-            errors.append(f"- sample {index}: figures missing from {log}")
+    samples, errors = sample_figures(run, "zs", MC_SAMPLES, ("k_2k", "pin_offset_na", "q_min_band"))
 
     body = ["The zs bench at tt with fixed-seed mismatch samples (seeds 1 to "
             f"{MC_SAMPLES}), each a whole draw of every device's mismatch.", ""]
@@ -475,8 +467,8 @@ def mc(command):
         ]
     else:
         body += ["No sample gave its figures.", ""]
-    body += filter_offset_section(run)
-    filter_errors = [f"- {line}" for line in sample_errors(run, "filter", MC_SAMPLES, ("out_offset_mv",))]
+    offsets, filter_errors = sample_figures(run, "filter", MC_SAMPLES, ("out_offset_mv", "r_op_kohm"))
+    body += filter_offset_section(offsets)
     body += ["## Failures and errors", ""] + ((failure_lines(run) + errors + filter_errors) or ["None."]) + [""]
     body += commands_section([run])
     write_record("mc.md", "Mismatch samples of the zs bench and the datasheet filter", command, started, body)
@@ -486,8 +478,7 @@ def filter_mc(command):
     """Wake-up of the datasheet filter over mismatch samples, each against its own settled output."""
     started = datetime.datetime.now()
     run = Run(["filter_wake_mc"], ["tt"], "filter_mc", samples=FILTER_WAKE_SAMPLES)
-    names = ("pin_excursion_mv", "t_settle_us")
-    wakes = sample_figures(run, "filter_wake_mc", FILTER_WAKE_SAMPLES, names)
+    wakes, errors = sample_figures(run, "filter_wake_mc", FILTER_WAKE_SAMPLES, ("pin_excursion_mv", "t_settle_us"))
     body = ["The filter_wake deck (758 kOhm of res_xhigh_po against this Ceq, EN raised with the sequencer acting) "
             f"at tt over fixed-seed mismatch samples (seeds 1 to {FILTER_WAKE_SAMPLES}). Each sample's settled output is "
             "the asymptote of its own record's tail, not the reference macro's operating point, because that macro "
@@ -506,37 +497,33 @@ def filter_mc(command):
         ]
     else:
         body.append("| filter_wake_mc | no sample gave its figures |")
-    errors = [f"- {line}" for line in sample_errors(run, "filter_wake_mc", FILTER_WAKE_SAMPLES, names)]
     body += ["", "## Failures and errors", ""] + ((failure_lines(run) + errors) or ["None."]) + [""]
     body += commands_section([run])
     write_record("filter_mc.md", "Wake-up of the datasheet filter over mismatch samples", command, started, body)
 
 
 def sample_figures(run, bench, count, names):
-    """Figures of each mismatch sample of one bench, read from its post script's log."""
-    samples = {}
+    """Figures of each mismatch sample of one bench, read from its post script's log, and a line for each sample without them."""
+    samples, errors = {}, []
     for index in range(1, count + 1):
         log = run.folder(bench, f"tt_sample_{index}") / "post.log"
         try:
             figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
-        except (OSError, ValueError):
+        except (OSError, ValueError) as error:
+            errors.append(f"- {bench} sample {index}: no figures ({error})")
             continue
         if all(name in figures for name in names):
             samples[index] = figures
-    return samples
+        else:
+            errors.append(f"- {bench} sample {index}: figures missing from {log}")
+    return samples, errors
 
 
-def sample_errors(run, bench, count, names):
-    found = sample_figures(run, bench, count, names)
-    return [f"{bench} sample {index}: no figures" for index in range(1, count + 1) if index not in found]
-
-
-def filter_offset_section(run):
+def filter_offset_section(offsets):
     """Output offset of the datasheet's 500 Hz low-pass over the mismatch samples."""
     lines = ["## Datasheet filter", "",
              "The filter bench (758 kOhm of res_xhigh_po against this Ceq, driven at half the supply) over the same "
              "seeds. The output offset is the filter output against its driver at the operating point.", ""]
-    offsets = sample_figures(run, "filter", MC_SAMPLES, ("out_offset_mv", "r_op_kohm"))
     if not offsets:
         return lines + ["No sample gave its figures.", ""]
     offset = np.array([s["out_offset_mv"] for s in offsets.values()])
