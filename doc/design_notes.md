@@ -374,9 +374,17 @@ In `make filter_mc` some samples give no figures because their record does not e
 The slow part is most likely the quasi-floating gates relaxing through their pseudo-resistors (2 to 5 ms), which moves the array's offset current and, through 758 kOhm, the output. The nominal corners do not show it, because their halves are balanced.
 A longer record (tens of milliseconds, as the wake_mc bench uses) is needed to give those samples a settling time. It was not run, so the datasheet states the samples that settled and counts the others.
 
+### Filter wake-up left out of the first sign-off runs
+The first whole runs with the filter benches (`.ci/run` on fresh clones of 7764592 and earlier) printed no filter_wake figures, because signoff runs only the benches that a row names and no row named filter_wake.
+The project row filter_settle now holds the datasheet's figure (the output within 1 mV of its settled value at most 2.5 ms after EN), so the bench runs at every corner.
+
+### Compliance sweep lost its zero step
+The first `make compliance` named each swept run as the script had written its value (pin_dc=0), while signoff labels it in its own format (pin_dc=0.0), so the zero offset would have read as failed at every corner.
+The run was stopped and restarted with the labels read as numbers, before any record was written.
+
 ## Sequencer
 
 ### Port buffers of the stock flow
 The flow puts a delay buffer (clkdlybuf4s15_1) on each input and output and a small clock tree on the sequencer, 26 cells in place of the 13 that Yosys alone gave.
-The power-down current at ff_hot rose from 6.45 nA to 12.43 nA (pd at ff_hot on both netlists, extracted core), still well under 100 nA, and power, wake and function at tt moved by less than 0.1%.
+The power-down current at ff_hot rose from 6.45 nA to 12.43 nA (`signoff sim signoff/cmult.toml pd --corner ff_hot` on commit 3dbf939 and on a copy of it with the synthesis-only netlist, extracted core), still well under 100 nA, and power, wake and function at tt moved by less than 0.1%.
 The plan had asked for no port buffers to save leakage. The buffers were kept, because the limit is met eight times over and the routed netlist is what is drawn.
