@@ -1,5 +1,13 @@
-PYTHON ?= python3
 export TMPDIR ?= /tmp
+
+# PYTHON ENVIRONMENT
+# The requirements go into a virtual environment under build/, because pip refuses to install
+# into a system interpreter that is externally managed. Every Python step and every post script
+# that signoff starts runs from it.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SYSTEM_PATH := $(PATH)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -7,26 +15,40 @@ SEQ_NETLIST := build/cmult_seq.spice
 SEQ_FINAL := build/flow/results/sky130hd/cmult_seq/base/6_final.v
 SEQ_PORTS := clk,en,rst_n,pd,pd_n,pre,pre_n,boost,boost_n,boostl,boostl_n  # as cmult_top places them
 
-.PHONY: all flow seq gmid plots gmin unit signoff test clean
+.PHONY: all views characterise venv flow seq gmid plots gmin unit signoff test clean
 
-all: test
+# FIRST BUILD
+# Every view of the IP, then the capacitor characterised at the typical corner.
+all: views characterise
+
+views: layout seq gmid
+
+characterise: views
+	signoff sim signoff/cmult.toml zs --corner tt
+
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # SEQUENCER THROUGH THE FLOW
 # The kit's OpenROAD flow routes the sequencer, and its final netlist becomes the SPICE subcircuit.
 flow: $(SEQ_FINAL)
 
 $(SEQ_FINAL): rtl/cmult_seq.sv flow/config.mk flow/cmult_seq.sdc flow/run.sh
-	flow/run.sh
+	env PATH="$(SYSTEM_PATH)" flow/run.sh
 
 seq: $(SEQ_NETLIST)
 
-$(SEQ_NETLIST): $(SEQ_FINAL) tools/seq_netlist.py
+$(SEQ_NETLIST): $(SEQ_FINAL) tools/seq_netlist.py | $(VENV)/stamp
 	$(PYTHON) tools/seq_netlist.py --ports $(SEQ_PORTS) $< $@
 
 # GM/ID TABLES
 gmid: build/gmid/tt.csv
 
-build/gmid/tt.csv: tools/gmid.py
+build/gmid/tt.csv: tools/gmid.py | $(VENV)/stamp
 	$(PYTHON) tools/gmid.py --out build/gmid
 
 # LAYOUT
@@ -35,13 +57,13 @@ build/gmid/tt.csv: tools/gmid.py
 
 layout: build/layout/cmult_core.gds
 
-build/layout/cmult_core.gds: layout/core.py
+build/layout/cmult_core.gds: layout/core.py | $(VENV)/stamp
 	mkdir -p build/layout
 	$(PYTHON) layout/core.py $@
 
 signoff: layout
 
-plots: doc/plots/core_layout.png doc/plots/seq_layout.png
+plots: doc/plots/core_layout.png doc/plots/seq_layout.png | $(VENV)/stamp
 
 doc/plots/core_layout.png: build/layout/cmult_core.gds tools/plot_layout.py
 	$(PYTHON) tools/plot_layout.py $< $@
@@ -59,14 +81,14 @@ plots:
 	$(PYTHON) tools/plot_model.py build/signoff/cmult/spec/model doc/plots/zs_model.png
 	$(PYTHON) tools/plot_datasheet.py build/signoff/cmult/spec doc/plots
 
-gmin:
+gmin: | $(VENV)/stamp
 	$(PYTHON) tools/zs_gmin.py --corner tt --corner ss_cold --gmin 1e-15 --gmin 1e-16
 
 # TESTS AND SIGN-OFF
-unit:
+unit: | $(VENV)/stamp
 	$(PYTHON) -m pytest -q tests
 
-signoff: flow seq gmid
+signoff: flow seq gmid | $(VENV)/stamp
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -79,7 +101,7 @@ test: unit signoff
 # simulations at a time, on the extracted core that the layout target draws.
 .PHONY: drift crossings mc compliance filter_mc
 
-drift crossings mc compliance filter_mc: seq layout
+drift crossings mc compliance filter_mc: seq layout | $(VENV)/stamp
 	$(PYTHON) tools/long_runs.py $@ --command "make $@"
 
 clean:

@@ -11,7 +11,7 @@ Vvsso vsso 0 0
 Xiref iref 0 bench_iref
 
 * DEVICE, RUN STATE
-Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd cmult
+Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 0 0 0 cmult
 
 * PIN DRIVER
 * The same source and driver as the large bench, held for 60 ms, several times the time

@@ -9,7 +9,7 @@ Vvsso vsso 0 0
 Xiref iref 0 bench_iref
 
 * DEVICE, RUN STATE
-Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd cmult
+Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 0 0 0 cmult
 
 * FILTER
 Vdrv drv 0 dc {vdd/2} ac 1

@@ -21,7 +21,7 @@ Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 5n} {vdd})
 Ren en_src en 1k
 
 * DEVICE AND FILTER
-Xtop vdd 0 vddo vsso pin iref en rst_n clk cmult_top
+Xtop vdd 0 vddo vsso pin iref en rst_n clk vdd 0 0 0 0 0 cmult_top
 Vdrv drv 0 {vdd/2}
 Xfilter drv pin 0 lowpass_500
 
@@ -31,7 +31,7 @@ Vvdd2 vdd2 0 {vdd}
 Vvddo2 vddo2 0 {vdd}
 Vvsso2 vsso2 0 0
 Xiref2 iref2 0 bench_iref
-Xsettled vdd2 0 vddo2 vsso2 pin2 iref2 0 vdd2 0 vdd2 0 vdd2 0 vdd2 cmult
+Xsettled vdd2 0 vddo2 vsso2 pin2 iref2 0 vdd2 0 vdd2 0 vdd2 0 vdd2 vdd2 0 vdd2 0 0 0 0 0 cmult
 Vdrv2 drv2 0 {vdd/2}
 Xfilter2 drv2 pin2 0 lowpass_500
 

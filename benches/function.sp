@@ -21,7 +21,7 @@ Ren en_src en 1k
 
 * DEVICE AND PIN DRIVER
 * The sine starts at 250 us, after wake-up; the last two periods are measured.
-Xtop vdd 0 vddo vsso pin iref en rst_n clk cmult_top
+Xtop vdd 0 vddo vsso pin iref en rst_n clk vdd 0 0 0 0 0 cmult_top
 Vsrc src 0 sin({vdd/2} 0.1 2k 250u)
 Rdrv src pin 10k
 

@@ -18,7 +18,7 @@ Rrst rst_src rst_n 1k
 Ren 0 en 1k
 
 * DEVICE
-Xtop vdd 0 vddo vsso pin iref en rst_n clk cmult_top
+Xtop vdd 0 vddo vsso pin iref en rst_n clk vdd 0 0 0 0 0 cmult_top
 Vsrc src 0 {vdd/2}
 Rdrv src pin 10k
 

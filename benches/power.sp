@@ -19,7 +19,7 @@ Ven en_src 0 pwl(0 0 20u 0 20.005u {vdd})
 Ren en_src en 1k
 
 * DEVICE
-Xtop vdd 0 vddo vsso pin iref en rst_n clk cmult_top
+Xtop vdd 0 vddo vsso pin iref en rst_n clk vdd 0 0 0 0 0 cmult_top
 Vsrc src 0 {vdd/2}
 Rdrv src pin 10k
 

@@ -13,7 +13,7 @@ Xiref iref 0 bench_iref
 
 * DEVICE, RUN STATE
 * The controls follow the supply as the sequencer's outputs would.
-Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd cmult
+Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 0 0 0 cmult
 Vsrc src 0 {vdd/2}
 Rdrv src pin 10k
 
@@ -22,7 +22,7 @@ Vvdd2 vdd2 0 {vdd}
 Vvddo2 vddo2 0 {vdd}
 Vvsso2 vsso2 0 0
 Xiref2 iref2 0 bench_iref
-Xsettled vdd2 0 vddo2 vsso2 pin2 iref2 0 vdd2 0 vdd2 0 vdd2 0 vdd2 cmult
+Xsettled vdd2 0 vddo2 vsso2 pin2 iref2 0 vdd2 0 vdd2 0 vdd2 0 vdd2 vdd2 0 vdd2 0 0 0 0 0 cmult
 Vsrc2 src2 0 {vdd/2}
 Rdrv2 src2 pin2 10k
 

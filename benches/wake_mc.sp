@@ -21,7 +21,7 @@ Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 5n} {vdd})
 Ren en_src en 1k
 
 * DEVICE
-Xtop vdd 0 vddo vsso pin iref en rst_n clk cmult_top
+Xtop vdd 0 vddo vsso pin iref en rst_n clk vdd 0 0 0 0 0 cmult_top
 Vsrc src 0 {vdd/2}
 Rdrv src pin 10k
 

@@ -13,7 +13,7 @@ Xiref irefm 0 bench_iref
 Viref iref irefm 0
 
 * DEVICE, RUN STATE
-Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd cmult
+Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 0 0 0 cmult
 
 * PIN DRIVER
 Vsrc src 0 dc {vdd/2} ac 1

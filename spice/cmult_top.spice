@@ -1,6 +1,7 @@
-.subckt cmult_top VDD VSS VDDO VSSO PIN IREF EN RST_N CLK
+.subckt cmult_top VDD VSS VDDO VSSO PIN IREF EN RST_N CLK TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 Xseq VDD VSS CLK EN RST_N PD PD_N PRE PRE_N BOOST BOOST_N BOOSTL BOOSTL_N cmult_seq
-Xanalog VDD VSS VDDO VSSO PIN IREF PD PD_N PRE PRE_N BOOST BOOST_N BOOSTL BOOSTL_N cmult
+Xanalog VDD VSS VDDO VSSO PIN IREF PD PD_N PRE PRE_N BOOST BOOST_N BOOSTL BOOSTL_N PRE_N PRE
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 cmult
 
 * WIRE LOADS
 Cw_pd PD VSS 10f  $ control routing across the macro
