@@ -13,7 +13,9 @@ Vvsso vsso 0 0
 Xiref iref 0 bench_iref
 
 * CONTROLS
-Xclock clk bench_clock
+* The clock stops low after five periods, when the sequence is over and the sequencer's outputs
+* are static. A running clock would reach the analog blocks only through the ideal supplies.
+Xclock clk bench_clock_burst
 Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
 Rrst rst_src rst_n 1k
 Ven en_src 0 pwl(0 0 20u 0 20.005u {vdd})
@@ -29,6 +31,14 @@ Rdrv src pin 10k
 Vrep rep 0 sin(0 0.1 2k 250u)
 Xrep 0 rep 0 cmult_cbase
 
+* STEP LIMIT WHILE THE CLOCK RUNS
+* The kit's flops need steps of about 50 ns or less while the clock runs. A 3 MHz sine on this
+* unconnected RC holds the step there through truncation error until 200 us, after the clock has
+* stopped, and the maximum step of the analysis is 2 us after that.
+Btick tick 0 v = (time < 200u) ? sin(2 * pi * 3meg * time) : 0
+Rtick tick tick_rc 1k
+Ctick tick_rc 0 1p
+
 .option trtol=1
 
 .control
@@ -36,9 +46,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pin) v(src) v(rep) i(vrep)
-* The kit's flops need a tight truncation error and steps of at most 50 ns: with looser settings ngspice
-* flipped a flop whose clock and data were steady, or let data race through on one edge.
-tran 0.2u 1.5m 0 50n
+tran 0.2u 1.5m 0 2u
 let vpin = v(pin)
 let ipin = (v(src) - v(pin)) / 10k
 let vrep = v(rep)

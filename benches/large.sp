@@ -20,6 +20,14 @@ Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 0 0 0 cmult
 Vsrc src 0 dc {vdd/2 + pin_dc} ac 1 sin({vdd/2 + pin_dc} 0.41 5k)
 Rdrv src pin 10k
 
+* STEP LIMIT IN THE MEASURED WINDOW
+* A 300 kHz sine on this unconnected RC holds the step near 0.5 us through truncation error over
+* the last millisecond, where the figures are taken. Before it the step is at most 1 us, 200 points
+* a period of the sine, which moved THD by under 0.01 points at ss_cold against 0.5 us throughout.
+Btick tick 0 v = (time > 38.9m) ? sin(2 * pi * 300k * time) : 0
+Rtick tick tick_rc 1k
+Ctick tick_rc 0 1p
+
 * CBASE REPLICA
 Vrep rep 0 dc 0 ac 1 sin(0 0.41 5k)
 Xrep 0 rep 0 cmult_cbase
@@ -37,9 +45,9 @@ let irep = -i(vrep)
 wrdata large_ac.dat vpin ipin vrep irep
 
 * The gates shift by several millivolts under the sine and settle only after about 40 ms at
-* ss_cold and ss_hot, so the figures come from the last periods of a 40 ms record. The step
-* is 0.5 us to keep the run near two minutes, and only the last 1 ms is written.
-tran 0.5u 40m 39m 0.5u
+* ss_cold and ss_hot, so the figures come from the last periods of a 40 ms record, and only the
+* last 1 ms is written.
+tran 0.5u 40m 39m 1u
 let vpin = v(pin)
 let ipin = (v(src) - v(pin)) / 10k
 wrdata large_tran.dat vpin ipin

@@ -14,7 +14,9 @@ Xiref iref 0 bench_iref
 
 * CONTROLS
 * EN rises 0.5 us after a rising CLK edge, the latest case for the first enabling edge.
-Xclock clk bench_clock
+* The clock stops low after five periods, when the sequence is over and the sequencer's outputs
+* are static. A running clock would reach the analog blocks only through the ideal supplies.
+Xclock clk bench_clock_burst
 Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
 Rrst rst_src rst_n 1k
 Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 5n} {vdd})
@@ -38,6 +40,14 @@ Xsettled vdd2 0 vddo2 vsso2 pin2 iref2 0 vdd2 0 vdd2 0 vdd2 0 vdd2 vdd2 0 vdd2 0
 Vsrc2 src2 0 {vdd/2}
 Rdrv2 src2 pin2 10k
 
+* STEP LIMIT WHILE THE CLOCK RUNS
+* The kit's flops need steps of about 50 ns or less while the clock runs. A 3 MHz sine on this
+* unconnected RC holds the step there through truncation error until 200 us, after the clock has
+* stopped, and the maximum step of the analysis is 2 us after that.
+Btick tick 0 v = (time < 200u) ? sin(2 * pi * 3meg * time) : 0
+Rtick tick tick_rc 1k
+Ctick tick_rc 0 1p
+
 .option trtol=1
 
 .control
@@ -51,9 +61,7 @@ let in = i(vvsso2)
 let vin = v(xsettled.in)
 wrdata wake_ref.dat ip in vin
 
-* The kit's flops need a tight truncation error and steps of at most 50 ns: with looser settings ngspice
-* flipped a flop whose clock and data were steady, or let data race through on one edge.
-tran 0.1u 800u 0 50n
+tran 0.1u 800u 0 2u
 let ven = v(en)
 let vpre = v(xtop.pre)
 let vin = v(xtop.xanalog.in)

@@ -38,6 +38,8 @@ OUTPUT_DECK = ROOT / "benches/model_output.sp"
 MACRO_DECK = ROOT / "benches/zs.sp"
 
 JUDGED_FREQUENCY = 2e3
+Q_BAND = (1e3, 5e3)
+Q_BAND_POINTS = 161
 # Block parameters are read at 100 kHz. The QFG high-pass adds a susceptance at IN that falls as
 # 1/f^2 and would read as CparIN (8.9 pF at 2 kHz, 5 fF at 100 kHz in the model bench's input-stage
 # run at tt), while the real parts differ by under 0.05% between 2 kHz and 100 kHz. PIN is held in
@@ -199,13 +201,32 @@ def impedance_at(frequency, impedance, at):
     return 1 / (2j * math.pi * at * capacitance)
 
 
+def least_band_quality(p, frequency, impedance, band=Q_BAND):
+    """Least Q over the band of the model and of the transistors, on one log grid through both edges."""
+    if not frequency[0] <= band[0] < band[1] <= frequency[-1]:
+        raise MeasureError(f"the sweep does not cover {band[0]:g} Hz to {band[1]:g} Hz")
+    grid = np.geomspace(band[0], band[1], Q_BAND_POINTS)
+    model = min(quality(f, p) for f in grid)
+    measured = []
+    for f in grid:
+        z = impedance_at(frequency, impedance, f)
+        measured.append(-z.imag / z.real)
+    return model, min(measured)
+
+
 def figures(p, corner_hz, frequency, impedance):
     transistor = impedance_at(frequency, impedance, JUDGED_FREQUENCY)
     model = pin_impedance(2j * math.pi * JUDGED_FREQUENCY, p)
     zero = zero_frequency(p)
     pole1, pole2 = pole_frequencies(p)
+    q_band_model, q_band_transistor = least_band_quality(p, frequency, impedance)
+    if q_band_transistor <= 0:
+        raise MeasureError("the transistors' least Q over the band is not positive")
     return {
         "zs_error_pct": 100 * abs(abs(model) - abs(transistor)) / abs(transistor),
+        "q_band_error_pct": 100 * abs(q_band_model - q_band_transistor) / q_band_transistor,
+        "q_band_model": q_band_model,
+        "q_band_transistor": q_band_transistor,
         "k_model": multiplication(JUDGED_FREQUENCY, p),
         "k_transistor": 1 / (2 * math.pi * JUDGED_FREQUENCY * abs(transistor)) / p.c_base,
         "q_model": quality(JUDGED_FREQUENCY, p),

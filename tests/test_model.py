@@ -153,6 +153,32 @@ def test_error_both_ways(factor):
     assert result["f_valid_low_hz"] == pytest.approx(500)
 
 
+@pytest.mark.parametrize("factor", [1.08, 0.92])
+def test_band_q_error_both_ways(factor):
+    # a resistive part scaled by the factor scales Q by its inverse at every frequency
+    s = 2j * math.pi * SWEEP
+    ideal = zs.pin_impedance(s, NOMINAL)
+    result = zs.figures(NOMINAL, 50.0, SWEEP, ideal.real * factor + 1j * ideal.imag)
+    assert result["q_band_model"] == pytest.approx(zs.quality(5e3, NOMINAL), rel=1e-3)
+    assert result["q_band_transistor"] == pytest.approx(result["q_band_model"] / factor, rel=1e-3)
+    assert result["q_band_error_pct"] == pytest.approx(100 * abs(factor - 1), rel=1e-2)
+
+
+def test_band_q_is_least_inside_the_band():
+    # Rp makes Q rise and then fall with frequency, so the least over 1 kHz to 5 kHz is at an edge
+    p = Parameters(gm_in=10e-6, c_par_in=2e-12, c_base=20e-12, m=20, r_p=2e6)
+    s = 2j * math.pi * SWEEP
+    model, transistor = zs.least_band_quality(p, SWEEP, zs.pin_impedance(s, p))
+    assert model == pytest.approx(min(zs.quality(1e3, p), zs.quality(5e3, p)), rel=1e-6)
+    assert transistor == pytest.approx(model, rel=1e-3)
+
+
+def test_band_outside_sweep_fails():
+    low = SWEEP[SWEEP <= 2e3]
+    with pytest.raises(MeasureError):
+        zs.least_band_quality(NOMINAL, low, zs.pin_impedance(2j * math.pi * low, NOMINAL))
+
+
 def test_missing_vector_fails(tmp_path):
     ac = read_wrdata(write_wrdata(tmp_path / "in.dat", SWEEP, vin=np.ones_like(SWEEP)))
     with pytest.raises(MeasureError):
