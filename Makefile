@@ -24,7 +24,7 @@ all: views characterise
 views: layout seq gmid
 
 characterise: views
-	signoff sim signoff/cmult.toml zs --corner tt
+	signoff sim signoff/cmult.toml zs --corner tt --samples 0
 
 venv: $(VENV)/stamp
 

@@ -155,12 +155,12 @@ The project needs these tools on the machine:
 - `signoff`, the project's sign-off command. Only the last line `SIGNOFF PASS` of `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, [signoff/pending](signoff/pending), and is not a sign-off.
 - ngspice 45, Yosys with read_slang, and the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd).
 - OpenROAD, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with its sky130hd platform.
-- Python 3 with the packages in requirements.txt.
+- Python 3 with its venv module. The Makefile installs the packages of requirements.txt into a virtual environment in build/venv and runs every Python step from it, because pip refuses to install into a system Python that is externally managed.
 
 | Command | What it does |
 |---|---|
+| `make` | builds every view (the core's GDS, the sequencer's routed netlist, the gm/ID tables), then characterises the capacitor at tt with the zs bench, printing k, the least \|Q\| over the band and the pin offset, in a few minutes on a fresh clone |
 | `make test` | the unit tests of the measurement code, then `signoff run` on every configuration in signoff/ (what `.ci/run` calls) |
-| `make` | the same |
 | `make flow` | runs the sequencer through the OpenROAD flow into build/flow, in about a minute |
 | `make seq` | writes build/cmult_seq.spice from the flow's final netlist |
 | `make gmid` | the gm/ID tables in build/gmid |
