@@ -27,12 +27,16 @@ let vpin = v(pin)
 let idrv = -i(vdrv)
 wrdata filter_op.dat vdrv vpin idrv xfilter.a1 xfilter.b1 xfilter.a2 xfilter.b2 xfilter.a3 xfilter.b3 xfilter.a4 xfilter.b4 xfilter.a5 xfilter.b5 xfilter.a6 xfilter.b6 xfilter.a7 xfilter.b7 xfilter.a8 xfilter.b8 xfilter.n1 xfilter.n2 xfilter.n3 xfilter.n4 xfilter.n5 xfilter.n6 xfilter.n7
 
-ac dec 50 1 1meg
+tf v(pin) vdrv
+let dc_gain = transfer_function
+wrdata filter_tf.dat dc_gain
+
+ac dec 50 0.1 1meg
 let vdrv = v(drv)
 let vpin = v(pin)
 wrdata filter_ac.dat vdrv vpin
 
-noise v(pin) vdrv dec 20 1 100k 1
+noise v(pin) vdrv dec 20 0.1 100k 1
 print all > filter_noise_sum.txt
 setplot previous
 let vn = onoise_spectrum

@@ -390,6 +390,8 @@ FILTER_CORNER = 500.0
 FILTER_WAKE_BAND = 1e-3
 FILTER_TAIL_WINDOW = 0.2e-3
 FILTER_TAIL_SPACING = 0.3e-3
+STOPBAND = (100e3, 1e6)
+NOISE_FROM_1HZ = 1.0
 DENSITY_POINTS = {"10": 10.0, "100": 100.0, "1k": 1e3, "10k": 10e3, "100k": 100e3}
 
 
@@ -456,8 +458,19 @@ def filter_contributions(summary, instance):
     return math.sqrt(total), found
 
 
-def filter_figures(op, ac, noise, summary, temperature):
-    """Corner frequency, offset, resistor operating point and output noise of the 500 Hz low-pass."""
+def band_response_db(frequency, response, low, high):
+    """Least and greatest response in dB from `low` to `high`, the band's edges interpolated."""
+    inside = frequency[(frequency > low) & (frequency < high)]
+    points = np.concatenate(([low], inside, [high]))
+    values = np.array([abs(interpolate_log(frequency, response, f)) for f in points])
+    if np.any(values <= 0):
+        raise MeasureError("no response in the stopband")
+    decibels = 20 * np.log10(values)
+    return float(decibels.min()), float(decibels.max())
+
+
+def filter_figures(op, dc, ac, noise, summary, temperature):
+    """DC gain, corner, stopband, offset, resistor operating point and output noise of the 500 Hz low-pass."""
     vdrv, vpin, idrv = (float(value[0]) for value in need(op, "vdrv", "vpin", "idrv"))
     if idrv == 0:
         raise MeasureError("no current in the filter resistor")
@@ -468,30 +481,40 @@ def filter_figures(op, ac, noise, summary, temperature):
         raise MeasureError("no inner node of the filter resistor")
     highest = max(abs(value) for value in string + [vdrv, vpin])
 
+    dc_gain = float(need(dc, "dc_gain")[0][0])
+    if not 0 < dc_gain <= 1.001:
+        raise MeasureError(f"DC gain of {dc_gain:g} is no low-pass")
     frequency = ac["scale"].real
-    response = np.abs(need(ac, "vpin")[0] / need(ac, "vdrv")[0])
-    corner = math.exp(crossing(np.log(frequency), response, response[0] / math.sqrt(2), rising=False, after=-math.inf))
+    transfer = need(ac, "vpin")[0] / need(ac, "vdrv")[0]
+    response = np.abs(transfer)
+    corner = math.exp(crossing(np.log(frequency), response, dc_gain / math.sqrt(2), rising=False, after=-math.inf))
+    floor, worst = band_response_db(frequency, transfer, STOPBAND[0], STOPBAND[1])
 
     noise_frequency = noise["scale"].real
     (density,) = need(noise, "vn")
-    simulated = math.sqrt(integrate(noise_frequency, density ** 2))
-    # The body of res_xhigh_po is a behavioural resistor, which .noise leaves silent. Its thermal
-    # noise is added here from the resistance at the operating point and the filter's own response.
+    total = math.sqrt(integrate(noise_frequency, density ** 2))
+    above = noise_frequency >= NOISE_FROM_1HZ
+    from_1hz = math.sqrt(integrate(noise_frequency[above], density[above] ** 2))
+    # Check that the string makes the 4kT R of its resistance at the operating point.
     gain = np.interp(np.log(noise_frequency), np.log(frequency), response)
-    resistor = math.sqrt(thermal_density(temperature) * resistance * integrate(noise_frequency, gain ** 2))
+    expected = math.sqrt(thermal_density(temperature) * resistance * integrate(noise_frequency, gain ** 2))
     listed, count = filter_contributions(summary, "xfilter")
     if count == 0:
         raise MeasureError("the noise summary lists no device of the filter resistor")
 
     return {
+        "dc_gain": dc_gain,
+        "dc_loss_pct": 100 * (1 - dc_gain),
         "f_3db_hz": corner,
+        "stopband_floor_db": floor,
+        "stopband_max_db": worst,
         "r_op_kohm": 1e-3 * resistance,
         "string_max_v": highest,
         "out_offset_mv": 1e3 * (vpin - vdrv),
-        "noise_sim_uv": 1e6 * simulated,
-        "noise_resistor_uv": 1e6 * resistor,
-        "noise_total_uv": 1e6 * math.sqrt(simulated ** 2 + resistor ** 2),
-        "poly_noise_ratio": listed / resistor,
+        "noise_uv": 1e6 * total,
+        "noise_1hz_uv": 1e6 * from_1hz,
+        "noise_resistor_uv": 1e6 * listed,
+        "poly_noise_ratio": listed / expected,
     }
 
 
@@ -557,9 +580,9 @@ BENCHES = {
                                                 args.temp),
     "filter_wake": lambda folder, args: filter_wake_figures(read_wrdata(folder / "filter_wake_tran.dat"),
                                                             read_wrdata(folder / "filter_wake_ref.dat"), own_tail=args.own_tail),
-    "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_ac.dat"),
-                                                  read_wrdata(folder / "filter_noise.dat"), read_text(folder / "filter_noise_sum.txt"),
-                                                  args.temp),
+    "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_tf.dat"),
+                                                  read_wrdata(folder / "filter_ac.dat"), read_wrdata(folder / "filter_noise.dat"),
+                                                  read_text(folder / "filter_noise_sum.txt"), args.temp),
 }
 
 

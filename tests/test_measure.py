@@ -280,13 +280,15 @@ def test_noise_needs_a_temperature(tmp_path, monkeypatch):
 # FILTER
 def test_filter_of_ideal_network(tmp_path):
     figures = measure.run("filter", simulate(tmp_path, "filter_network.sp"), args(temp=27))
+    assert figures["dc_gain"] == pytest.approx(1, abs=1e-6)
     assert figures["f_3db_hz"] == pytest.approx(500, rel=2e-3)
     assert figures["r_op_kohm"] == pytest.approx(1000, rel=1e-4)
     assert figures["out_offset_mv"] == pytest.approx(-10, rel=1e-4)
-    # kT/C over the sweep, and the simulated resistor counted once by the simulator and once by hand
-    assert figures["noise_sim_uv"] == pytest.approx(1e6 * math.sqrt(1.380649e-23 * 300.15 / 318.31e-12), rel=2e-2)
-    assert figures["noise_resistor_uv"] == pytest.approx(figures["noise_sim_uv"], rel=1e-3)
-    assert figures["noise_total_uv"] == pytest.approx(math.sqrt(2) * figures["noise_sim_uv"], rel=1e-3)
+    # kT/C over 0.1 Hz to 100 kHz, all of it from the resistor
+    kt_c = math.sqrt(1.380649e-23 * 300.15 / 318.31e-12)
+    assert figures["noise_uv"] == pytest.approx(1e6 * kt_c * math.sqrt(2 / math.pi * math.atan(100e3 / 500)), rel=1e-2)
+    assert figures["noise_1hz_uv"] < figures["noise_uv"]
+    assert figures["noise_resistor_uv"] == pytest.approx(figures["noise_uv"], rel=1e-2)
     assert figures["poly_noise_ratio"] == pytest.approx(1, rel=1e-2)
 
 
@@ -294,6 +296,44 @@ def test_filter_corner_and_offset_sign(tmp_path):
     figures = measure.run("filter", simulate(tmp_path, "filter_network.sp", r="2meg", ioff="-10n"), args(temp=27))
     assert figures["f_3db_hz"] == pytest.approx(250, rel=2e-3)
     assert figures["out_offset_mv"] == pytest.approx(20, rel=1e-4)
+
+
+def test_filter_dc_loss_and_corner_against_dc_gain(tmp_path):
+    # 50 MOhm at the output: gain 50/51 at DC, and the pole moves to 1/(2 pi C (R || Rp))
+    figures = measure.run("filter", simulate(tmp_path, "filter_network.sp", rp="50meg"), args(temp=27))
+    assert figures["dc_gain"] == pytest.approx(50 / 51, rel=1e-6)
+    assert figures["dc_loss_pct"] == pytest.approx(100 / 51, rel=1e-4)
+    assert figures["f_3db_hz"] == pytest.approx(500 * 51 / 50, rel=2e-3)
+
+
+def test_filter_stopband_floor_of_a_zero(tmp_path):
+    # 5 kOhm in series with the capacitor: the response falls to Rz / (R + Rz)
+    figures = measure.run("filter", simulate(tmp_path, "filter_network.sp", rz="5k"), args(temp=27))
+
+    def response_db(f):
+        z = 5e3 + 1 / (2j * math.pi * f * 318.31e-12)
+        return 20 * math.log10(abs(z / (1e6 + z)))
+
+    assert response_db(1e6) < response_db(100e3)
+    assert figures["stopband_floor_db"] == pytest.approx(response_db(1e6), abs=0.02)
+    assert figures["stopband_max_db"] == pytest.approx(response_db(100e3), abs=0.02)
+
+
+def test_filter_without_stopband_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_network.sp")
+    data = folder / "filter_ac.dat"
+    lines = data.read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= 200e3]
+    data.write_text("\n".join(kept) + "\n")
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.run("filter", folder, args(temp=27))
+
+
+def test_filter_missing_dc_gain_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_network.sp")
+    (folder / "filter_tf.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.run("filter", folder, args(temp=27))
 
 
 def test_filter_without_resistor_noise_listed_fails(tmp_path):
