@@ -554,6 +554,39 @@ def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND, own_tail=False):
     }
 
 
+# SUPPLY REJECTION BENCH
+SUPPLY_POINTS = {"100": 100.0, "1k": 1e3, "10k": 10e3}
+SUPPLY_BAND = (10.0, 100e3)
+RIPPLE_OUTPUT = 1e-3
+
+
+def psrr_figures(ac):
+    """Gain from the supply to the filter output, against ground and against half the supply.
+
+    The ripple figures are the supply ripple that moves the output by 1 mV at the worst
+    frequency of SUPPLY_BAND.
+    """
+    frequency = ac["scale"].real
+    vdd, vpin, vin = need(ac, "vdd", "vpin", "vin")
+    if np.any(vdd == 0):
+        raise MeasureError("no AC on the supply")
+    references = {"gnd": vpin / vdd, "half": (vpin - vdd / 2) / vdd}
+    figures = {}
+    for reference, gain in references.items():
+        for label, at in SUPPLY_POINTS.items():
+            figures[f"gain_{reference}_{label}"] = abs(interpolate_log(frequency, gain, at))
+    figures["in_gain_10k"] = abs(interpolate_log(frequency, vin / vdd, 10e3))
+    low, high = SUPPLY_BAND
+    inside = frequency[(frequency > low) & (frequency < high)]
+    points = np.concatenate(([low], inside, [high]))
+    for reference, gain in references.items():
+        worst = max(abs(interpolate_log(frequency, gain, f)) for f in points)
+        if worst == 0:
+            raise MeasureError("the output does not follow the supply at all")
+        figures[f"ripple_{reference}_mv"] = 1e3 * RIPPLE_OUTPUT / worst
+    return figures
+
+
 # COMMAND LINE
 def run(bench, folder, args):
     folder = Path(folder)
@@ -580,6 +613,7 @@ BENCHES = {
                                                 args.temp),
     "filter_wake": lambda folder, args: filter_wake_figures(read_wrdata(folder / "filter_wake_tran.dat"),
                                                             read_wrdata(folder / "filter_wake_ref.dat"), own_tail=args.own_tail),
+    "psrr": lambda folder, args: psrr_figures(read_wrdata(folder / "psrr_ac.dat")),
     "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_tf.dat"),
                                                   read_wrdata(folder / "filter_ac.dat"), read_wrdata(folder / "filter_noise.dat"),
                                                   read_text(folder / "filter_noise_sum.txt"), args.temp),

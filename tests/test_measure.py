@@ -386,6 +386,35 @@ def test_filter_wake_unsettled_fails(tmp_path):
         measure.run("filter_wake", folder, args())
 
 
+# SUPPLY REJECTION
+def high_pass(follow, f, corner=500.0):
+    """Output over supply for a capacitor referred to a node at follow times VDD, behind the low-pass."""
+    x = 1j * f / corner
+    return follow * x / (1 + x)
+
+
+@pytest.mark.parametrize("follow", [0.4, -0.4])
+def test_psrr_of_referred_capacitor(tmp_path, follow):
+    figures = measure.run("psrr", simulate(tmp_path, "psrr_network.sp", follow=follow), args())
+    for label, f in (("100", 100), ("1k", 1e3), ("10k", 10e3)):
+        assert figures[f"gain_gnd_{label}"] == pytest.approx(abs(high_pass(follow, f)), rel=1e-3)
+        assert figures[f"gain_half_{label}"] == pytest.approx(abs(high_pass(follow, f) - 0.5), rel=1e-3)
+    assert figures["in_gain_10k"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["ripple_gnd_mv"] == pytest.approx(1 / abs(high_pass(follow, 100e3)), rel=1e-3)
+    # against half the supply the worst is at 10 Hz when IN follows VDD, at 100 kHz when it follows -VDD
+    worst = max(abs(high_pass(follow, 10) - 0.5), abs(high_pass(follow, 100e3) - 0.5))
+    assert figures["ripple_half_mv"] == pytest.approx(1 / worst, rel=1e-3)
+
+
+def test_psrr_missing_input_node_fails(tmp_path):
+    folder = simulate(tmp_path, "psrr_network.sp")
+    data = folder / "psrr_ac.dat"
+    lines = [" ".join(line.split()[:-2]) for line in data.read_text().splitlines()]
+    data.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="missing vector vin"):
+        measure.run("psrr", folder, args())
+
+
 # BROKEN INPUTS
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="missing"):
