@@ -361,19 +361,63 @@ def wake_live_figures(tran, reference, window):
 
 
 # SUPPLY STEP BENCH
-def supply_figures(tran, reference, step):
-    """Recovery of both array halves after a supply step at `step`, against the DC point at the new supply."""
+STEP_LEAST = 0.02
+SUPPLY_MATCH = 1e-3
+
+
+def supply_steps(time, supply):
+    """Time of each supply step, where it crosses halfway between its two levels, and the level it steps to."""
+    low, high = float(np.min(supply)), float(np.max(supply))
+    if high - low < STEP_LEAST:
+        raise MeasureError("the supply does not step")
+    middle = (low + high) / 2
+    above = supply > middle
+    steps = []
+    for i in np.nonzero(above[1:] != above[:-1])[0]:
+        edge = time[i] + (middle - supply[i]) * (time[i + 1] - time[i]) / (supply[i + 1] - supply[i])
+        steps.append((float(edge), high if above[i + 1] else low))
+    return steps
+
+
+def supply_figures(tran, reference):
+    """Recovery of both array halves after each supply step, against the settled state at the step's final supply.
+
+    The settled states are the reference operating point and the start of the record, each at its
+    own supply. t_recover_ms is the slower of the falling and the rising step.
+    """
     time = tran["scale"]
-    after = time >= step
-    if not np.any(after):
-        raise MeasureError("the record ends before the step")
-    recovered, worst = [], 0.0
-    for name in ("ip", "in"):
-        (current,) = need(tran, name)
-        settled = settled_current(reference, name)
-        worst = max(worst, float(np.max(np.abs(current[after] / settled - 1))))
-        recovered.append(settling_time(time[after], current[after], settled))
-    return {"t_recover_ms": 1e3 * (max(recovered) - step), "step_error_pct": 100 * worst}
+    supply, source, sink = need(tran, "vdd", "ip", "in")
+    states = [(float(need(reference, "vdd")[0][0]), settled_current(reference, "ip"), settled_current(reference, "in")),
+              (float(supply[0]), float(source[0]), float(sink[0]))]
+    steps = supply_steps(time, supply)
+    high = float(np.max(supply))
+
+    figures, worst = {"t_fall_ms": None, "t_rise_ms": None}, 0.0
+    for index, (edge, final) in enumerate(steps):
+        end = steps[index + 1][0] if index + 1 < len(steps) else time[-1]
+        matches = [state for state in states if abs(state[0] - final) < SUPPLY_MATCH]
+        if not matches:
+            raise MeasureError(f"no settled state at {final:g} V")
+        # the window ends where the supply leaves the level, before the next edge
+        window = (time >= edge) & (time < end)
+        resting = np.nonzero(window & (np.abs(supply - final) < SUPPLY_MATCH))[0]
+        if len(resting) == 0:
+            raise MeasureError(f"the supply never rests at {final:g} V")
+        window &= np.arange(len(time)) <= resting[-1]
+        recovered = []
+        for current, settled in zip((source, sink), matches[0][1:]):
+            if settled <= 0:
+                raise MeasureError("settled current is not positive")
+            worst = max(worst, float(np.max(np.abs(current[window] / settled - 1))))
+            recovered.append(settling_time(time[window], current[window], settled))
+        name = "t_rise_ms" if final == high else "t_fall_ms"
+        figures[name] = max(figures[name] or 0.0, 1e3 * (max(recovered) - edge))
+    for name, value in figures.items():
+        if value is None:
+            raise MeasureError(f"the supply never steps {'up' if name == 't_rise_ms' else 'down'}")
+    figures["t_recover_ms"] = max(figures["t_fall_ms"], figures["t_rise_ms"])
+    figures["step_error_pct"] = 100 * worst
+    return figures
 
 
 # FUNCTION BENCH
@@ -605,8 +649,7 @@ BENCHES = {
     "wake_mc": lambda folder, args: wake_mc_figures(read_wrdata(folder / "wake_mc_tran.dat"), args.vdd),
     "wake_live": lambda folder, args: wake_live_figures(read_wrdata(folder / "wake_live.dat"), read_wrdata(folder / "wake_ref.dat"),
                                                         args.window),
-    "supply": lambda folder, args: supply_figures(read_wrdata(folder / "supply_tran.dat"), read_wrdata(folder / "supply_ref.dat"),
-                                                  args.start),
+    "supply": lambda folder, args: supply_figures(read_wrdata(folder / "supply_tran.dat"), read_wrdata(folder / "supply_ref.dat")),
     "function": lambda folder, args: function_figures(read_wrdata(folder / "function_tran.dat"), args.frequency, args.periods),
     "noise": lambda folder, args: noise_figures(read_wrdata(folder / "noise_pin.dat"),
                                                 {node: read_wrdata(folder / f"noise_{node}.dat") for node in ("bpq", "cpq", "cnq")},

@@ -206,18 +206,53 @@ def test_wake_mc_sequencer_leaving_the_run_state_fails(tmp_path):
 
 
 # SUPPLY STEP
-@pytest.mark.parametrize("tau_p, tau_n", [("5m", "10m"), ("10m", "5m")])
-def test_supply_recovery_of_the_slower_half(tmp_path, tau_p, tau_n):
+@pytest.mark.parametrize("tau_p, tau_n", [("5m", "2m"), ("2m", "5m")])
+def test_supply_falling_step_of_the_slower_half(tmp_path, tau_p, tau_n):
     folder = simulate(tmp_path, "supply_step_network.sp", tau_p=tau_p, tau_n=tau_n)
-    figures = measure.run("supply", folder, args(start=1e-3))
-    assert figures["t_recover_ms"] == pytest.approx(10 * math.log(10), rel=1e-2)
+    figures = measure.run("supply", folder, args())
+    assert figures["t_fall_ms"] == pytest.approx(5 * math.log(10), rel=1e-2)
+    assert figures["t_rise_ms"] == pytest.approx(3 * math.log(10), rel=1e-2)
+    assert figures["t_recover_ms"] == pytest.approx(figures["t_fall_ms"], rel=1e-9)
     assert figures["step_error_pct"] == pytest.approx(50, rel=1e-2)
 
 
+def test_supply_rising_step_slower(tmp_path):
+    folder = simulate(tmp_path, "supply_step_network.sp", tau_p="2m", tau_rise="8m")
+    figures = measure.run("supply", folder, args())
+    assert figures["t_rise_ms"] == pytest.approx(8 * math.log(10), rel=1e-2)
+    assert figures["t_recover_ms"] == pytest.approx(figures["t_rise_ms"], rel=1e-9)
+
+
 def test_supply_not_recovered_fails(tmp_path):
-    folder = simulate(tmp_path, "supply_step_network.sp", tau_n="100m")
+    folder = simulate(tmp_path, "supply_step_network.sp", tau_rise="100m")
     with pytest.raises(measure.MeasureError, match="settled"):
-        measure.run("supply", folder, args(start=1e-3))
+        measure.run("supply", folder, args())
+
+
+def test_supply_without_its_settled_state_fails(tmp_path):
+    folder = simulate(tmp_path, "supply_step_network.sp", vref="1.7")
+    with pytest.raises(measure.MeasureError, match="no settled state at 1.8 V"):
+        measure.run("supply", folder, args())
+
+
+def test_supply_stepping_one_way_fails(tmp_path):
+    folder = simulate(tmp_path, "supply_step_network.sp")
+    data = folder / "supply_tran.dat"
+    lines = data.read_text().splitlines()
+    # cut the record before the rising step
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < 20e-3]
+    data.write_text("\n".join(kept) + "\n")
+    with pytest.raises(measure.MeasureError, match="never steps up"):
+        measure.run("supply", folder, args())
+
+
+def test_supply_missing_supply_vector_fails(tmp_path):
+    folder = simulate(tmp_path, "supply_step_network.sp")
+    data = folder / "supply_tran.dat"
+    lines = [" ".join(line.split()[:1] + line.split()[2:]) for line in data.read_text().splitlines()]
+    data.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="missing vector vdd"):
+        measure.run("supply", folder, args())
 
 
 # FUNCTION
