@@ -25,7 +25,7 @@ op
 let vdrv = v(drv)
 let vpin = v(pin)
 let idrv = -i(vdrv)
-wrdata filter_op.dat vdrv vpin idrv xfilter.a1 xfilter.b1 xfilter.a2 xfilter.b2 xfilter.a3 xfilter.b3 xfilter.a4 xfilter.b4 xfilter.a5 xfilter.b5 xfilter.a6 xfilter.b6 xfilter.a7 xfilter.b7 xfilter.a8 xfilter.b8 xfilter.n1 xfilter.n2 xfilter.n3 xfilter.n4 xfilter.n5 xfilter.n6 xfilter.n7
+wrdata filter_op.dat vdrv vpin idrv xfilter.n1 xfilter.n2 xfilter.n3 xfilter.n4 xfilter.n5 xfilter.n6 xfilter.n7
 
 tf v(pin) vdrv
 let dc_gain = transfer_function

@@ -45,35 +45,37 @@ Rsource src OUT 1k
 * 758 kOhm of res_xhigh_po against 420 pF, as eight 94.7 kOhm segments of 1.41 um width that
 * the datasheet's filter draws in series. The body tracks to its nominal within the heads' 0.1%.
 * ngspice drops the temperature coefficient of the kit's body, whose resistance is an expression
-* of its own voltage, and gives it no noise. So each segment adds a plain resistor of the nominal
-* body, which takes the kit's own tc1 (it follows the corner's sheet resistance), tc2 and tnom at
-* the deck's temperature and makes the body's 4kTR noise, and a noiseless resistor of minus the
-* nominal body, which takes the kit's silent copy back out.
+* of its own voltage, and gives it no noise. So each segment has two resistors across it: one of
+* the nominal body with the kit's own tc1 (it follows the corner's sheet resistance), tc2 and
+* tnom, which makes the body's 4kTR noise at the deck's temperature, and a noiseless one of minus
+* the nominal body, which takes the kit's silent copy back out. Both sit across the segment
+* because a node between a resistor and its negative has no conductance of its own, and the
+* transient then stops with a step too small at the first clock edge.
 .subckt lowpass_500 IN OUT SUB
 .param segment_body={sw_sky130_fd_pr__res_xhigh_po_rs*(64.2 - 0.0592)/(1.41 - 0.056 + 2*sw_polycd)}
 .model xhigh_body r tc1={-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=25
-XR1 IN a1 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
-Rbody1 a1 b1 xhigh_body r={segment_body}
-Rcancel1 b1 n1 r={-segment_body} noisy=0
-XR2 n1 a2 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
-Rbody2 a2 b2 xhigh_body r={segment_body}
-Rcancel2 b2 n2 r={-segment_body} noisy=0
-XR3 n2 a3 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
-Rbody3 a3 b3 xhigh_body r={segment_body}
-Rcancel3 b3 n3 r={-segment_body} noisy=0
-XR4 n3 a4 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
-Rbody4 a4 b4 xhigh_body r={segment_body}
-Rcancel4 b4 n4 r={-segment_body} noisy=0
-XR5 n4 a5 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
-Rbody5 a5 b5 xhigh_body r={segment_body}
-Rcancel5 b5 n5 r={-segment_body} noisy=0
-XR6 n5 a6 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
-Rbody6 a6 b6 xhigh_body r={segment_body}
-Rcancel6 b6 n6 r={-segment_body} noisy=0
-XR7 n6 a7 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
-Rbody7 a7 b7 xhigh_body r={segment_body}
-Rcancel7 b7 n7 r={-segment_body} noisy=0
-XR8 n7 a8 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
-Rbody8 a8 b8 xhigh_body r={segment_body}
-Rcancel8 b8 OUT r={-segment_body} noisy=0
+XR1 IN n1 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+Rbody1 IN n1 xhigh_body r={segment_body}
+Rcancel1 IN n1 r={-segment_body} noisy=0
+XR2 n1 n2 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+Rbody2 n1 n2 xhigh_body r={segment_body}
+Rcancel2 n1 n2 r={-segment_body} noisy=0
+XR3 n2 n3 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+Rbody3 n2 n3 xhigh_body r={segment_body}
+Rcancel3 n2 n3 r={-segment_body} noisy=0
+XR4 n3 n4 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+Rbody4 n3 n4 xhigh_body r={segment_body}
+Rcancel4 n3 n4 r={-segment_body} noisy=0
+XR5 n4 n5 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+Rbody5 n4 n5 xhigh_body r={segment_body}
+Rcancel5 n4 n5 r={-segment_body} noisy=0
+XR6 n5 n6 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+Rbody6 n5 n6 xhigh_body r={segment_body}
+Rcancel6 n5 n6 r={-segment_body} noisy=0
+XR7 n6 n7 SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+Rbody7 n6 n7 xhigh_body r={segment_body}
+Rcancel7 n6 n7 r={-segment_body} noisy=0
+XR8 n7 OUT SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
+Rbody8 n7 OUT xhigh_body r={segment_body}
+Rcancel8 n7 OUT r={-segment_body} noisy=0
 .ends lowpass_500
