@@ -27,9 +27,11 @@ let vpin = v(pin)
 let idrv = -i(vdrv)
 wrdata filter_op.dat vdrv vpin idrv xfilter.n1 xfilter.n2 xfilter.n3 xfilter.n4 xfilter.n5 xfilter.n6 xfilter.n7
 
-tf v(pin) vdrv
-let dc_gain = transfer_function
-wrdata filter_tf.dat dc_gain
+* The DC gain is read at 1 mHz, five decades under the QFG corner, because tf crashes ngspice
+* once the filter string has nodesets.
+ac lin 1 1m 1m
+let dc_gain = mag(v(pin) / v(drv))
+wrdata filter_dc.dat dc_gain
 
 ac dec 50 0.1 1meg
 let vdrv = v(drv)

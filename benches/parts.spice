@@ -51,6 +51,8 @@ Rsource src OUT 1k
 * the nominal body, which takes the kit's silent copy back out. Both sit across the segment
 * because a node between a resistor and its negative has no conductance of its own, and the
 * transient then stops with a step too small at the first clock edge.
+* The inner nodes are started at half the supply, where every bench drives the string, because
+* the kit's body otherwise gives some mismatch samples an operating point of thousands of volts.
 .subckt lowpass_500 IN OUT SUB
 .param segment_body={sw_sky130_fd_pr__res_xhigh_po_rs*(64.2 - 0.0592)/(1.41 - 0.056 + 2*sw_polycd)}
 .model xhigh_body r tc1={-1.47e-3 - 5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2=2.7e-6 tnom=25
@@ -78,4 +80,5 @@ Rcancel7 n6 n7 r={-segment_body} noisy=0
 XR8 n7 OUT SUB sky130_fd_pr__res_xhigh_po w=1.41 l=64.2
 Rbody8 n7 OUT xhigh_body r={segment_body}
 Rcancel8 n7 OUT r={-segment_body} noisy=0
+.nodeset v(n1)={vdd/2} v(n2)={vdd/2} v(n3)={vdd/2} v(n4)={vdd/2} v(n5)={vdd/2} v(n6)={vdd/2} v(n7)={vdd/2}
 .ends lowpass_500

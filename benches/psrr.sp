@@ -20,8 +20,9 @@ Xfilter drv pin 0 lowpass_500
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(pin) v(xdut.in)
+save v(vdd) v(pin) v(xdut.in) v(xfilter.n1) v(xfilter.n2) v(xfilter.n3) v(xfilter.n4) v(xfilter.n5) v(xfilter.n6) v(xfilter.n7)
 op
+wrdata psrr_op.dat xfilter.n1 xfilter.n2 xfilter.n3 xfilter.n4 xfilter.n5 xfilter.n6 xfilter.n7
 ac dec 20 1 100k
 let vdd = v(vdd)
 let vpin = v(pin)

@@ -432,9 +432,12 @@ def function_figures(tran, frequency, periods):
 BOLTZMANN = 1.380649e-23
 FILTER_CORNER = 500.0
 FILTER_WAKE_BAND = 1e-3
-FILTER_TAIL_WINDOW = 0.2e-3
-FILTER_TAIL_SPACING = 0.3e-3
+FILTER_END_WINDOW = 1e-3
+FILTER_DRIFT_SPAN = 10e-3
+FILTER_DRIFT_LIMIT = 0.1
 STOPBAND = (100e3, 1e6)
+# A false operating point of res_xhigh_po puts its inner nodes at hundreds of volts or more.
+STRING_LIMIT = 2.0
 NOISE_FROM_1HZ = 1.0
 DENSITY_POINTS = {"10": 10.0, "100": 100.0, "1k": 1e3, "10k": 10e3, "100k": 100e3}
 
@@ -513,6 +516,17 @@ def band_response_db(frequency, response, low, high):
     return float(decibels.min()), float(decibels.max())
 
 
+def string_voltage(vectors):
+    """Largest inner node voltage of the filter resistor; an error if it is a false operating point."""
+    string = [float(np.max(np.abs(values))) for name, values in vectors.items() if name.startswith("xfilter.")]
+    if not string:
+        raise MeasureError("no inner node of the filter resistor")
+    highest = max(string)
+    if highest > STRING_LIMIT:
+        raise MeasureError(f"filter resistor node at {highest:g} V, a false operating point")
+    return highest
+
+
 def filter_figures(op, dc, ac, noise, summary, temperature):
     """DC gain, corner, stopband, offset, resistor operating point and output noise of the 500 Hz low-pass."""
     vdrv, vpin, idrv = (float(value[0]) for value in need(op, "vdrv", "vpin", "idrv"))
@@ -562,39 +576,65 @@ def filter_figures(op, dc, ac, noise, summary, temperature):
     }
 
 
-def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND, own_tail=False):
-    """Largest move of the filter output after EN, and the time until it stays within `band` of its settled value.
-
-    The settled value is the reference macro's operating point, or with `own_tail` the asymptote of
-    the record's own tail. A mismatch sample needs its own tail, because the reference macro draws
-    another mismatch and its pin offset current moves the filter's output by tens of millivolts.
-    """
-    time = tran["scale"]
-    enable, vpin = need(tran, "ven", "vpin")
-    if own_tail:
-        settled = tail_value(time, vpin, window=FILTER_TAIL_WINDOW, spacing=FILTER_TAIL_SPACING)
-    else:
-        settled = float(need(reference, "vpin")[0][0])
-    level = (float(np.max(enable)) + float(np.min(enable))) / 2
-    start = crossing(time, enable, level, rising=True)
+def band_settling(time, signal, settled, start, band):
+    """Largest deviation of signal from settled after `start`, and the time from `start` until it stays within band."""
     after = time >= start
-    deviation = vpin[after] - settled
-    worst = int(np.argmax(np.abs(deviation)))
+    deviation = signal[after] - settled
+    worst = float(deviation[int(np.argmax(np.abs(deviation)))])
     outside = np.abs(deviation) > band
     if outside[-1]:
         raise MeasureError(f"output ends {1e3 * deviation[-1]:+.2f} mV from its settled value")
     last = np.nonzero(outside)[0]
     if len(last) == 0:
-        settle = 0.0
-    else:
-        # interpolate the last exit from the band
-        i = last[-1]
-        times = time[after]
-        edge = math.copysign(band, deviation[i])
-        settle = times[i] + (edge - deviation[i]) * (times[i + 1] - times[i]) / (deviation[i + 1] - deviation[i]) - start
+        return worst, 0.0
+    # interpolate the last exit from the band
+    i = last[-1]
+    times = time[after]
+    edge = math.copysign(band, deviation[i])
+    return worst, times[i] + (edge - deviation[i]) * (times[i + 1] - times[i]) / (deviation[i + 1] - deviation[i]) - start
+
+
+def enable_edge(time, enable):
+    level = (float(np.max(enable)) + float(np.min(enable))) / 2
+    return crossing(time, enable, level, rising=True)
+
+
+def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND):
+    """Largest move of the filter output after EN, and the time until it stays within `band` of the reference macro's output."""
+    time = tran["scale"]
+    enable, vpin = need(tran, "ven", "vpin")
+    settled = float(need(reference, "vpin")[0][0])
+    excursion, settle = band_settling(time, vpin, settled, enable_edge(time, enable), band)
     return {
-        "pin_excursion_mv": 1e3 * float(deviation[worst]),
+        "pin_excursion_mv": 1e3 * excursion,
         "t_settle_us": 1e6 * settle,
+    }
+
+
+def filter_wake_end_figures(tran, band=FILTER_WAKE_BAND):
+    """The same, against the output's own mean over the end of the record.
+
+    A mismatch sample needs its own settled value, because a second macro in the deck draws another
+    mismatch. The record must outlast the relaxation of the gates, so the end value may move by at
+    most FILTER_DRIFT_LIMIT of the band over the last FILTER_DRIFT_SPAN. With the gates' 15 to 29 ms
+    that leaves the end within a quarter of the band of the final value.
+    """
+    time = tran["scale"]
+    enable, vpin = need(tran, "ven", "vpin")
+    string_voltage({name: values[:1] for name, values in tran.items()})
+    end = time[-1]
+    if end - time[0] < FILTER_DRIFT_SPAN + FILTER_END_WINDOW:
+        raise MeasureError(f"record of {end - time[0]:g} s is too short for its end value")
+    settled = mean_current(time, vpin, end - FILTER_END_WINDOW, end)
+    drift = settled - mean_current(time, vpin, end - FILTER_DRIFT_SPAN - FILTER_END_WINDOW, end - FILTER_DRIFT_SPAN)
+    if abs(drift) > FILTER_DRIFT_LIMIT * band:
+        raise MeasureError(f"output still moves {1e3 * drift:+.2f} mV over the last {1e3 * FILTER_DRIFT_SPAN:g} ms")
+    excursion, settle = band_settling(time, vpin, settled, enable_edge(time, enable), band)
+    return {
+        "pin_excursion_mv": 1e3 * excursion,
+        "t_settle_us": 1e6 * settle,
+        "end_drift_mv": 1e3 * drift,
+        "vpin_end_v": settled,
     }
 
 
@@ -604,12 +644,13 @@ SUPPLY_BAND = (10.0, 100e3)
 RIPPLE_OUTPUT = 1e-3
 
 
-def psrr_figures(ac):
+def psrr_figures(op, ac):
     """Gain from the supply to the filter output, against ground and against half the supply.
 
     The ripple figures are the supply ripple that moves the output by 1 mV at the worst
     frequency of SUPPLY_BAND.
     """
+    string_voltage(op)
     frequency = ac["scale"].real
     vdd, vpin, vin = need(ac, "vdd", "vpin", "vin")
     if np.any(vdd == 0):
@@ -655,9 +696,10 @@ BENCHES = {
                                                 {node: read_wrdata(folder / f"noise_{node}.dat") for node in ("bpq", "cpq", "cnq")},
                                                 args.temp),
     "filter_wake": lambda folder, args: filter_wake_figures(read_wrdata(folder / "filter_wake_tran.dat"),
-                                                            read_wrdata(folder / "filter_wake_ref.dat"), own_tail=args.own_tail),
-    "psrr": lambda folder, args: psrr_figures(read_wrdata(folder / "psrr_ac.dat")),
-    "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_tf.dat"),
+                                                            read_wrdata(folder / "filter_wake_ref.dat")),
+    "filter_wake_end": lambda folder, args: filter_wake_end_figures(read_wrdata(folder / "filter_wake_tran.dat")),
+    "psrr": lambda folder, args: psrr_figures(read_wrdata(folder / "psrr_op.dat"), read_wrdata(folder / "psrr_ac.dat")),
+    "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_dc.dat"),
                                                   read_wrdata(folder / "filter_ac.dat"), read_wrdata(folder / "filter_noise.dat"),
                                                   read_text(folder / "filter_noise_sum.txt"), args.temp),
 }
@@ -680,7 +722,6 @@ def main(argv=None):
     parser.add_argument("--window", type=float, default=100e-6)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
-    parser.add_argument("--own-tail", action="store_true", help="filter_wake: settle against the record's own tail")
     args = parser.parse_args(argv)
     if args.bench in ("power", "wake", "wake_mc") and not math.isfinite(args.vdd):
         parser.error("needs --vdd or SIGNOFF_VDD")

@@ -26,7 +26,7 @@ def simulate(tmp_path, case, **params):
 
 
 def args(**values):
-    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8, window=100e-6, temp=27.0, own_tail=False)
+    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8, window=100e-6, temp=27.0)
     defaults.update(values)
     return type("Args", (), defaults)
 
@@ -366,7 +366,7 @@ def test_filter_without_stopband_fails(tmp_path):
 
 def test_filter_missing_dc_gain_fails(tmp_path):
     folder = simulate(tmp_path, "filter_network.sp")
-    (folder / "filter_tf.dat").unlink()
+    (folder / "filter_dc.dat").unlink()
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.run("filter", folder, args(temp=27))
 
@@ -400,25 +400,55 @@ def test_filter_wake_of_kicked_rc(tmp_path, kick):
     assert figures["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
 
 
-def test_filter_wake_own_tail_ignores_the_reference(tmp_path):
-    folder = simulate(tmp_path, "filter_wake_network.sp", kick="3u")
-    reference = folder / "filter_wake_ref.dat"
-    lines = reference.read_text().splitlines()
-    # a reference 50 mV off, as a second macro with its own mismatch would give
-    lines[1] = " ".join([lines[1].split()[0], f"{float(lines[1].split()[1]) + 0.05:.10e}", lines[1].split()[2]])
-    reference.write_text("\n".join(lines) + "\n")
-    with pytest.raises(measure.MeasureError, match="ends"):
-        measure.run("filter_wake", folder, args())
-    figures = measure.run("filter_wake", folder, args(own_tail=True))
+def slow_driver(t, slow, tau_slow=5e-3, tau=318.31e-6):
+    """Output deviation from 0.9 V behind the RC when the driver relaxes from 0.9 V + slow, from its DC point."""
+    lead = slow * tau_slow / (tau_slow - tau)
+    return lead * math.exp(-t / tau_slow) - (lead - slow) * math.exp(-t / tau)
+
+
+@pytest.mark.parametrize("slow", [4e-3, -4e-3])
+def test_filter_wake_end_settles_on_the_slow_tail(tmp_path, slow):
+    folder = simulate(tmp_path, "filter_wake_end_network.sp", slow=slow)
+    figures = measure.run("filter_wake_end", folder, args())
+    # the end value is the mean over the last millisecond, 1.4 uV off 0.9 V
+    end = sum(slow_driver(39e-3 + k * 1e-5, slow) for k in range(101)) / 101
+    lead = slow * 5e-3 / (5e-3 - 318.31e-6)
+    exit_time = 5e-3 * math.log(abs(lead) / (1e-3 + math.copysign(end, slow)))
+    assert figures["t_settle_us"] == pytest.approx(1e6 * (exit_time - 50e-6), rel=1e-2)
+    assert figures["vpin_end_v"] == pytest.approx(0.9 + end, abs=1e-6)
+    peak, _ = kicked_rc(3e-6)
+    assert figures["pin_excursion_mv"] == pytest.approx(1e3 * (peak + slow_driver(70e-6, slow) - end), rel=1e-2)
+    assert abs(figures["end_drift_mv"]) < 0.02
+
+
+def test_filter_wake_end_still_moving_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_end_network.sp", tau_slow="50m")
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.run("filter_wake_end", folder, args())
+
+
+def test_filter_wake_end_needs_no_reference(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_end_network.sp", slow="0")
+    assert not (folder / "filter_wake_ref.dat").exists()
     peak, settle = kicked_rc(3e-6)
-    assert figures["pin_excursion_mv"] == pytest.approx(1e3 * peak, rel=1e-2)
-    assert figures["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
+    assert measure.run("filter_wake_end", folder, args())["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
 
 
 def test_filter_wake_unsettled_fails(tmp_path):
     folder = simulate(tmp_path, "filter_wake_network.sp", kick="1m")
     with pytest.raises(measure.MeasureError, match="ends"):
         measure.run("filter_wake", folder, args())
+
+
+def test_filter_wake_end_false_operating_point_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_end_network.sp")
+    data = folder / "filter_wake_tran.dat"
+    lines = data.read_text().splitlines()
+    fields = lines[1].split()
+    lines[1] = " ".join(fields[:-1] + ["4.5e+02"])
+    data.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="false operating point"):
+        measure.run("filter_wake_end", folder, args())
 
 
 # SUPPLY REJECTION
@@ -447,6 +477,13 @@ def test_psrr_missing_input_node_fails(tmp_path):
     lines = [" ".join(line.split()[:-2]) for line in data.read_text().splitlines()]
     data.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError, match="missing vector vin"):
+        measure.run("psrr", folder, args())
+
+
+def test_psrr_false_operating_point_fails(tmp_path):
+    folder = simulate(tmp_path, "psrr_network.sp")
+    (folder / "psrr_op.dat").write_text("xfilter.mid xfilter.mid\n-9.3e+04 -9.3e+04\n")
+    with pytest.raises(measure.MeasureError, match="false operating point"):
         measure.run("psrr", folder, args())
 
 

@@ -23,9 +23,9 @@ let vdrv = v(drv)
 let vpin = v(pin)
 let idrv = -i(vdrv)
 wrdata filter_op.dat vdrv vpin idrv xfilter.mid
-tf v(pin) vdrv
-let dc_gain = transfer_function
-wrdata filter_tf.dat dc_gain
+ac lin 1 1m 1m
+let dc_gain = mag(v(pin) / v(drv))
+wrdata filter_dc.dat dc_gain
 ac dec 50 0.1 1meg
 let vdrv = v(drv)
 let vpin = v(pin)

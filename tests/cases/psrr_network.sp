@@ -4,14 +4,20 @@ capacitor referred to a node that follows the supply, behind a first-order low-p
 Vvdd vdd 0 dc 1.8 ac 1
 Ein in 0 vdd 0 {follow}
 Vdrv drv 0 0.9
-R1 drv pin 1meg
+Xfilter drv pin network_r
 Cload pin in 318.31p
+
+.subckt network_r IN OUT
+R1 IN mid 500k
+R2 mid OUT 500k
+.ends network_r
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
+wrdata psrr_op.dat xfilter.mid
 ac dec 20 1 100k
 let vdd = v(vdd)
 let vpin = v(pin)
