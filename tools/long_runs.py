@@ -474,29 +474,38 @@ def mc(command):
     write_record("mc.md", "Mismatch samples of the zs bench and the datasheet filter", command, started, body)
 
 
-def filter_mc(command):
-    """Wake-up of the datasheet filter over mismatch samples, each against its own settled output."""
+def filter_mc(command, samples=FILTER_WAKE_SAMPLES):
+    """Wake-up of the datasheet filter over mismatch samples, each against the end of its own record."""
     started = datetime.datetime.now()
-    run = Run(["filter_wake_mc"], ["tt"], "filter_mc", samples=FILTER_WAKE_SAMPLES)
-    wakes, errors = sample_figures(run, "filter_wake_mc", FILTER_WAKE_SAMPLES, ("pin_excursion_mv", "t_settle_us"))
-    body = ["The filter_wake deck (758 kOhm of res_xhigh_po against this Ceq, EN raised with the sequencer acting) "
-            f"at tt over fixed-seed mismatch samples (seeds 1 to {FILTER_WAKE_SAMPLES}). Each sample's settled output is "
-            "the asymptote of its own record's tail, not the reference macro's operating point, because that macro "
-            f"draws its own mismatch. Netlists: {netlists()}.", ""]
+    run = Run(["filter_wake_long"], ["tt"], "filter_mc", samples=samples)
+    wakes, errors = sample_figures(run, "filter_wake_long", samples, ("pin_excursion_mv", "t_settle_us", "end_drift_mv"))
+    bound = next(row["max"] for row in load_toml(CONFIG)["spec"] if row["name"] == "filter_settle")
+    body = ["The filter_wake_long deck (the datasheet's 500 Hz filter, eight res_xhigh_po segments with their temperature "
+            "coefficient and noise against this Ceq, EN raised with the sequencer acting from the power-down operating "
+            f"point) at tt over fixed-seed mismatch samples (seeds 1 to {samples}). Each sample records 60 ms and is "
+            "judged against its own mean output over the last 1 ms, because a second macro in the deck would draw "
+            "another mismatch. A sample whose end value still moves by more than 0.1 mV over the last 10 ms gives no "
+            f"figures. Netlists: {netlists()}.", ""]
     body += corner_table(["tt"]) + ["", "| Figure | Value |", "|---|---|"]
     if wakes:
         excursion = np.array([s["pin_excursion_mv"] for s in wakes.values()])
         settle = np.array([s["t_settle_us"] for s in wakes.values()])
+        drift = np.array([s["end_drift_mv"] for s in wakes.values()])
+        sigma = settle.std(ddof=1) if len(settle) > 1 else float("nan")
+        seeds = list(wakes)
         body += [
-            f"| samples with figures | {len(wakes)} of {FILTER_WAKE_SAMPLES} |",
+            f"| samples with figures | {len(wakes)} of {samples} |",
             f"| largest output move after EN, least and greatest | {excursion.min():.1f} mV, {excursion.max():.1f} mV |",
             f"| largest output move after EN, mean absolute | {np.abs(excursion).mean():.1f} mV |",
-            f"| time until the output stays within 1 mV of its settled value, mean and sample sigma | {settle.mean():.0f} us, "
-            f"{settle.std(ddof=1) if len(settle) > 1 else float('nan'):.0f} us |",
-            f"| the same, greatest | {settle.max():.0f} us (seed {list(wakes)[int(np.argmax(settle))]}) |",
+            f"| time until the output stays within 1 mV of its end value, mean and sample sigma | {settle.mean():.0f} us, "
+            f"{sigma:.0f} us |",
+            f"| the same, mean plus 3 sigma | {settle.mean() + 3 * sigma:.0f} us |",
+            f"| the same, worst sample | {settle.max():.0f} us (seed {seeds[int(np.argmax(settle))]}) |",
+            f"| samples over the filter_settle row's {bound:g} us | {int(np.sum(settle > bound))} |",
+            f"| end value's move over the last 10 ms, largest | {np.abs(drift).max():.3f} mV |",
         ]
     else:
-        body.append("| filter_wake_mc | no sample gave its figures |")
+        body.append("| filter_wake_long | no sample gave its figures |")
     body += ["", "## Failures and errors", ""] + ((failure_lines(run) + errors) or ["None."]) + [""]
     body += commands_section([run])
     write_record("filter_mc.md", "Wake-up of the datasheet filter over mismatch samples", command, started, body)
@@ -629,6 +638,7 @@ def main():
     parser.add_argument("target", choices=("drift", "crossings", "mc", "compliance", "filter_mc", "drift-figures"))
     parser.add_argument("--command", default=None, help="the command to name in the record")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--samples", type=int, default=FILTER_WAKE_SAMPLES, help="filter_mc: mismatch samples, at least 2")
     args = parser.parse_args()
     command = args.command or f"python3 tools/long_runs.py {args.target}"
 
@@ -641,7 +651,10 @@ def main():
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return 0
-    {"drift": drift, "crossings": crossings, "mc": mc, "compliance": compliance, "filter_mc": filter_mc}[args.target](command)
+    if args.target == "filter_mc":
+        filter_mc(command, args.samples)
+        return 0
+    {"drift": drift, "crossings": crossings, "mc": mc, "compliance": compliance}[args.target](command)
     return 0
 
 

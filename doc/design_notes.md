@@ -388,3 +388,38 @@ The run was stopped and restarted with the labels read as numbers, before any re
 The flow puts a delay buffer (clkdlybuf4s15_1) on each input and output and a small clock tree on the sequencer, 26 cells in place of the 13 that Yosys alone gave.
 The power-down current at ff_hot rose from 6.45 nA to 12.43 nA (`signoff sim signoff/cmult.toml pd --corner ff_hot` on commit 3dbf939 and on a copy of it with the synthesis-only netlist, extracted core), still well under 100 nA, and power, wake and function at tt moved by less than 0.1%.
 The plan had asked for no port buffers to save leakage. The buffers were kept, because the limit is met eight times over and the routed netlist is what is drawn.
+
+## Application benches
+
+### Filter resistor with its temperature coefficient and noise
+The datasheet filter's res_xhigh_po string now carries the body's temperature coefficient and noise in the deck (lowpass_500 in benches/parts.spice), so the filter bench no longer adds 4kT R by hand.
+The kit's body tc1 in the models that signoff includes follows the corner's sheet resistance (-2.47e-3 at nominal, -2.62e-3 at res high), so at -40 C the high corner reads 1.182 times its 25 C value, a little more than the 1.172 that the nominal tc1 gives.
+The string reads 754.9 kOhm at tt (27 C against the kit's tnom of 25 C), 1031.2 kOhm at ss_cold, 743.6 kOhm at ss_hot and 561.2 kOhm at ff_hot, where it read 872.4 kOhm at both ss corners before, and its listed noise is 0.9996 to 0.99999 of 4kT R over the filter's response.
+The -3 dB point moves to 333 Hz at ss_cold and 757 Hz at ff_hot, and the DC loss R/Rp reaches 3.1% at ss_cold.
+
+### Negative body resistor in series stops the wake-up transient
+The first form put the corrected body resistor and a noiseless resistor of minus the nominal body in series after each kit segment.
+The node between them has no conductance of its own, and a wake-up transient with the sequencer stopped with a step too small at 66 us (the PRE release edge), at tt with and without mismatch and with a step limit of 5 us or 20 us, while the plain kit string passed the same edge.
+Both resistors now sit across the kit segment, so no node is added, and the same 0.1 ms runs pass.
+
+### False operating point of the filter string in a mismatch sample
+In the first trial of the 60 ms filter wake-up record, mismatch sample 1 at tt started from an operating point with the string's inner nodes at up to 93 kV (2.4e11 V with the plain kit string, no correction resistors), and the filter output sat at -68 mV through the whole record.
+The kit's body turns to a negative resistance at hundreds of volts across it, so the string has a second DC solution far from the real one.
+lowpass_500 now sets nodesets at half the supply on its inner nodes, which gives the true point in that sample, and the filter_wake_end and psrr measurements fail when a string node lies above 2 V.
+The tf analysis crashes ngspice once those nodesets are there, so the filter bench reads its DC gain from a single AC point at 1 mHz (0.98299 at tt, as tf gave).
+
+### Filter wake-up under mismatch on a 60 ms record
+`make filter_mc` now runs the filter_wake_long deck, which records 60 ms and judges each sample against its own mean over the last 1 ms.
+A trial on seeds 1 to 3 at tt (`python3 tools/long_runs.py filter_mc --samples 3`, 80 s of CPU a sample, record not kept) gave settling times of 10.95 ms, 8.52 ms and 8.20 ms, all over the 2.5 ms of row filter_settle, with excursions of 755 mV to 772 mV and end values that moved by under 0.001 mV over the last 10 ms.
+So the frozen gate error, not the filter's own time constant, sets the settling of a mismatch sample. The whole run of 40 samples waits for the quiet wake-up of the plan.
+
+### Filter output over supply ripple under mismatch
+At tt the filter output follows VDD and VDDO by 0.13 V/V at 100 Hz, 0.36 V/V at 1 kHz and 0.40 V/V at 10 kHz (psrr bench), as IN follows VDD by about 0.41.
+Over the 40 mismatch samples at tt the gain at 100 Hz spreads from 0.10 V/V to 1.92 V/V, because the pin's offset current follows the supply and 758 kOhm turns it into output voltage below the filter's corner.
+The supply ripple that moves the output by 1 mV against half the supply then falls from 1.62 mV for the nominal part to 0.41 mV for the worst sample.
+The offset trim of the plan (section In the application) removes most of that offset, so the figure is reported and not bound.
+
+### Supply step in both directions
+The supply bench steps the supply by 50 mV one way at 1 ms and back at 51 ms on one macro, and takes the settled currents from the operating point at each supply, so it no longer needs a second macro in the transient.
+The falling step is the slower at every corner (14.7 ms at tt, 26.5 ms at ss_cold, 28.6 ms at ss_hot, 10.2 ms at ff_hot, against 10.7, 17.7, 22.0 and 7.9 ms rising).
+A 100 us step limit gives the falling step at tt within 0.03% of the former 20 us limit, and the bench takes about 8 s of CPU in place of 23 s.
