@@ -27,12 +27,18 @@ let vpin = v(pin)
 let idrv = -i(vdrv)
 wrdata filter_op.dat vdrv vpin idrv xfilter.n1 xfilter.n2 xfilter.n3 xfilter.n4 xfilter.n5 xfilter.n6 xfilter.n7
 
-ac dec 50 1 1meg
+* The DC gain is read at 1 mHz, five decades under the QFG corner, because tf crashes ngspice
+* once the filter string has nodesets.
+ac lin 1 1m 1m
+let dc_gain = mag(v(pin) / v(drv))
+wrdata filter_dc.dat dc_gain
+
+ac dec 50 0.1 1meg
 let vdrv = v(drv)
 let vpin = v(pin)
 wrdata filter_ac.dat vdrv vpin
 
-noise v(pin) vdrv dec 20 1 100k 1
+noise v(pin) vdrv dec 20 0.1 100k 1
 print all > filter_noise_sum.txt
 setplot previous
 let vn = onoise_spectrum

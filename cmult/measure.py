@@ -361,19 +361,63 @@ def wake_live_figures(tran, reference, window):
 
 
 # SUPPLY STEP BENCH
-def supply_figures(tran, reference, step):
-    """Recovery of both array halves after a supply step at `step`, against the DC point at the new supply."""
+STEP_LEAST = 0.02
+SUPPLY_MATCH = 1e-3
+
+
+def supply_steps(time, supply):
+    """Time of each supply step, where it crosses halfway between its two levels, and the level it steps to."""
+    low, high = float(np.min(supply)), float(np.max(supply))
+    if high - low < STEP_LEAST:
+        raise MeasureError("the supply does not step")
+    middle = (low + high) / 2
+    above = supply > middle
+    steps = []
+    for i in np.nonzero(above[1:] != above[:-1])[0]:
+        edge = time[i] + (middle - supply[i]) * (time[i + 1] - time[i]) / (supply[i + 1] - supply[i])
+        steps.append((float(edge), high if above[i + 1] else low))
+    return steps
+
+
+def supply_figures(tran, reference):
+    """Recovery of both array halves after each supply step, against the settled state at the step's final supply.
+
+    The settled states are the reference operating point and the start of the record, each at its
+    own supply. t_recover_ms is the slower of the falling and the rising step.
+    """
     time = tran["scale"]
-    after = time >= step
-    if not np.any(after):
-        raise MeasureError("the record ends before the step")
-    recovered, worst = [], 0.0
-    for name in ("ip", "in"):
-        (current,) = need(tran, name)
-        settled = settled_current(reference, name)
-        worst = max(worst, float(np.max(np.abs(current[after] / settled - 1))))
-        recovered.append(settling_time(time[after], current[after], settled))
-    return {"t_recover_ms": 1e3 * (max(recovered) - step), "step_error_pct": 100 * worst}
+    supply, source, sink = need(tran, "vdd", "ip", "in")
+    states = [(float(need(reference, "vdd")[0][0]), settled_current(reference, "ip"), settled_current(reference, "in")),
+              (float(supply[0]), float(source[0]), float(sink[0]))]
+    steps = supply_steps(time, supply)
+    high = float(np.max(supply))
+
+    figures, worst = {"t_fall_ms": None, "t_rise_ms": None}, 0.0
+    for index, (edge, final) in enumerate(steps):
+        end = steps[index + 1][0] if index + 1 < len(steps) else time[-1]
+        matches = [state for state in states if abs(state[0] - final) < SUPPLY_MATCH]
+        if not matches:
+            raise MeasureError(f"no settled state at {final:g} V")
+        # the window ends where the supply leaves the level, before the next edge
+        window = (time >= edge) & (time < end)
+        resting = np.nonzero(window & (np.abs(supply - final) < SUPPLY_MATCH))[0]
+        if len(resting) == 0:
+            raise MeasureError(f"the supply never rests at {final:g} V")
+        window &= np.arange(len(time)) <= resting[-1]
+        recovered = []
+        for current, settled in zip((source, sink), matches[0][1:]):
+            if settled <= 0:
+                raise MeasureError("settled current is not positive")
+            worst = max(worst, float(np.max(np.abs(current[window] / settled - 1))))
+            recovered.append(settling_time(time[window], current[window], settled))
+        name = "t_rise_ms" if final == high else "t_fall_ms"
+        figures[name] = max(figures[name] or 0.0, 1e3 * (max(recovered) - edge))
+    for name, value in figures.items():
+        if value is None:
+            raise MeasureError(f"the supply never steps {'up' if name == 't_rise_ms' else 'down'}")
+    figures["t_recover_ms"] = max(figures["t_fall_ms"], figures["t_rise_ms"])
+    figures["step_error_pct"] = 100 * worst
+    return figures
 
 
 # FUNCTION BENCH
@@ -388,8 +432,13 @@ def function_figures(tran, frequency, periods):
 BOLTZMANN = 1.380649e-23
 FILTER_CORNER = 500.0
 FILTER_WAKE_BAND = 1e-3
-FILTER_TAIL_WINDOW = 0.2e-3
-FILTER_TAIL_SPACING = 0.3e-3
+FILTER_END_WINDOW = 1e-3
+FILTER_DRIFT_SPAN = 10e-3
+FILTER_DRIFT_LIMIT = 0.1
+STOPBAND = (100e3, 1e6)
+# A false operating point of res_xhigh_po puts its inner nodes at hundreds of volts or more.
+STRING_LIMIT = 2.0
+NOISE_FROM_1HZ = 1.0
 DENSITY_POINTS = {"10": 10.0, "100": 100.0, "1k": 1e3, "10k": 10e3, "100k": 100e3}
 
 
@@ -456,8 +505,30 @@ def filter_contributions(summary, instance):
     return math.sqrt(total), found
 
 
-def filter_figures(op, ac, noise, summary, temperature):
-    """Corner frequency, offset, resistor operating point and output noise of the 500 Hz low-pass."""
+def band_response_db(frequency, response, low, high):
+    """Least and greatest response in dB from `low` to `high`, the band's edges interpolated."""
+    inside = frequency[(frequency > low) & (frequency < high)]
+    points = np.concatenate(([low], inside, [high]))
+    values = np.array([abs(interpolate_log(frequency, response, f)) for f in points])
+    if np.any(values <= 0):
+        raise MeasureError("no response in the stopband")
+    decibels = 20 * np.log10(values)
+    return float(decibels.min()), float(decibels.max())
+
+
+def string_voltage(vectors):
+    """Largest inner node voltage of the filter resistor; an error if it is a false operating point."""
+    string = [float(np.max(np.abs(values))) for name, values in vectors.items() if name.startswith("xfilter.")]
+    if not string:
+        raise MeasureError("no inner node of the filter resistor")
+    highest = max(string)
+    if highest > STRING_LIMIT:
+        raise MeasureError(f"filter resistor node at {highest:g} V, a false operating point")
+    return highest
+
+
+def filter_figures(op, dc, ac, noise, summary, temperature):
+    """DC gain, corner, stopband, offset, resistor operating point and output noise of the 500 Hz low-pass."""
     vdrv, vpin, idrv = (float(value[0]) for value in need(op, "vdrv", "vpin", "idrv"))
     if idrv == 0:
         raise MeasureError("no current in the filter resistor")
@@ -468,67 +539,137 @@ def filter_figures(op, ac, noise, summary, temperature):
         raise MeasureError("no inner node of the filter resistor")
     highest = max(abs(value) for value in string + [vdrv, vpin])
 
+    dc_gain = float(need(dc, "dc_gain")[0][0])
+    if not 0 < dc_gain <= 1.001:
+        raise MeasureError(f"DC gain of {dc_gain:g} is no low-pass")
     frequency = ac["scale"].real
-    response = np.abs(need(ac, "vpin")[0] / need(ac, "vdrv")[0])
-    corner = math.exp(crossing(np.log(frequency), response, response[0] / math.sqrt(2), rising=False, after=-math.inf))
+    transfer = need(ac, "vpin")[0] / need(ac, "vdrv")[0]
+    response = np.abs(transfer)
+    corner = math.exp(crossing(np.log(frequency), response, dc_gain / math.sqrt(2), rising=False, after=-math.inf))
+    floor, worst = band_response_db(frequency, transfer, STOPBAND[0], STOPBAND[1])
 
     noise_frequency = noise["scale"].real
     (density,) = need(noise, "vn")
-    simulated = math.sqrt(integrate(noise_frequency, density ** 2))
-    # The body of res_xhigh_po is a behavioural resistor, which .noise leaves silent. Its thermal
-    # noise is added here from the resistance at the operating point and the filter's own response.
+    total = math.sqrt(integrate(noise_frequency, density ** 2))
+    above = noise_frequency >= NOISE_FROM_1HZ
+    from_1hz = math.sqrt(integrate(noise_frequency[above], density[above] ** 2))
+    # Check that the string makes the 4kT R of its resistance at the operating point.
     gain = np.interp(np.log(noise_frequency), np.log(frequency), response)
-    resistor = math.sqrt(thermal_density(temperature) * resistance * integrate(noise_frequency, gain ** 2))
+    expected = math.sqrt(thermal_density(temperature) * resistance * integrate(noise_frequency, gain ** 2))
     listed, count = filter_contributions(summary, "xfilter")
     if count == 0:
         raise MeasureError("the noise summary lists no device of the filter resistor")
 
     return {
+        "dc_gain": dc_gain,
+        "dc_loss_pct": 100 * (1 - dc_gain),
         "f_3db_hz": corner,
+        "stopband_floor_db": floor,
+        "stopband_max_db": worst,
         "r_op_kohm": 1e-3 * resistance,
         "string_max_v": highest,
         "out_offset_mv": 1e3 * (vpin - vdrv),
-        "noise_sim_uv": 1e6 * simulated,
-        "noise_resistor_uv": 1e6 * resistor,
-        "noise_total_uv": 1e6 * math.sqrt(simulated ** 2 + resistor ** 2),
-        "poly_noise_ratio": listed / resistor,
+        "noise_uv": 1e6 * total,
+        "noise_1hz_uv": 1e6 * from_1hz,
+        "noise_resistor_uv": 1e6 * listed,
+        "poly_noise_ratio": listed / expected,
     }
 
 
-def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND, own_tail=False):
-    """Largest move of the filter output after EN, and the time until it stays within `band` of its settled value.
-
-    The settled value is the reference macro's operating point, or with `own_tail` the asymptote of
-    the record's own tail. A mismatch sample needs its own tail, because the reference macro draws
-    another mismatch and its pin offset current moves the filter's output by tens of millivolts.
-    """
-    time = tran["scale"]
-    enable, vpin = need(tran, "ven", "vpin")
-    if own_tail:
-        settled = tail_value(time, vpin, window=FILTER_TAIL_WINDOW, spacing=FILTER_TAIL_SPACING)
-    else:
-        settled = float(need(reference, "vpin")[0][0])
-    level = (float(np.max(enable)) + float(np.min(enable))) / 2
-    start = crossing(time, enable, level, rising=True)
+def band_settling(time, signal, settled, start, band):
+    """Largest deviation of signal from settled after `start`, and the time from `start` until it stays within band."""
     after = time >= start
-    deviation = vpin[after] - settled
-    worst = int(np.argmax(np.abs(deviation)))
+    deviation = signal[after] - settled
+    worst = float(deviation[int(np.argmax(np.abs(deviation)))])
     outside = np.abs(deviation) > band
     if outside[-1]:
         raise MeasureError(f"output ends {1e3 * deviation[-1]:+.2f} mV from its settled value")
     last = np.nonzero(outside)[0]
     if len(last) == 0:
-        settle = 0.0
-    else:
-        # interpolate the last exit from the band
-        i = last[-1]
-        times = time[after]
-        edge = math.copysign(band, deviation[i])
-        settle = times[i] + (edge - deviation[i]) * (times[i + 1] - times[i]) / (deviation[i + 1] - deviation[i]) - start
+        return worst, 0.0
+    # interpolate the last exit from the band
+    i = last[-1]
+    times = time[after]
+    edge = math.copysign(band, deviation[i])
+    return worst, times[i] + (edge - deviation[i]) * (times[i + 1] - times[i]) / (deviation[i + 1] - deviation[i]) - start
+
+
+def enable_edge(time, enable):
+    level = (float(np.max(enable)) + float(np.min(enable))) / 2
+    return crossing(time, enable, level, rising=True)
+
+
+def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND):
+    """Largest move of the filter output after EN, and the time until it stays within `band` of the reference macro's output."""
+    time = tran["scale"]
+    enable, vpin = need(tran, "ven", "vpin")
+    settled = float(need(reference, "vpin")[0][0])
+    excursion, settle = band_settling(time, vpin, settled, enable_edge(time, enable), band)
     return {
-        "pin_excursion_mv": 1e3 * float(deviation[worst]),
+        "pin_excursion_mv": 1e3 * excursion,
         "t_settle_us": 1e6 * settle,
     }
+
+
+def filter_wake_end_figures(tran, band=FILTER_WAKE_BAND):
+    """The same, against the output's own mean over the end of the record.
+
+    A mismatch sample needs its own settled value, because a second macro in the deck draws another
+    mismatch. The record must outlast the relaxation of the gates, so the end value may move by at
+    most FILTER_DRIFT_LIMIT of the band over the last FILTER_DRIFT_SPAN. With the gates' 15 to 29 ms
+    that leaves the end within a quarter of the band of the final value.
+    """
+    time = tran["scale"]
+    enable, vpin = need(tran, "ven", "vpin")
+    string_voltage({name: values[:1] for name, values in tran.items()})
+    end = time[-1]
+    if end - time[0] < FILTER_DRIFT_SPAN + FILTER_END_WINDOW:
+        raise MeasureError(f"record of {end - time[0]:g} s is too short for its end value")
+    settled = mean_current(time, vpin, end - FILTER_END_WINDOW, end)
+    drift = settled - mean_current(time, vpin, end - FILTER_DRIFT_SPAN - FILTER_END_WINDOW, end - FILTER_DRIFT_SPAN)
+    if abs(drift) > FILTER_DRIFT_LIMIT * band:
+        raise MeasureError(f"output still moves {1e3 * drift:+.2f} mV over the last {1e3 * FILTER_DRIFT_SPAN:g} ms")
+    excursion, settle = band_settling(time, vpin, settled, enable_edge(time, enable), band)
+    return {
+        "pin_excursion_mv": 1e3 * excursion,
+        "t_settle_us": 1e6 * settle,
+        "end_drift_mv": 1e3 * drift,
+        "vpin_end_v": settled,
+    }
+
+
+# SUPPLY REJECTION BENCH
+SUPPLY_POINTS = {"100": 100.0, "1k": 1e3, "10k": 10e3}
+SUPPLY_BAND = (10.0, 100e3)
+RIPPLE_OUTPUT = 1e-3
+
+
+def psrr_figures(op, ac):
+    """Gain from the supply to the filter output, against ground and against half the supply.
+
+    The ripple figures are the supply ripple that moves the output by 1 mV at the worst
+    frequency of SUPPLY_BAND.
+    """
+    string_voltage(op)
+    frequency = ac["scale"].real
+    vdd, vpin, vin = need(ac, "vdd", "vpin", "vin")
+    if np.any(vdd == 0):
+        raise MeasureError("no AC on the supply")
+    references = {"gnd": vpin / vdd, "half": (vpin - vdd / 2) / vdd}
+    figures = {}
+    for reference, gain in references.items():
+        for label, at in SUPPLY_POINTS.items():
+            figures[f"gain_{reference}_{label}"] = abs(interpolate_log(frequency, gain, at))
+    figures["in_gain_10k"] = abs(interpolate_log(frequency, vin / vdd, 10e3))
+    low, high = SUPPLY_BAND
+    inside = frequency[(frequency > low) & (frequency < high)]
+    points = np.concatenate(([low], inside, [high]))
+    for reference, gain in references.items():
+        worst = max(abs(interpolate_log(frequency, gain, f)) for f in points)
+        if worst == 0:
+            raise MeasureError("the output does not follow the supply at all")
+        figures[f"ripple_{reference}_mv"] = 1e3 * RIPPLE_OUTPUT / worst
+    return figures
 
 
 # COMMAND LINE
@@ -549,17 +690,18 @@ BENCHES = {
     "wake_mc": lambda folder, args: wake_mc_figures(read_wrdata(folder / "wake_mc_tran.dat"), args.vdd),
     "wake_live": lambda folder, args: wake_live_figures(read_wrdata(folder / "wake_live.dat"), read_wrdata(folder / "wake_ref.dat"),
                                                         args.window),
-    "supply": lambda folder, args: supply_figures(read_wrdata(folder / "supply_tran.dat"), read_wrdata(folder / "supply_ref.dat"),
-                                                  args.start),
+    "supply": lambda folder, args: supply_figures(read_wrdata(folder / "supply_tran.dat"), read_wrdata(folder / "supply_ref.dat")),
     "function": lambda folder, args: function_figures(read_wrdata(folder / "function_tran.dat"), args.frequency, args.periods),
     "noise": lambda folder, args: noise_figures(read_wrdata(folder / "noise_pin.dat"),
                                                 {node: read_wrdata(folder / f"noise_{node}.dat") for node in ("bpq", "cpq", "cnq")},
                                                 args.temp),
     "filter_wake": lambda folder, args: filter_wake_figures(read_wrdata(folder / "filter_wake_tran.dat"),
-                                                            read_wrdata(folder / "filter_wake_ref.dat"), own_tail=args.own_tail),
-    "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_ac.dat"),
-                                                  read_wrdata(folder / "filter_noise.dat"), read_text(folder / "filter_noise_sum.txt"),
-                                                  args.temp),
+                                                            read_wrdata(folder / "filter_wake_ref.dat")),
+    "filter_wake_end": lambda folder, args: filter_wake_end_figures(read_wrdata(folder / "filter_wake_tran.dat")),
+    "psrr": lambda folder, args: psrr_figures(read_wrdata(folder / "psrr_op.dat"), read_wrdata(folder / "psrr_ac.dat")),
+    "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_dc.dat"),
+                                                  read_wrdata(folder / "filter_ac.dat"), read_wrdata(folder / "filter_noise.dat"),
+                                                  read_text(folder / "filter_noise_sum.txt"), args.temp),
 }
 
 
@@ -580,7 +722,6 @@ def main(argv=None):
     parser.add_argument("--window", type=float, default=100e-6)
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
-    parser.add_argument("--own-tail", action="store_true", help="filter_wake: settle against the record's own tail")
     args = parser.parse_args(argv)
     if args.bench in ("power", "wake", "wake_mc") and not math.isfinite(args.vdd):
         parser.error("needs --vdd or SIGNOFF_VDD")

@@ -26,7 +26,7 @@ def simulate(tmp_path, case, **params):
 
 
 def args(**values):
-    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8, window=100e-6, temp=27.0, own_tail=False)
+    defaults = dict(frequency=5e3, periods=4, start=0.0, clock=32768.0, vdd=1.8, window=100e-6, temp=27.0)
     defaults.update(values)
     return type("Args", (), defaults)
 
@@ -206,18 +206,53 @@ def test_wake_mc_sequencer_leaving_the_run_state_fails(tmp_path):
 
 
 # SUPPLY STEP
-@pytest.mark.parametrize("tau_p, tau_n", [("5m", "10m"), ("10m", "5m")])
-def test_supply_recovery_of_the_slower_half(tmp_path, tau_p, tau_n):
+@pytest.mark.parametrize("tau_p, tau_n", [("5m", "2m"), ("2m", "5m")])
+def test_supply_falling_step_of_the_slower_half(tmp_path, tau_p, tau_n):
     folder = simulate(tmp_path, "supply_step_network.sp", tau_p=tau_p, tau_n=tau_n)
-    figures = measure.run("supply", folder, args(start=1e-3))
-    assert figures["t_recover_ms"] == pytest.approx(10 * math.log(10), rel=1e-2)
+    figures = measure.run("supply", folder, args())
+    assert figures["t_fall_ms"] == pytest.approx(5 * math.log(10), rel=1e-2)
+    assert figures["t_rise_ms"] == pytest.approx(3 * math.log(10), rel=1e-2)
+    assert figures["t_recover_ms"] == pytest.approx(figures["t_fall_ms"], rel=1e-9)
     assert figures["step_error_pct"] == pytest.approx(50, rel=1e-2)
 
 
+def test_supply_rising_step_slower(tmp_path):
+    folder = simulate(tmp_path, "supply_step_network.sp", tau_p="2m", tau_rise="8m")
+    figures = measure.run("supply", folder, args())
+    assert figures["t_rise_ms"] == pytest.approx(8 * math.log(10), rel=1e-2)
+    assert figures["t_recover_ms"] == pytest.approx(figures["t_rise_ms"], rel=1e-9)
+
+
 def test_supply_not_recovered_fails(tmp_path):
-    folder = simulate(tmp_path, "supply_step_network.sp", tau_n="100m")
+    folder = simulate(tmp_path, "supply_step_network.sp", tau_rise="100m")
     with pytest.raises(measure.MeasureError, match="settled"):
-        measure.run("supply", folder, args(start=1e-3))
+        measure.run("supply", folder, args())
+
+
+def test_supply_without_its_settled_state_fails(tmp_path):
+    folder = simulate(tmp_path, "supply_step_network.sp", vref="1.7")
+    with pytest.raises(measure.MeasureError, match="no settled state at 1.8 V"):
+        measure.run("supply", folder, args())
+
+
+def test_supply_stepping_one_way_fails(tmp_path):
+    folder = simulate(tmp_path, "supply_step_network.sp")
+    data = folder / "supply_tran.dat"
+    lines = data.read_text().splitlines()
+    # cut the record before the rising step
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) < 20e-3]
+    data.write_text("\n".join(kept) + "\n")
+    with pytest.raises(measure.MeasureError, match="never steps up"):
+        measure.run("supply", folder, args())
+
+
+def test_supply_missing_supply_vector_fails(tmp_path):
+    folder = simulate(tmp_path, "supply_step_network.sp")
+    data = folder / "supply_tran.dat"
+    lines = [" ".join(line.split()[:1] + line.split()[2:]) for line in data.read_text().splitlines()]
+    data.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="missing vector vdd"):
+        measure.run("supply", folder, args())
 
 
 # FUNCTION
@@ -280,13 +315,15 @@ def test_noise_needs_a_temperature(tmp_path, monkeypatch):
 # FILTER
 def test_filter_of_ideal_network(tmp_path):
     figures = measure.run("filter", simulate(tmp_path, "filter_network.sp"), args(temp=27))
+    assert figures["dc_gain"] == pytest.approx(1, abs=1e-6)
     assert figures["f_3db_hz"] == pytest.approx(500, rel=2e-3)
     assert figures["r_op_kohm"] == pytest.approx(1000, rel=1e-4)
     assert figures["out_offset_mv"] == pytest.approx(-10, rel=1e-4)
-    # kT/C over the sweep, and the simulated resistor counted once by the simulator and once by hand
-    assert figures["noise_sim_uv"] == pytest.approx(1e6 * math.sqrt(1.380649e-23 * 300.15 / 318.31e-12), rel=2e-2)
-    assert figures["noise_resistor_uv"] == pytest.approx(figures["noise_sim_uv"], rel=1e-3)
-    assert figures["noise_total_uv"] == pytest.approx(math.sqrt(2) * figures["noise_sim_uv"], rel=1e-3)
+    # kT/C over 0.1 Hz to 100 kHz, all of it from the resistor
+    kt_c = math.sqrt(1.380649e-23 * 300.15 / 318.31e-12)
+    assert figures["noise_uv"] == pytest.approx(1e6 * kt_c * math.sqrt(2 / math.pi * math.atan(100e3 / 500)), rel=1e-2)
+    assert figures["noise_1hz_uv"] < figures["noise_uv"]
+    assert figures["noise_resistor_uv"] == pytest.approx(figures["noise_uv"], rel=1e-2)
     assert figures["poly_noise_ratio"] == pytest.approx(1, rel=1e-2)
 
 
@@ -294,6 +331,44 @@ def test_filter_corner_and_offset_sign(tmp_path):
     figures = measure.run("filter", simulate(tmp_path, "filter_network.sp", r="2meg", ioff="-10n"), args(temp=27))
     assert figures["f_3db_hz"] == pytest.approx(250, rel=2e-3)
     assert figures["out_offset_mv"] == pytest.approx(20, rel=1e-4)
+
+
+def test_filter_dc_loss_and_corner_against_dc_gain(tmp_path):
+    # 50 MOhm at the output: gain 50/51 at DC, and the pole moves to 1/(2 pi C (R || Rp))
+    figures = measure.run("filter", simulate(tmp_path, "filter_network.sp", rp="50meg"), args(temp=27))
+    assert figures["dc_gain"] == pytest.approx(50 / 51, rel=1e-6)
+    assert figures["dc_loss_pct"] == pytest.approx(100 / 51, rel=1e-4)
+    assert figures["f_3db_hz"] == pytest.approx(500 * 51 / 50, rel=2e-3)
+
+
+def test_filter_stopband_floor_of_a_zero(tmp_path):
+    # 5 kOhm in series with the capacitor: the response falls to Rz / (R + Rz)
+    figures = measure.run("filter", simulate(tmp_path, "filter_network.sp", rz="5k"), args(temp=27))
+
+    def response_db(f):
+        z = 5e3 + 1 / (2j * math.pi * f * 318.31e-12)
+        return 20 * math.log10(abs(z / (1e6 + z)))
+
+    assert response_db(1e6) < response_db(100e3)
+    assert figures["stopband_floor_db"] == pytest.approx(response_db(1e6), abs=0.02)
+    assert figures["stopband_max_db"] == pytest.approx(response_db(100e3), abs=0.02)
+
+
+def test_filter_without_stopband_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_network.sp")
+    data = folder / "filter_ac.dat"
+    lines = data.read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= 200e3]
+    data.write_text("\n".join(kept) + "\n")
+    with pytest.raises(measure.MeasureError, match="outside the sweep"):
+        measure.run("filter", folder, args(temp=27))
+
+
+def test_filter_missing_dc_gain_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_network.sp")
+    (folder / "filter_dc.dat").unlink()
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.run("filter", folder, args(temp=27))
 
 
 def test_filter_without_resistor_noise_listed_fails(tmp_path):
@@ -325,25 +400,91 @@ def test_filter_wake_of_kicked_rc(tmp_path, kick):
     assert figures["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
 
 
-def test_filter_wake_own_tail_ignores_the_reference(tmp_path):
-    folder = simulate(tmp_path, "filter_wake_network.sp", kick="3u")
-    reference = folder / "filter_wake_ref.dat"
-    lines = reference.read_text().splitlines()
-    # a reference 50 mV off, as a second macro with its own mismatch would give
-    lines[1] = " ".join([lines[1].split()[0], f"{float(lines[1].split()[1]) + 0.05:.10e}", lines[1].split()[2]])
-    reference.write_text("\n".join(lines) + "\n")
-    with pytest.raises(measure.MeasureError, match="ends"):
-        measure.run("filter_wake", folder, args())
-    figures = measure.run("filter_wake", folder, args(own_tail=True))
+def slow_driver(t, slow, tau_slow=5e-3, tau=318.31e-6):
+    """Output deviation from 0.9 V behind the RC when the driver relaxes from 0.9 V + slow, from its DC point."""
+    lead = slow * tau_slow / (tau_slow - tau)
+    return lead * math.exp(-t / tau_slow) - (lead - slow) * math.exp(-t / tau)
+
+
+@pytest.mark.parametrize("slow", [4e-3, -4e-3])
+def test_filter_wake_end_settles_on_the_slow_tail(tmp_path, slow):
+    folder = simulate(tmp_path, "filter_wake_end_network.sp", slow=slow)
+    figures = measure.run("filter_wake_end", folder, args())
+    # the end value is the mean over the last millisecond, 1.4 uV off 0.9 V
+    end = sum(slow_driver(39e-3 + k * 1e-5, slow) for k in range(101)) / 101
+    lead = slow * 5e-3 / (5e-3 - 318.31e-6)
+    exit_time = 5e-3 * math.log(abs(lead) / (1e-3 + math.copysign(end, slow)))
+    assert figures["t_settle_us"] == pytest.approx(1e6 * (exit_time - 50e-6), rel=1e-2)
+    assert figures["vpin_end_v"] == pytest.approx(0.9 + end, abs=1e-6)
+    peak, _ = kicked_rc(3e-6)
+    assert figures["pin_excursion_mv"] == pytest.approx(1e3 * (peak + slow_driver(70e-6, slow) - end), rel=1e-2)
+    assert abs(figures["end_drift_mv"]) < 0.02
+
+
+def test_filter_wake_end_still_moving_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_end_network.sp", tau_slow="50m")
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.run("filter_wake_end", folder, args())
+
+
+def test_filter_wake_end_needs_no_reference(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_end_network.sp", slow="0")
+    assert not (folder / "filter_wake_ref.dat").exists()
     peak, settle = kicked_rc(3e-6)
-    assert figures["pin_excursion_mv"] == pytest.approx(1e3 * peak, rel=1e-2)
-    assert figures["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
+    assert measure.run("filter_wake_end", folder, args())["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
 
 
 def test_filter_wake_unsettled_fails(tmp_path):
     folder = simulate(tmp_path, "filter_wake_network.sp", kick="1m")
     with pytest.raises(measure.MeasureError, match="ends"):
         measure.run("filter_wake", folder, args())
+
+
+def test_filter_wake_end_false_operating_point_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_end_network.sp")
+    data = folder / "filter_wake_tran.dat"
+    lines = data.read_text().splitlines()
+    fields = lines[1].split()
+    lines[1] = " ".join(fields[:-1] + ["4.5e+02"])
+    data.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="false operating point"):
+        measure.run("filter_wake_end", folder, args())
+
+
+# SUPPLY REJECTION
+def high_pass(follow, f, corner=500.0):
+    """Output over supply for a capacitor referred to a node at follow times VDD, behind the low-pass."""
+    x = 1j * f / corner
+    return follow * x / (1 + x)
+
+
+@pytest.mark.parametrize("follow", [0.4, -0.4])
+def test_psrr_of_referred_capacitor(tmp_path, follow):
+    figures = measure.run("psrr", simulate(tmp_path, "psrr_network.sp", follow=follow), args())
+    for label, f in (("100", 100), ("1k", 1e3), ("10k", 10e3)):
+        assert figures[f"gain_gnd_{label}"] == pytest.approx(abs(high_pass(follow, f)), rel=1e-3)
+        assert figures[f"gain_half_{label}"] == pytest.approx(abs(high_pass(follow, f) - 0.5), rel=1e-3)
+    assert figures["in_gain_10k"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["ripple_gnd_mv"] == pytest.approx(1 / abs(high_pass(follow, 100e3)), rel=1e-3)
+    # against half the supply the worst is at 10 Hz when IN follows VDD, at 100 kHz when it follows -VDD
+    worst = max(abs(high_pass(follow, 10) - 0.5), abs(high_pass(follow, 100e3) - 0.5))
+    assert figures["ripple_half_mv"] == pytest.approx(1 / worst, rel=1e-3)
+
+
+def test_psrr_missing_input_node_fails(tmp_path):
+    folder = simulate(tmp_path, "psrr_network.sp")
+    data = folder / "psrr_ac.dat"
+    lines = [" ".join(line.split()[:-2]) for line in data.read_text().splitlines()]
+    data.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="missing vector vin"):
+        measure.run("psrr", folder, args())
+
+
+def test_psrr_false_operating_point_fails(tmp_path):
+    folder = simulate(tmp_path, "psrr_network.sp")
+    (folder / "psrr_op.dat").write_text("xfilter.mid xfilter.mid\n-9.3e+04 -9.3e+04\n")
+    with pytest.raises(measure.MeasureError, match="false operating point"):
+        measure.run("psrr", folder, args())
 
 
 # BROKEN INPUTS
