@@ -13,7 +13,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SEQ_NETLIST := build/cmult_seq.spice
 SEQ_FINAL := build/flow/results/sky130hd/cmult_seq/base/6_final.v
-SEQ_PORTS := clk,en,rst_n,pd,pd_n,pre,pre_n,boost,boost_n,boostl,boostl_n  # as cmult_top places them
+SEQ_PORTS := clk,en,rst_n,pd,pd_n,pre,pre_n,boost,boost_n,boostl,boostl_n,conn,conn_n  # as cmult_top places them
 
 .PHONY: all views characterise venv flow seq gmid plots gmin unit signoff test clean
 

@@ -2,7 +2,7 @@
 `timescale 1ps / 1fs
 
 package wake_rows;
-  typedef enum {UNKNOWN, POWER_DOWN, BIAS_ON, HOLD, RELEASED, RUN} row_type;
+  typedef enum {UNKNOWN, POWER_DOWN, BIAS_ON, HOLD, RELEASED, RUN, CONNECTED} row_type;
 endpackage
 
 
@@ -18,11 +18,12 @@ module wake_table
   output logic pd,
   output logic pre,
   output logic boost,
-  output logic boostl
+  output logic boostl,
+  output logic conn
 );
 
   row_type row = UNKNOWN;
-  int entries [6];  // times each row was entered
+  int entries [7];  // times each row was entered
 
   always @(en or rst_n)
     if (en === 1'b0 || rst_n === 1'b0) row = POWER_DOWN;
@@ -32,6 +33,7 @@ module wake_table
       case (row)
         POWER_DOWN: row = BIAS_ON;
         HOLD:       row = RELEASED;
+        RUN:        row = CONNECTED;
         default:    ;
       endcase
 
@@ -51,6 +53,7 @@ module wake_table
   assign boostl = known ? row == BIAS_ON : 1'bx;
   assign pre    = known ? (row == POWER_DOWN || row == BIAS_ON || row == HOLD) : 1'bx;
   assign boost  = known ? (row == BIAS_ON || row == HOLD || row == RELEASED) : 1'bx;
+  assign conn   = known ? row == CONNECTED : 1'bx;
 
 endmodule
 
@@ -62,10 +65,10 @@ module checked_sequencer (
   input logic rst_n
 );
 
-  logic [7:0] outputs;
-  logic [7:0] expected;
+  logic [9:0] outputs;
+  logic [9:0] expected;
   logic       known;
-  logic       pd, pre, boost, boostl;
+  logic       pd, pre, boost, boostl, conn;
 
   int    checks = 0;
   int    failures = 0;
@@ -77,21 +80,23 @@ module checked_sequencer (
     .pd(outputs[7]), .pd_n(outputs[6]),
     .pre(outputs[5]), .pre_n(outputs[4]),
     .boost(outputs[3]), .boost_n(outputs[2]),
-    .boostl(outputs[1]), .boostl_n(outputs[0])
+    .boostl(outputs[1]), .boostl_n(outputs[0]),
+    .conn(outputs[9]), .conn_n(outputs[8])
   );
 
-  wake_table model (.clk, .en, .rst_n, .known, .pd, .pre, .boost, .boostl);
+  wake_table model (.clk, .en, .rst_n, .known, .pd, .pre, .boost, .boostl, .conn);
 
-  assign expected = {pd, ~pd, pre, ~pre, boost, ~boost, boostl, ~boostl};
+  assign expected = {conn, ~conn, pd, ~pd, pre, ~pre, boost, ~boost, boostl, ~boostl};
 
-  function automatic string image(input logic [7:0] value);
-    return $sformatf("pd %b pd_n %b pre %b pre_n %b boost %b boost_n %b boostl %b boostl_n %b",
-                     value[7], value[6], value[5], value[4], value[3], value[2], value[1], value[0]);
+  function automatic string image(input logic [9:0] value);
+    return $sformatf("pd %b pd_n %b pre %b pre_n %b boost %b boost_n %b boostl %b boostl_n %b conn %b conn_n %b",
+                     value[7], value[6], value[5], value[4], value[3], value[2], value[1], value[0],
+                     value[9], value[8]);
   endfunction
 
   function automatic int unknown_count();
     int count = 0;
-    for (int i = 0; i < 8; i++)
+    for (int i = 0; i < 10; i++)
       if ($isunknown(outputs[i])) count++;
     return count;
   endfunction
@@ -107,6 +112,12 @@ module checked_sequencer (
       if (failures <= 20)
         $display("FAILED at %0.6f us, %s, %s: got %s, the table gives %s",
                  $realtime / 1e6, label, when, image(outputs), image(expected));
+    end
+    else if (outputs[9] !== 1'b0 && (outputs[7] !== 1'b0 || outputs[5] !== 1'b0 || outputs[3] !== 1'b0)) begin
+      failures++;
+      if (failures <= 20)
+        $display("FAILED at %0.6f us, %s, %s: gates not open while PD, PRE or BOOST is high, %s",
+                 $realtime / 1e6, label, when, image(outputs));
     end
     else if (unknown > 0)
       $display("UNKNOWN at %0.6f us, %s, %s: %s", $realtime / 1e6, label, when, image(outputs));
@@ -249,7 +260,7 @@ module cmult_seq_tb;
     #(phase);
     drive_en(1'b1);
     #(4 * PERIOD);
-    expect_row(RUN);
+    expect_row(CONNECTED);
     power_down();
   endtask
 
@@ -298,17 +309,17 @@ module cmult_seq_tb;
     #(width);
     drive_en(1'b1);
     #(4 * PERIOD);
-    expect_row(RUN);
+    expect_row(CONNECTED);
     power_down();
   endtask
 
   task automatic glitches();
     longint widths [6];
     longint phases [4];
-    row_type rows [4];
+    row_type rows [5];
     widths = '{2, 1000, 1000000, PERIOD / 4 + 3, PERIOD / 2 + 5, PERIOD - 1000};
     phases = '{1, high_time - 1001, high_time + 1001, PERIOD - 1};
-    rows = '{BIAS_ON, HOLD, RELEASED, RUN};
+    rows = '{BIAS_ON, HOLD, RELEASED, RUN, CONNECTED};
 
     begin_group($sformatf("EN high glitch shorter than a period, duty %0d%%", duty_percent));
     for (int p = 0; p < 4; p++)
@@ -317,7 +328,7 @@ module cmult_seq_tb;
     end_group();
 
     begin_group($sformatf("EN low glitch shorter than a period, duty %0d%%", duty_percent));
-    for (int r = 0; r < 4; r++)
+    for (int r = 0; r < 5; r++)
       for (int w = 0; w < 6; w++) begin
         low_glitch(rows[r], 1, widths[w]);
         low_glitch(rows[r], 1000003, widths[w]);
@@ -362,7 +373,7 @@ module cmult_seq_tb;
     #(width);
     drive_rst_n(1'b1);
     #(4 * PERIOD);
-    expect_row(RUN);
+    expect_row(CONNECTED);
     power_down();
   endtask
 
@@ -405,7 +416,7 @@ module cmult_seq_tb;
     #(PERIOD / 8 + 3);
     clock_on = 1;
     #(4 * PERIOD);
-    expect_row(RUN);
+    expect_row(CONNECTED);
     power_down();
   endtask
 
@@ -438,7 +449,7 @@ module cmult_seq_tb;
     else begin
       clock_on = 1;
       #(4 * PERIOD);
-      expect_row(RUN);
+      expect_row(CONNECTED);
       power_down();
     end
   endtask
@@ -463,6 +474,11 @@ module cmult_seq_tb;
     stop_in(RELEASED, 0);
     stop_in(RELEASED, 1);
     end_group();
+
+    begin_group($sformatf("clock stopped after BOOST, before the gates close, duty %0d%%", duty_percent));
+    stop_in(RUN, 0);
+    stop_in(RUN, 1);
+    end_group();
   endtask
 
   // EVERY CASE AT ONE DUTY
@@ -475,17 +491,19 @@ module cmult_seq_tb;
     falls_during("during BOOSTL", BIAS_ON, high_time);
     falls_during("in the precharge hold after BOOSTL ends", HOLD, PERIOD - high_time);
     falls_during("during BOOST after PRE release", RELEASED, high_time);
+    falls_during("after BOOST, before the gates close", RUN, PERIOD - high_time);
+    falls_during("with the gates closed", CONNECTED, high_time);
     reset_sweep();
     clock_stops();
   endtask
 
   // TIME ZERO
   // Nothing is driven yet, so every output shows the state that the simulator gives it.
-  task automatic report_time_zero(input string name, input logic [7:0] value);
+  task automatic report_time_zero(input string name, input logic [9:0] value);
     int count = 0;
-    for (int i = 0; i < 8; i++)
+    for (int i = 0; i < 10; i++)
       if ($isunknown(value[i])) count++;
-    $display("time zero, before any reset, %s: %s (%0d of 8 unknown)", name, main.image(value), count);
+    $display("time zero, before any reset, %s: %s (%0d of 10 unknown)", name, main.image(value), count);
   endtask
 
   initial begin
@@ -581,7 +599,7 @@ module cmult_seq_tb;
     report_pair(reset_en_high_stopped.label, reset_en_high_stopped.checks,
                 reset_en_high_stopped.failures, reset_en_high_stopped.unknown_outputs);
 
-    for (int r = POWER_DOWN; r <= RUN; r++) begin
+    for (int r = POWER_DOWN; r <= CONNECTED; r++) begin
       row = row_type'(r);
       $display("model row %s entered %0d times", row.name(), main.model.entries[r]);
       if (main.model.entries[r] == 0) bench_error($sformatf("the model never entered %s", row.name()));

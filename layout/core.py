@@ -20,7 +20,7 @@ NWELL, DNWELL, DIFF, TAP = (64, 20), (64, 18), (65, 20), (65, 44)
 NSDM, PSDM, POLY, LICON, NPC = (93, 44), (94, 20), (66, 20), (66, 44), (95, 20)
 LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
-TEXT = {MET1: (68, 5), MET2: (69, 5)}
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET4: (71, 5)}
 
 # DRAWING RULES
 SD = 0.36           # source and drain strip
@@ -33,6 +33,8 @@ PITCH = 2.6         # column pitch of the mirror rows
 GRID = 0.005
 PX, PY = 24.5, 23.8  # MIM unit pitch
 STUB = 2.5          # reach of the met4 stub over a top plate
+BAR = (-0.6, 0.2)   # met4 bar below the plates that joins the IN fingers
+RISER = -1.6        # met4 riser left of the plates from the IN tracks to that bar
 
 # Bottom plate of each MIM unit, a list a column, bottom row first.
 PLATES = [["PIN"] * 6, ["PIN"] * 6, ["PIN"] * 6,
@@ -203,7 +205,7 @@ def mirror_rows(cell, x0, y0):
     mcn_bottom = y["nc:CNQ"] + HEAD
     mcn_top = mcn_bottom + MCN[0]
     ptap_m = mcn_top + 0.505
-    stack(["m:VSS", "m:IN", "m:PIN", "m:VDD"], ptap_m + TRACK)
+    stack(["m:VSS", "m:IN", "m:DRAIN", "m:PIN", "m:VDD"], ptap_m + TRACK)
     ntap_m = y["m:VDD"] + TRACK
     mcp_bottom = ntap_m + 0.505
     mcp_top = mcp_bottom + MCP[0]
@@ -265,7 +267,7 @@ def mirror_rows(cell, x0, y0):
             via1(cell, mcp.xg, mcp.yh)
             via1(cell, mcn.xg, mcn.yh)
             strap(cell, mcp.xs, mcn.top - 0.5, mcp.bottom + 0.5)
-            via1(cell, mcp.xs, y["m:PIN" if cascode == "array" else "m:IN"])
+            via1(cell, mcp.xs, y["m:DRAIN" if cascode == "array" else "m:IN"])
             if cascode == "input":
                 via_to("pc", "mid_p", mcp.xd, mcp.top - 0.5)
                 via_to("nc", "mid_n", mcn.xd, mcn.bottom + 0.5)
@@ -372,11 +374,20 @@ def mim_unit(cell, x, y):
 
 def capacitors(cell, tracks, y_top):
     """Each run of like plates in a column is one met3 island, dropped by via2 onto every track of its net
-    that it covers. The met4 fingers between the columns all carry IN."""
+    that it covers. The met4 fingers between the columns carry the top plates: PLATE over the PIN units of
+    the base capacitor, joined by the bar above, and IN over the couplers, joined by the bar below."""
     for column, plates in enumerate(PLATES):
         x = column * PX + 1.8
         finger = column * PX + 0.45 if column else -0.2
-        box(cell, MET4, finger - 0.4, 0.655, finger + 0.4, y_top)
+        tops = [None if net is None else "PLATE" if net == "PIN" else "IN" for net in plates]
+        plate_rows = [row for row, top in enumerate(tops) if top == "PLATE"]
+        in_rows = [row for row, top in enumerate(tops) if top == "IN"]
+        if plate_rows and in_rows and max(in_rows) > min(plate_rows):
+            raise SystemExit(f"column {column} has an IN unit above a PLATE unit")
+        if plate_rows:
+            box(cell, MET4, finger - 0.4, min(plate_rows) * PY + 0.795, finger + 0.4, y_top)
+        if in_rows:
+            box(cell, MET4, finger - 0.4, BAR[0], finger + 0.4, max(in_rows) * PY + 0.795 + MIM)
         row = 0
         while row < len(plates):
             net, first = plates[row], row
@@ -395,7 +406,9 @@ def capacitors(cell, tracks, y_top):
                 raise SystemExit(f"no {net} track under the plates of column {column}, rows {first} to {row - 1}")
             for item in landed:
                 via2(cell, xv, item["y"])
-    box(cell, MET4, -0.6, y_top - 1.0, (len(PLATES) - 1) * PX + 0.85, y_top)
+    right = (len(PLATES) - 1) * PX + 0.85
+    box(cell, MET4, -0.6, y_top - 1.0, right, y_top)
+    box(cell, MET4, RISER - 0.4, BAR[0], right, BAR[1])
 
 
 # ASSEMBLY
@@ -414,12 +427,13 @@ def core(cell):
     named["m:PIN"]["x1"] = strip_x(len(PLATES) - 1) + 0.3
 
     # IN DROPS
-    # The first IN finger lies outside the plates, where met3 may come within the MIM spacing.
+    # The IN riser lies outside the plates, where met3 may come within the MIM spacing.
     for name in ("m:IN", "b:IN"):
-        named[name]["x0"] = -0.4
-        via2(cell, -0.2, named[name]["y"])
-        via3(cell, -0.2, named[name]["y"])
-        box(cell, MET3, -0.5, named[name]["y"] - 0.25, 0.1, named[name]["y"] + 0.25)
+        named[name]["x0"] = RISER - 0.2
+        via2(cell, RISER, named[name]["y"])
+        via3(cell, RISER, named[name]["y"])
+        box(cell, MET3, RISER - 0.3, named[name]["y"] - 0.25, RISER + 0.3, named[name]["y"] + 0.25)
+    box(cell, MET4, RISER - 0.4, BAR[0], RISER + 0.4, max(named[name]["y"] for name in ("m:IN", "b:IN")) + 0.3)
 
     # MIRRORS
     y_tap, y_irq = 1.0, 4.0
@@ -468,9 +482,10 @@ def core(cell):
     capacitors(cell, tracks, top + 1.4)
 
     # PORTS
-    for name in ("VDD", "VSS", "VDDO", "VSSO", "PIN", "IN", "BPQ", "CPQ", "CNQ"):
+    for name in ("VDD", "VSS", "VDDO", "VSSO", "PIN", "IN", "BPQ", "CPQ", "CNQ", "DRAIN"):
         item = next(item for item in tracks.all if item["net"] == name)
         label(cell, MET2, name, item["x0"] + 0.4, item["y"])
+    label(cell, MET4, "PLATE", -0.2, PY)
 
 
 def main():

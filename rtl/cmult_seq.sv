@@ -10,7 +10,9 @@ module cmult_seq (
   output logic boost,    // IN replica
   output logic boost_n,
   output logic boostl,   // bias-line branches
-  output logic boostl_n
+  output logic boostl_n,
+  output logic conn,     // array and base-capacitor gates closed
+  output logic conn_n
 );
 
   logic run_n;       // clears every flop while low
@@ -18,6 +20,7 @@ module cmult_seq (
   logic half;        // set at the falling edge after it
   logic released;    // set at the second rising edge
   logic boost_done;  // set at the falling edge after that
+  logic connected;   // set at the rising edge after BOOST ends
 
   assign run_n = en & rst_n;
 
@@ -51,7 +54,16 @@ module cmult_seq (
     if (!run_n) boost_done <= 1'b0;
     else        boost_done <= released;
 
+  // GATES CLOSE
+  // The gates close a period after PRE is released, once IN has settled on the input branch
+  // alone and the base capacitor's open plate has followed it through the bias-on keeper.
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) connected <= 1'b0;
+    else        connected <= boost_done;
+
   // OUTPUTS
+  // run_n gates conn directly, so that the gates open in the same step as EN or RST_N
+  // falls, while PD still waits for its flop to clear and the IN clamp for its ramp.
   // run_n gates boost directly so that the flops clearing in either order on
   // power-down cannot pulse it.
   assign pd      = ~bias_on;
@@ -62,5 +74,7 @@ module cmult_seq (
   assign boost_n = ~boost;
   assign boostl   = run_n & bias_on & ~half;
   assign boostl_n = ~boostl;
+  assign conn     = run_n & connected;
+  assign conn_n   = ~conn;
 
 endmodule
