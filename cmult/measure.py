@@ -361,19 +361,63 @@ def wake_live_figures(tran, reference, window):
 
 
 # SUPPLY STEP BENCH
-def supply_figures(tran, reference, step):
-    """Recovery of both array halves after a supply step at `step`, against the DC point at the new supply."""
+STEP_LEAST = 0.02
+SUPPLY_MATCH = 1e-3
+
+
+def supply_steps(time, supply):
+    """Time of each supply step, where it crosses halfway between its two levels, and the level it steps to."""
+    low, high = float(np.min(supply)), float(np.max(supply))
+    if high - low < STEP_LEAST:
+        raise MeasureError("the supply does not step")
+    middle = (low + high) / 2
+    above = supply > middle
+    steps = []
+    for i in np.nonzero(above[1:] != above[:-1])[0]:
+        edge = time[i] + (middle - supply[i]) * (time[i + 1] - time[i]) / (supply[i + 1] - supply[i])
+        steps.append((float(edge), high if above[i + 1] else low))
+    return steps
+
+
+def supply_figures(tran, reference):
+    """Recovery of both array halves after each supply step, against the settled state at the step's final supply.
+
+    The settled states are the reference operating point and the start of the record, each at its
+    own supply. t_recover_ms is the slower of the falling and the rising step.
+    """
     time = tran["scale"]
-    after = time >= step
-    if not np.any(after):
-        raise MeasureError("the record ends before the step")
-    recovered, worst = [], 0.0
-    for name in ("ip", "in"):
-        (current,) = need(tran, name)
-        settled = settled_current(reference, name)
-        worst = max(worst, float(np.max(np.abs(current[after] / settled - 1))))
-        recovered.append(settling_time(time[after], current[after], settled))
-    return {"t_recover_ms": 1e3 * (max(recovered) - step), "step_error_pct": 100 * worst}
+    supply, source, sink = need(tran, "vdd", "ip", "in")
+    states = [(float(need(reference, "vdd")[0][0]), settled_current(reference, "ip"), settled_current(reference, "in")),
+              (float(supply[0]), float(source[0]), float(sink[0]))]
+    steps = supply_steps(time, supply)
+    high = float(np.max(supply))
+
+    figures, worst = {"t_fall_ms": None, "t_rise_ms": None}, 0.0
+    for index, (edge, final) in enumerate(steps):
+        end = steps[index + 1][0] if index + 1 < len(steps) else time[-1]
+        matches = [state for state in states if abs(state[0] - final) < SUPPLY_MATCH]
+        if not matches:
+            raise MeasureError(f"no settled state at {final:g} V")
+        # the window ends where the supply leaves the level, before the next edge
+        window = (time >= edge) & (time < end)
+        resting = np.nonzero(window & (np.abs(supply - final) < SUPPLY_MATCH))[0]
+        if len(resting) == 0:
+            raise MeasureError(f"the supply never rests at {final:g} V")
+        window &= np.arange(len(time)) <= resting[-1]
+        recovered = []
+        for current, settled in zip((source, sink), matches[0][1:]):
+            if settled <= 0:
+                raise MeasureError("settled current is not positive")
+            worst = max(worst, float(np.max(np.abs(current[window] / settled - 1))))
+            recovered.append(settling_time(time[window], current[window], settled))
+        name = "t_rise_ms" if final == high else "t_fall_ms"
+        figures[name] = max(figures[name] or 0.0, 1e3 * (max(recovered) - edge))
+    for name, value in figures.items():
+        if value is None:
+            raise MeasureError(f"the supply never steps {'up' if name == 't_rise_ms' else 'down'}")
+    figures["t_recover_ms"] = max(figures["t_fall_ms"], figures["t_rise_ms"])
+    figures["step_error_pct"] = 100 * worst
+    return figures
 
 
 # FUNCTION BENCH
@@ -390,6 +434,8 @@ FILTER_CORNER = 500.0
 FILTER_WAKE_BAND = 1e-3
 FILTER_TAIL_WINDOW = 0.2e-3
 FILTER_TAIL_SPACING = 0.3e-3
+STOPBAND = (100e3, 1e6)
+NOISE_FROM_1HZ = 1.0
 DENSITY_POINTS = {"10": 10.0, "100": 100.0, "1k": 1e3, "10k": 10e3, "100k": 100e3}
 
 
@@ -456,8 +502,19 @@ def filter_contributions(summary, instance):
     return math.sqrt(total), found
 
 
-def filter_figures(op, ac, noise, summary, temperature):
-    """Corner frequency, offset, resistor operating point and output noise of the 500 Hz low-pass."""
+def band_response_db(frequency, response, low, high):
+    """Least and greatest response in dB from `low` to `high`, the band's edges interpolated."""
+    inside = frequency[(frequency > low) & (frequency < high)]
+    points = np.concatenate(([low], inside, [high]))
+    values = np.array([abs(interpolate_log(frequency, response, f)) for f in points])
+    if np.any(values <= 0):
+        raise MeasureError("no response in the stopband")
+    decibels = 20 * np.log10(values)
+    return float(decibels.min()), float(decibels.max())
+
+
+def filter_figures(op, dc, ac, noise, summary, temperature):
+    """DC gain, corner, stopband, offset, resistor operating point and output noise of the 500 Hz low-pass."""
     vdrv, vpin, idrv = (float(value[0]) for value in need(op, "vdrv", "vpin", "idrv"))
     if idrv == 0:
         raise MeasureError("no current in the filter resistor")
@@ -468,30 +525,40 @@ def filter_figures(op, ac, noise, summary, temperature):
         raise MeasureError("no inner node of the filter resistor")
     highest = max(abs(value) for value in string + [vdrv, vpin])
 
+    dc_gain = float(need(dc, "dc_gain")[0][0])
+    if not 0 < dc_gain <= 1.001:
+        raise MeasureError(f"DC gain of {dc_gain:g} is no low-pass")
     frequency = ac["scale"].real
-    response = np.abs(need(ac, "vpin")[0] / need(ac, "vdrv")[0])
-    corner = math.exp(crossing(np.log(frequency), response, response[0] / math.sqrt(2), rising=False, after=-math.inf))
+    transfer = need(ac, "vpin")[0] / need(ac, "vdrv")[0]
+    response = np.abs(transfer)
+    corner = math.exp(crossing(np.log(frequency), response, dc_gain / math.sqrt(2), rising=False, after=-math.inf))
+    floor, worst = band_response_db(frequency, transfer, STOPBAND[0], STOPBAND[1])
 
     noise_frequency = noise["scale"].real
     (density,) = need(noise, "vn")
-    simulated = math.sqrt(integrate(noise_frequency, density ** 2))
-    # The body of res_xhigh_po is a behavioural resistor, which .noise leaves silent. Its thermal
-    # noise is added here from the resistance at the operating point and the filter's own response.
+    total = math.sqrt(integrate(noise_frequency, density ** 2))
+    above = noise_frequency >= NOISE_FROM_1HZ
+    from_1hz = math.sqrt(integrate(noise_frequency[above], density[above] ** 2))
+    # Check that the string makes the 4kT R of its resistance at the operating point.
     gain = np.interp(np.log(noise_frequency), np.log(frequency), response)
-    resistor = math.sqrt(thermal_density(temperature) * resistance * integrate(noise_frequency, gain ** 2))
+    expected = math.sqrt(thermal_density(temperature) * resistance * integrate(noise_frequency, gain ** 2))
     listed, count = filter_contributions(summary, "xfilter")
     if count == 0:
         raise MeasureError("the noise summary lists no device of the filter resistor")
 
     return {
+        "dc_gain": dc_gain,
+        "dc_loss_pct": 100 * (1 - dc_gain),
         "f_3db_hz": corner,
+        "stopband_floor_db": floor,
+        "stopband_max_db": worst,
         "r_op_kohm": 1e-3 * resistance,
         "string_max_v": highest,
         "out_offset_mv": 1e3 * (vpin - vdrv),
-        "noise_sim_uv": 1e6 * simulated,
-        "noise_resistor_uv": 1e6 * resistor,
-        "noise_total_uv": 1e6 * math.sqrt(simulated ** 2 + resistor ** 2),
-        "poly_noise_ratio": listed / resistor,
+        "noise_uv": 1e6 * total,
+        "noise_1hz_uv": 1e6 * from_1hz,
+        "noise_resistor_uv": 1e6 * listed,
+        "poly_noise_ratio": listed / expected,
     }
 
 
@@ -531,6 +598,39 @@ def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND, own_tail=False):
     }
 
 
+# SUPPLY REJECTION BENCH
+SUPPLY_POINTS = {"100": 100.0, "1k": 1e3, "10k": 10e3}
+SUPPLY_BAND = (10.0, 100e3)
+RIPPLE_OUTPUT = 1e-3
+
+
+def psrr_figures(ac):
+    """Gain from the supply to the filter output, against ground and against half the supply.
+
+    The ripple figures are the supply ripple that moves the output by 1 mV at the worst
+    frequency of SUPPLY_BAND.
+    """
+    frequency = ac["scale"].real
+    vdd, vpin, vin = need(ac, "vdd", "vpin", "vin")
+    if np.any(vdd == 0):
+        raise MeasureError("no AC on the supply")
+    references = {"gnd": vpin / vdd, "half": (vpin - vdd / 2) / vdd}
+    figures = {}
+    for reference, gain in references.items():
+        for label, at in SUPPLY_POINTS.items():
+            figures[f"gain_{reference}_{label}"] = abs(interpolate_log(frequency, gain, at))
+    figures["in_gain_10k"] = abs(interpolate_log(frequency, vin / vdd, 10e3))
+    low, high = SUPPLY_BAND
+    inside = frequency[(frequency > low) & (frequency < high)]
+    points = np.concatenate(([low], inside, [high]))
+    for reference, gain in references.items():
+        worst = max(abs(interpolate_log(frequency, gain, f)) for f in points)
+        if worst == 0:
+            raise MeasureError("the output does not follow the supply at all")
+        figures[f"ripple_{reference}_mv"] = 1e3 * RIPPLE_OUTPUT / worst
+    return figures
+
+
 # COMMAND LINE
 def run(bench, folder, args):
     folder = Path(folder)
@@ -549,17 +649,17 @@ BENCHES = {
     "wake_mc": lambda folder, args: wake_mc_figures(read_wrdata(folder / "wake_mc_tran.dat"), args.vdd),
     "wake_live": lambda folder, args: wake_live_figures(read_wrdata(folder / "wake_live.dat"), read_wrdata(folder / "wake_ref.dat"),
                                                         args.window),
-    "supply": lambda folder, args: supply_figures(read_wrdata(folder / "supply_tran.dat"), read_wrdata(folder / "supply_ref.dat"),
-                                                  args.start),
+    "supply": lambda folder, args: supply_figures(read_wrdata(folder / "supply_tran.dat"), read_wrdata(folder / "supply_ref.dat")),
     "function": lambda folder, args: function_figures(read_wrdata(folder / "function_tran.dat"), args.frequency, args.periods),
     "noise": lambda folder, args: noise_figures(read_wrdata(folder / "noise_pin.dat"),
                                                 {node: read_wrdata(folder / f"noise_{node}.dat") for node in ("bpq", "cpq", "cnq")},
                                                 args.temp),
     "filter_wake": lambda folder, args: filter_wake_figures(read_wrdata(folder / "filter_wake_tran.dat"),
                                                             read_wrdata(folder / "filter_wake_ref.dat"), own_tail=args.own_tail),
-    "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_ac.dat"),
-                                                  read_wrdata(folder / "filter_noise.dat"), read_text(folder / "filter_noise_sum.txt"),
-                                                  args.temp),
+    "psrr": lambda folder, args: psrr_figures(read_wrdata(folder / "psrr_ac.dat")),
+    "filter": lambda folder, args: filter_figures(read_wrdata(folder / "filter_op.dat"), read_wrdata(folder / "filter_tf.dat"),
+                                                  read_wrdata(folder / "filter_ac.dat"), read_wrdata(folder / "filter_noise.dat"),
+                                                  read_text(folder / "filter_noise_sum.txt"), args.temp),
 }
 
 
