@@ -1,9 +1,10 @@
-cmult wake-up as the capacitor of the 500 Hz low-pass
+cmult wake-up and power-down as the capacitor of the 500 Hz low-pass
 .include $ROOT/spice/cmult.spice
 .include $ROOT/spice/cmult_top.spice
 .include $ROOT/benches/parts.spice
 .param period=30.517578u
 .param t_en={5u + period + 0.5u}
+.param t_off={t_en + 2.6m}
 
 * SUPPLIES AND REFERENCE
 Vvdd vdd 0 {vdd}
@@ -12,12 +13,13 @@ Vvsso vsso 0 0
 Xiref iref 0 bench_iref
 
 * CONTROLS
-* EN rises 0.5 us after a rising CLK edge, as in the wake bench, and the clock stops low after
-* five periods.
+* The transient starts from the power-down operating point, EN low, which is the state after a
+* power-down of any length. EN rises 0.5 us after a rising CLK edge, as in the wake bench, the
+* clock stops low after five periods, once the gates have closed, and EN falls 2.6 ms after it rose.
 Xclock clk bench_clock_burst
 Vrst rst_src 0 pwl(0 0 2u 0 2.005u {vdd})
 Rrst rst_src rst_n 1k
-Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 5n} {vdd})
+Ven en_src 0 pwl(0 0 {t_en} 0 {t_en + 5n} {vdd} {t_off} {vdd} {t_off + 5n} 0)
 Ren en_src en 1k
 
 * DEVICE AND FILTER
@@ -35,26 +37,33 @@ Xsettled vdd2 0 vddo2 vsso2 pin2 iref2 0 vdd2 0 vdd2 0 vdd2 0 vdd2 vdd2 0 vdd2 0
 Vdrv2 drv2 0 {vdd/2}
 Xfilter2 drv2 pin2 0 lowpass_500
 
-* STEP LIMIT WHILE THE CLOCK RUNS
+* STEP LIMIT WHILE THE CLOCK RUNS AND AT POWER-DOWN
 * As in the wake_mc bench, a 3 MHz sine on an unconnected RC holds the step near 50 ns until
-* 200 us, after the sequence has ended.
-Btick tick 0 v = (time < 200u) ? sin(2 * pi * 3meg * time) : 0
+* 200 us, after the sequence has ended, and again for 20 us after EN falls.
+Btick tick 0 v = (time < 200u || (time > {t_off} && time < {t_off + 20u})) ? sin(2 * pi * 3meg * time) : 0
 Rtick tick tick_rc 1k
 Ctick tick_rc 0 1p
 
 .option trtol=1
 
+* OPERATING POINT
+* In power-down the pin has no DC path but the filter, and gmin stepping can then find a false
+* operating point of the res_xhigh_po string (its body limits the current), with its nodes at
+* hundreds of volts. At the operating point alone, 1 mS holds the pin at the driver, which is
+* where a power-down of any length leaves it, and carries no current there.
+Bhold drv pin i = (time <= 0) ? (v(drv) - v(pin)) * 1m : 0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(en) v(pin) v(pin2) v(drv2)
+save v(en) v(pin) v(drv) v(pin2) v(drv2)
 op
 let vpin = v(pin2)
 let vdrv = v(drv2)
 wrdata filter_wake_ref.dat vpin vdrv
 
-tran 0.1u 3m 0 5u
+tran 0.1u 2.84m 0 5u
 let ven = v(en)
 let vpin = v(pin)
 wrdata filter_wake_tran.dat ven vpin

@@ -434,6 +434,7 @@ FILTER_CORNER = 500.0
 FILTER_WAKE_BAND = 1e-3
 FILTER_TAIL_WINDOW = 0.2e-3
 FILTER_TAIL_SPACING = 0.3e-3
+FILTER_POWER_DOWN_LIMIT = 0.05
 STOPBAND = (100e3, 1e6)
 NOISE_FROM_1HZ = 1.0
 DENSITY_POINTS = {"10": 10.0, "100": 100.0, "1k": 1e3, "10k": 10e3, "100k": 100e3}
@@ -563,22 +564,32 @@ def filter_figures(op, dc, ac, noise, summary, temperature):
 
 
 def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND, own_tail=False):
-    """Largest move of the filter output after EN, and the time until it stays within `band` of its settled value.
+    """Moves of the filter output after EN rises and after it falls, and the time until it stays within `band`
+    of its settled value.
 
-    The settled value is the reference macro's operating point, or with `own_tail` the asymptote of
-    the record's own tail. A mismatch sample needs its own tail, because the reference macro draws
-    another mismatch and its pin offset current moves the filter's output by tens of millivolts.
+    The wake-up runs from EN rising to EN falling, or to the end of the record. Each excursion is the
+    largest distance from the output's value when EN changed. The settled value is the reference
+    macro's operating point, or with `own_tail` the asymptote of the wake-up's own tail. A mismatch
+    sample needs its own tail, because the reference macro draws another mismatch and its pin offset
+    current moves the filter's output by tens of millivolts. The power-down figure is only given
+    when EN falls inside the record.
     """
     time = tran["scale"]
     enable, vpin = need(tran, "ven", "vpin")
-    if own_tail:
-        settled = tail_value(time, vpin, window=FILTER_TAIL_WINDOW, spacing=FILTER_TAIL_SPACING)
-    else:
-        settled = float(need(reference, "vpin")[0][0])
     level = (float(np.max(enable)) + float(np.min(enable))) / 2
     start = crossing(time, enable, level, rising=True)
-    after = time >= start
-    deviation = vpin[after] - settled
+    try:
+        stop = crossing(time, enable, level, rising=False, after=start)
+    except MeasureError:
+        stop = None
+    awake = (time >= start) & (time < stop) if stop is not None else time >= start
+    if np.count_nonzero(awake) < 2:
+        raise MeasureError("no samples between EN rising and EN falling")
+    if own_tail:
+        settled = tail_value(time[awake], vpin[awake], window=FILTER_TAIL_WINDOW, spacing=FILTER_TAIL_SPACING)
+    else:
+        settled = float(need(reference, "vpin")[0][0])
+    deviation = vpin[awake] - settled
     worst = int(np.argmax(np.abs(deviation)))
     outside = np.abs(deviation) > band
     if outside[-1]:
@@ -589,13 +600,25 @@ def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND, own_tail=False):
     else:
         # interpolate the last exit from the band
         i = last[-1]
-        times = time[after]
+        times = time[awake]
         edge = math.copysign(band, deviation[i])
         settle = times[i] + (edge - deviation[i]) * (times[i + 1] - times[i]) / (deviation[i + 1] - deviation[i]) - start
-    return {
+    at_start = float(np.interp(start, time, vpin))
+    drive = float(need(reference, "vdrv")[0][0])
+    if abs(at_start - drive) > FILTER_POWER_DOWN_LIMIT:
+        raise MeasureError(f"output {at_start:.3f} V in power-down against a drive of {drive:.3f} V, a false operating point")
+    figures = {
         "pin_excursion_mv": 1e3 * float(deviation[worst]),
+        "wake_excursion_mv": 1e3 * float(np.max(np.abs(vpin[awake] - at_start))),
         "t_settle_us": 1e6 * settle,
     }
+    if stop is not None:
+        after = time >= stop
+        if np.count_nonzero(after) < 2:
+            raise MeasureError("no samples after EN falls")
+        at_stop = float(np.interp(stop, time, vpin))
+        figures["off_excursion_mv"] = 1e3 * float(np.max(np.abs(vpin[after] - at_stop)))
+    return figures
 
 
 # SUPPLY REJECTION BENCH

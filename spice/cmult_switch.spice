@@ -1,5 +1,5 @@
 .subckt cmult_switch VDD VSS IREF IREFI IN BPQ CPQ CNQ VBP VCP VCN PD PD_N PRE PRE_N CONN CONN_N
-+ PIN DRAIN PLATE
++ PIN DRAIN PLATE BOOSTL_N
 
 * IN CLAMP
 XMclamp IN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.1 fF on IN; long for low leakage when enabled
@@ -23,20 +23,29 @@ XMpre_cn CPQ PRE VCP VCP sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMpre_n CNQ PRE VCN VCN sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ VCN at most 0.65 V, isolated p-well
 
 * ARRAY GATE
-* A transmission gate, because PIN spans VDD/2 plus or minus 0.45 V. While open, the drains are
-* parked at VSS, so the PMOS half runs into the park and the NMOS half stays off.
+* A transmission gate, because PIN spans VDD/2 plus or minus 0.45 V. While the gate is open during
+* the wake-up the array's halves run into each other and park the drains near a rail. The park
+* device holds them at VSS in power-down only, because one gated by CONN_N drew current from PIN
+* through the closing transmission gate.
 XSdrain_n DRAIN CONN PIN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 2 kOhm at ss_cold with PIN at VDD/2; L 0.5 for its leakage when open
 XSdrain_p DRAIN CONN_N PIN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ takes PIN above VDD/2
-XPdrain DRAIN CONN_N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ sinks the PMOS half's 5 uA within 0.1 V
+XPdrain DRAIN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long for low leakage from PIN when enabled
 
 * BASE CAPACITOR GATE
 XSplate PLATE CONN IN VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ under 1 kOhm at ss_hot, so Q loses under 1%
+XDplate PLATE CONN_N PLATE VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ half of XSplate, takes back its channel charge on the plate side
 
 * OPEN PLATE LEVEL
 * While the gate is open the plate must stay at IN's run level, so that closing it moves nothing
 * at the pin. In power-down a diode at Mn's current density holds it, fed by a long PMOS stack
 * that needs no reference. From the bias edge until the gate closes, a weak keeper to IN itself
-* takes out the diode's error (up to about 30 mV) slowly enough that the pin stays quiet.
+* takes out the diode's error (up to about 25 mV) slowly enough that the pin stays quiet.
+* It waits for BOOSTL to end, because while the gates are open the plate and the pin float
+* together on about 0.5 pF, and the keeper would pass IN's first swings at the bias edge to them.
+* The keeper is a poly resistor between small switches: a MOS chain of the same resistance
+* carries 0.85 pF of channel, whose charge moved the pin by 60 mV at the bias edge and at
+* power-down. Between the gate closing and power-down the resistor floats, and its 0.1 pF
+* then moves the plate by under 3 mV however far it has drifted.
 XMlevel1 level_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 32 x L 20 sets 9 to 30 nA over the corners from (VDD - |VTp|)^2; W 0.5, as the kit's ss model fails at 0.42
 XMlevel2 level_2 VSS level_1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMlevel3 level_3 VSS level_2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -71,18 +80,27 @@ XMlevel31 level_31 VSS level_30 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 
 XMlevel32 LEVEL VSS level_31 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMlevel_diode LEVEL LEVEL VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=2 ad=0.348 as=0.348 pd=2.78 ps=2.78   $ W/L 0.6 at about 15 nA, the density of Mn at 250 nA
 XKplate PLATE PD LEVEL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on in power-down only
-XSsoft1 soft_0 PD_N soft_1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 10 x L 20 in triode, about 2 MOhm against CBASE at tt
-XSsoft2 soft_1 PD_N soft_2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSsoft3 soft_2 PD_N soft_3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSsoft4 soft_3 PD_N soft_4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSsoft5 soft_4 PD_N soft_5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSsoft6 soft_5 PD_N soft_6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSsoft7 soft_6 PD_N soft_7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSsoft8 soft_7 PD_N soft_8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSsoft9 soft_8 PD_N soft_9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSsoft10 soft_9 PD_N soft_10 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSsoft_plate PLATE CONN_N soft_0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ parts the chain from PLATE and IN once the gate closes,
-XSsoft_in soft_10 CONN_N IN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58       $ so its 0.85 pF of channel does not load IN
+XSsoft_plate PLATE CONN_N soft_plate VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on until the gate closes
+XRsoft soft_plate soft_in VSS sky130_fd_pr__res_high_po w=0.35 l=800   $ 0.8 MOhm, tau about 30 us with the filter's resistor
+XSsoft_bias soft_in BOOSTL_N soft_bias VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ from the end of BOOSTL, after IN has settled
+XSsoft_on soft_bias PD_N soft_mid VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSsoft_in soft_mid CONN_N IN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ until the gate closes
+
+* PIN HOLD
+* While the gates are open, the plate and the pin float together on about 0.5 pF, and the few tens
+* of femtocoulombs that the bias edge, PRE and the closing gates couple onto them moved the filter
+* output by up to 70 mV at ss_hot. Half the base capacitor from PIN to VSS holds them down to a few
+* millivolts. It adds 0.5 to k, since it sits in parallel with Ceq.
+XChold1 PIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XChold2 PIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XChold3 PIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XChold4 PIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XChold5 PIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XChold6 PIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XChold7 PIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XChold8 PIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XChold9 PIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
+XChold10 PIN VSS sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 
 * WIRE LOADS
 Cw_iref IREF VSS 20f   $ pin routing estimate

@@ -392,12 +392,22 @@ def kicked_rc(kick, band=1e-3, tau=318.31e-6, resistance=1e6, width=10e-6, delay
     return peak, delay + width + tau * math.log(abs(peak) / band)
 
 
-@pytest.mark.parametrize("kick", ["3u", "-1.5u"])
-def test_filter_wake_of_kicked_rc(tmp_path, kick):
-    figures = measure.run("filter_wake", simulate(tmp_path, "filter_wake_network.sp", kick=kick), args())
+@pytest.mark.parametrize("kick, offkick", [("3u", "-1.5u"), ("-1.5u", "3u")])
+def test_filter_wake_of_kicked_rc(tmp_path, kick, offkick):
+    figures = measure.run("filter_wake", simulate(tmp_path, "filter_wake_network.sp", kick=kick, offkick=offkick), args())
     peak, settle = kicked_rc(float(kick[:-1]) * 1e-6)
+    off_peak, _ = kicked_rc(float(offkick[:-1]) * 1e-6)
     assert figures["pin_excursion_mv"] == pytest.approx(1e3 * peak, rel=1e-2)
+    assert figures["wake_excursion_mv"] == pytest.approx(1e3 * abs(peak), rel=1e-2)
+    assert figures["off_excursion_mv"] == pytest.approx(1e3 * abs(off_peak), rel=1e-2)
     assert figures["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
+
+
+def test_filter_wake_without_power_down_gives_no_off_figure(tmp_path):
+    figures = measure.run("filter_wake", simulate(tmp_path, "filter_wake_network.sp", off="10m"), args())
+    peak, _ = kicked_rc(3e-6)
+    assert figures["wake_excursion_mv"] == pytest.approx(1e3 * peak, rel=1e-2)
+    assert "off_excursion_mv" not in figures
 
 
 def test_filter_wake_own_tail_ignores_the_reference(tmp_path):
@@ -413,6 +423,18 @@ def test_filter_wake_own_tail_ignores_the_reference(tmp_path):
     peak, settle = kicked_rc(3e-6)
     assert figures["pin_excursion_mv"] == pytest.approx(1e3 * peak, rel=1e-2)
     assert figures["t_settle_us"] == pytest.approx(1e6 * settle, rel=1e-2)
+
+
+def test_filter_wake_false_operating_point_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_network.sp", kick="3u")
+    reference = folder / "filter_wake_ref.dat"
+    lines = reference.read_text().splitlines()
+    # a power-down output 0.2 V from the drive, as the string's false operating point gives
+    words = lines[1].split()
+    lines[1] = " ".join(words[:2] + [f"{float(words[2]) + 0.2:.10e}"])
+    reference.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="false operating point"):
+        measure.run("filter_wake", folder, args())
 
 
 def test_filter_wake_unsettled_fails(tmp_path):

@@ -388,3 +388,28 @@ The run was stopped and restarted with the labels read as numbers, before any re
 The flow puts a delay buffer (clkdlybuf4s15_1) on each input and output and a small clock tree on the sequencer, 26 cells in place of the 13 that Yosys alone gave.
 The power-down current at ff_hot rose from 6.45 nA to 12.43 nA (`signoff sim signoff/cmult.toml pd --corner ff_hot` on commit 3dbf939 and on a copy of it with the synthesis-only netlist, extracted core), still well under 100 nA, and power, wake and function at tt moved by less than 0.1%.
 The plan had asked for no port buffers to save leakage. The buffers were kept, because the limit is met eight times over and the routed netlist is what is drawn.
+
+## Quiet wake-up gates
+
+### False operating point of the filter string in power-down
+With the array's drains behind their gate, the pin has no DC path in power-down but the 500 Hz filter, and the filter_wake transient started from an operating point with the res_xhigh_po string at hundreds of volts and the pin at -1.14 V (tt), where it stayed for the whole record.
+The kit's body resistance grows with the voltage across it, so the string limits its current and a second DC solution exists. Gmin stepping found it at tt; a direct solution found the right one at tt but fell back on a transient operating point, which is no DC point, at ss_cold.
+The bench now holds the pin at the driver through 1 mS during the operating point alone, where the true power-down state carries no current, and the measurement refuses a power-down output more than 50 mV from the driver.
+
+### Charge of the plate keeper's channel
+The first keeper between the base capacitor's open plate and IN was a chain of ten NMOS (W 0.5 um, L 20 um) gated by PD_N, about 2 MOhm.
+Its 0.85 pF of channel charge went onto the plate when the bias came on and when it went off, and moved the filter output by 138 mV after EN rose and 102 mV after EN fell at ss_hot.
+The chain was replaced by a res_high_po resistor of the same value between three small switches, so only their femtocoulombs reach the plate.
+
+### Channel width of the long devices
+The kit's continuous ss model stops with a negative Pclm at W 0.42 um and L 20 um (both polarities), so the level stack and the long devices use W 0.5 um.
+
+### The open plate and the pin float together
+While both gates are open, CBASE's plate and the pin have about 0.5 pF to ground between them, and only the filter's 758 kOhm holds them.
+Three things then moved the filter output by 45 to 70 mV at ss_hot, each from femtocoulombs or from a divider against that resistor:
+
+- The plate keeper, switched on at the bias edge, passed IN's first swings (0.33 V up, then 0.15 V below VSS) to the pin through its divider with the filter's resistor. It now waits for BOOSTL to end.
+- The drain park, gated by CONN_N, drew current from the pin through the transmission gate while the two overlapped at power-down. It is now gated by PD, and the array's halves park the drains on their own during the wake-up.
+- The base capacitor gate's channel charge went half onto the plate at power-down. A half-size dummy on the plate takes it back.
+
+With 10 pF of MIM from PIN to VSS in the switch block, the remaining coupling at the bias edge and at the gates' closing is divided by twenty. It raises k by 0.5.
