@@ -11,7 +11,7 @@ Xiref iref 0 bench_iref
 
 * BIAS AND SWITCH, RUN STATE
 Xbias vdd 0 irefi vbp vcp vcn irq in 0 vdd 0 vdd 0 vdd cmult_bias
-Xswitch vdd 0 iref irefi in bpq cpq cnq vbp vcp vcn 0 vdd 0 vdd vdd 0 pin switch_drain switch_plate vdd cmult_switch
+Xswitch vdd 0 iref irefi in bpq cpq cnq vbp vcp vcn 0 vdd 0 vdd vdd 0 pin switch_drain switch_plate cmult_switch
 
 * CORE BLOCKS
 * The meters part the input branch and the array from the nodes they share with the base capacitor.

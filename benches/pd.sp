@@ -25,7 +25,7 @@ Rdrv src pin 10k
 * SEQUENCER ALONE
 * A second sequencer on its own supply meters the logic's share.
 Vseq vseq 0 {vdd}
-Xseq vseq 0 clk en rst_n pd2 pd2_n pre2 pre2_n boost2 boost2_n boostl2 boostl2_n cmult_seq
+Xseq vseq 0 clk en rst_n pd2 pd2_n pre2 pre2_n boost2 boost2_n boostl2 boostl2_n conn2 conn2_n cmult_seq
 
 .option trtol=1
 

@@ -4,7 +4,7 @@ Xbias VDD VSS IREFI VBP VCP VCN IRQ IN PD PD_N BOOST BOOST_N BOOSTL BOOSTL_N TRI
 + cmult_bias
 Xcore VDD VSS VDDO VSSO PIN IN BPQ CPQ CNQ VBP VCP VCN IRQ DRAIN PLATE cmult_core
 Xswitch VDD VSS IREF IREFI IN BPQ CPQ CNQ VBP VCP VCN PD PD_N PRE PRE_N CONN CONN_N PIN DRAIN PLATE
-+ BOOSTL_N cmult_switch
++ cmult_switch
 
 * WIRE LOADS
 Cw_vbp VBP VSS 30f  $ bias line routing to the core

@@ -1,5 +1,5 @@
 .subckt cmult_switch VDD VSS IREF IREFI IN BPQ CPQ CNQ VBP VCP VCN PD PD_N PRE PRE_N CONN CONN_N
-+ PIN DRAIN PLATE BOOSTL_N
++ PIN DRAIN PLATE
 
 * IN CLAMP
 XMclamp IN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ 0.1 fF on IN; long for low leakage when enabled
@@ -40,8 +40,9 @@ XDplate PLATE CONN_N PLATE VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87
 * at the pin. In power-down a diode at Mn's current density holds it, fed by a long PMOS stack
 * that needs no reference. From the bias edge until the gate closes, a weak keeper to IN itself
 * takes out the diode's error (up to about 25 mV) slowly enough that the pin stays quiet.
-* It waits for BOOSTL to end, because while the gates are open the plate and the pin float
-* together on about 0.5 pF, and the keeper would pass IN's first swings at the bias edge to them.
+* It waits for PRE to be released. Switched on at the bias edge, it passed IN's first swings to
+* the plate and the pin, and switched on when BOOSTL ends, its current moved IN by 0.2 mV at PRE
+* release (ss_cold).
 * The keeper is a poly resistor between small switches: a MOS chain of the same resistance
 * carries 0.85 pF of channel, whose charge moved the pin by 60 mV at the bias edge and at
 * power-down. Between the gate closing and power-down the resistor floats, and its 0.1 pF
@@ -82,8 +83,7 @@ XMlevel_diode LEVEL LEVEL VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=2 ad=0.348 as=
 XKplate PLATE PD LEVEL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on in power-down only
 XSsoft_plate PLATE CONN_N soft_plate VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on until the gate closes
 XRsoft soft_plate soft_in VSS sky130_fd_pr__res_high_po w=0.35 l=800   $ 0.8 MOhm, tau about 30 us with the filter's resistor
-XSsoft_bias soft_in BOOSTL_N soft_bias VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ from the end of BOOSTL, after IN has settled
-XSsoft_on soft_bias PD_N soft_mid VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSsoft_bias soft_in PRE_N soft_mid VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ from PRE release
 XSsoft_in soft_mid CONN_N IN VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ until the gate closes
 
 * PIN HOLD

@@ -408,7 +408,7 @@ The kit's continuous ss model stops with a negative Pclm at W 0.42 um and L 20 u
 While both gates are open, CBASE's plate and the pin have about 0.5 pF to ground between them, and only the filter's 758 kOhm holds them.
 Three things then moved the filter output by 45 to 70 mV at ss_hot, each from femtocoulombs or from a divider against that resistor:
 
-- The plate keeper, switched on at the bias edge, passed IN's first swings (0.33 V up, then 0.15 V below VSS) to the pin through its divider with the filter's resistor. It now waits for BOOSTL to end.
+- The plate keeper, switched on at the bias edge, passed IN's first swings (0.33 V up, then 0.15 V below VSS) to the pin through its divider with the filter's resistor. Switched on when BOOSTL ends, its current into IN took the IN error at PRE release to 0.53 mV at ss_cold, against 0.5 mV. It now waits for PRE to be released.
 - The drain park, gated by CONN_N, drew current from the pin through the transmission gate while the two overlapped at power-down. It is now gated by PD, and the array's halves park the drains on their own during the wake-up.
 - The base capacitor gate's channel charge went half onto the plate at power-down. A half-size dummy on the plate takes it back.
 
