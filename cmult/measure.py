@@ -435,6 +435,7 @@ FILTER_WAKE_BAND = 1e-3
 FILTER_END_WINDOW = 1e-3
 FILTER_DRIFT_SPAN = 10e-3
 FILTER_DRIFT_LIMIT = 0.1
+FILTER_POWER_DOWN_LIMIT = 0.05
 STOPBAND = (100e3, 1e6)
 # A false operating point of res_xhigh_po puts its inner nodes at hundreds of volts or more.
 STRING_LIMIT = 2.0
@@ -600,15 +601,43 @@ def enable_edge(time, enable):
 
 
 def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND):
-    """Largest move of the filter output after EN, and the time until it stays within `band` of the reference macro's output."""
+    """Moves of the filter output after EN rises and after it falls, and the time until it stays within `band`
+    of the reference macro's output.
+
+    The wake-up runs from EN rising to EN falling, or to the end of the record. Each excursion is the
+    largest distance from the output's value when EN changed. The power-down figure is only given
+    when EN falls inside the record.
+    """
     time = tran["scale"]
     enable, vpin = need(tran, "ven", "vpin")
     settled = float(need(reference, "vpin")[0][0])
-    excursion, settle = band_settling(time, vpin, settled, enable_edge(time, enable), band)
-    return {
+    level = (float(np.max(enable)) + float(np.min(enable))) / 2
+    start = crossing(time, enable, level, rising=True)
+    try:
+        stop = crossing(time, enable, level, rising=False, after=start)
+    except MeasureError:
+        stop = None
+    awake = (time >= start) & (time < stop) if stop is not None else time >= start
+    if np.count_nonzero(awake) < 2:
+        raise MeasureError("no samples between EN rising and EN falling")
+    excursion, settle = band_settling(time[awake], vpin[awake], settled, start, band)
+
+    at_start = float(np.interp(start, time, vpin))
+    drive = float(need(reference, "vdrv")[0][0])
+    if abs(at_start - drive) > FILTER_POWER_DOWN_LIMIT:
+        raise MeasureError(f"output {at_start:.3f} V in power-down against a drive of {drive:.3f} V, a false operating point")
+    figures = {
         "pin_excursion_mv": 1e3 * excursion,
+        "wake_excursion_mv": 1e3 * float(np.max(np.abs(vpin[awake] - at_start))),
         "t_settle_us": 1e6 * settle,
     }
+    if stop is not None:
+        after = time >= stop
+        if np.count_nonzero(after) < 2:
+            raise MeasureError("no samples after EN falls")
+        at_stop = float(np.interp(stop, time, vpin))
+        figures["off_excursion_mv"] = 1e3 * float(np.max(np.abs(vpin[after] - at_stop)))
+    return figures
 
 
 def filter_wake_end_figures(tran, band=FILTER_WAKE_BAND):

@@ -423,3 +423,28 @@ The offset trim of the plan (section In the application) removes most of that of
 The supply bench steps the supply by 50 mV one way at 1 ms and back at 51 ms on one macro, and takes the settled currents from the operating point at each supply, so it no longer needs a second macro in the transient.
 The falling step is the slower at every corner (14.7 ms at tt, 26.5 ms at ss_cold, 28.6 ms at ss_hot, 10.2 ms at ff_hot, against 10.7, 17.7, 22.0 and 7.9 ms rising).
 A 100 us step limit gives the falling step at tt within 0.03% of the former 20 us limit, and the bench takes about 8 s of CPU in place of 23 s.
+
+## Quiet wake-up gates
+
+### False operating point of the filter string in power-down
+With the array's drains behind their gate, the pin has no DC path in power-down but the 500 Hz filter, and the filter_wake transient started from an operating point with the res_xhigh_po string at hundreds of volts and the pin at -1.14 V (tt), where it stayed for the whole record.
+The kit's body resistance grows with the voltage across it, so the string limits its current and a second DC solution exists. Gmin stepping found it at tt; a direct solution found the right one at tt but fell back on a transient operating point, which is no DC point, at ss_cold.
+The bench now holds the pin at the driver through 1 mS during the operating point alone, where the true power-down state carries no current, and the measurement refuses a power-down output more than 50 mV from the driver.
+
+### Charge of the plate keeper's channel
+The first keeper between the base capacitor's open plate and IN was a chain of ten NMOS (W 0.5 um, L 20 um) gated by PD_N, about 2 MOhm.
+Its 0.85 pF of channel charge went onto the plate when the bias came on and when it went off, and moved the filter output by 138 mV after EN rose and 102 mV after EN fell at ss_hot.
+The chain was replaced by a res_high_po resistor of the same value between three small switches, so only their femtocoulombs reach the plate.
+
+### Channel width of the long devices
+The kit's continuous ss model stops with a negative Pclm at W 0.42 um and L 20 um (both polarities), so the level stack and the long devices use W 0.5 um.
+
+### The open plate and the pin float together
+While both gates are open, CBASE's plate and the pin have about 0.5 pF to ground between them, and only the filter's 758 kOhm holds them.
+Three things then moved the filter output by 45 to 70 mV at ss_hot, each from femtocoulombs or from a divider against that resistor:
+
+- The plate keeper, switched on at the bias edge, passed IN's first swings (0.33 V up, then 0.15 V below VSS) to the pin through its divider with the filter's resistor. Switched on when BOOSTL ends, its current into IN took the IN error at PRE release to 0.53 mV at ss_cold, against 0.5 mV. It now waits for PRE to be released.
+- The drain park, gated by CONN_N, drew current from the pin through the transmission gate while the two overlapped at power-down. It is now gated by PD, and the array's halves park the drains on their own during the wake-up.
+- The base capacitor gate's channel charge went half onto the plate at power-down. A half-size dummy on the plate takes it back.
+
+With 10 pF of MIM from PIN to VSS in the switch block, the remaining coupling at the bias edge and at the gates' closing is divided by twenty. It raises k by 0.5.
