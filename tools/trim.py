@@ -1,0 +1,285 @@
+"""Offset trim of one part: the TRIM code found at 27 C and the pin offset it leaves at -40 C and 85 C.
+
+Every operating point of a sample runs in one ngspice process, driven through its pipe, because
+a new run would draw the sample's mismatch again.
+"""
+import argparse
+import math
+import os
+import queue
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BITS = 6
+MIDDLE = 1 << (BITS - 1)
+TRIM_TEMPERATURE = 27.0
+CHECK_TEMPERATURES = (-40.0, 85.0)
+DRIVER_OHM = 10e3
+REPEAT_LIMIT_NA = 0.05
+COMMAND_TIMEOUT = 300
+
+FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix|no convergence"
+                     r"|gmin stepping failed|source stepping failed|transient op", re.I | re.M)
+PRINTED = re.compile(r"^(\S+) = (\S+)\s*$", re.M)
+
+
+class TrimError(Exception):
+    pass
+
+
+# SEARCH
+def search(offset_at, bits=BITS):
+    """Code nearest a zero pin offset, by bisection on the sign of `offset_at(code)`.
+
+    The offset must rise with the code. The first step is the middle code, so the untrimmed offset
+    is measured on the way. Returns the code and every offset measured, by code. A search that
+    meets no sign change returns the end code that it reached.
+    """
+    measured = {}
+    low, high = -1, 1 << bits
+    while high - low > 1:
+        code = (low + high + 1) // 2
+        measured[code] = offset_at(code)
+        if measured[code] < 0:
+            low = code
+        else:
+            high = code
+    candidates = [code for code in (low, high) if code in measured]
+    return min(candidates, key=lambda code: abs(measured[code])), measured
+
+
+def margin(code, bits=BITS):
+    """Steps from the code to the nearer end of the range."""
+    return min(code, (1 << bits) - 1 - code)
+
+
+def bit_levels(code, vdd, bits=BITS):
+    """Voltage of each TRIM bit, MSB first."""
+    if not 0 <= code < 1 << bits:
+        raise TrimError(f"code {code} is outside 0 to {(1 << bits) - 1}")
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(bits - 1, -1, -1)]
+
+
+def printed_value(output, name):
+    """The value that ngspice's print gave for `name`."""
+    values = [value for found, value in PRINTED.findall(output) if found.lower() == name.lower()]
+    if len(values) != 1:
+        raise TrimError(f"ngspice printed {len(values)} values for {name}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise TrimError(f"ngspice printed {values[0]!r} for {name}") from None
+    if not math.isfinite(value):
+        raise TrimError(f"ngspice printed {values[0]} for {name}")
+    return value
+
+
+# DECK
+def deck(header, netlist, vdd, with_filter):
+    """The zs bench's DC circuit with each TRIM bit on its own source."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    lines = ["trim search of the pin offset", f".include {header}", f".include {netlist}"]
+    for part in ("spice/cmult.spice", "benches/parts.spice"):
+        names = set(re.findall(r"^\.subckt\s+(\S+)", (ROOT / part).read_text(), re.M | re.I))
+        if not names <= defined:
+            lines.append(f".include {ROOT / part}")
+    bits = " ".join(f"t{bit}" for bit in range(BITS - 1, -1, -1))
+    lines += [
+        "",
+        "* SUPPLIES AND REFERENCE",
+        f"Vvdd vdd 0 {vdd}",
+        f"Vvddo vddo 0 {vdd}",
+        "Vvsso vsso 0 0",
+        "Xiref iref 0 bench_iref",
+        "",
+        "* TRIM CODE",
+        *(f"Vt{bit} t{bit} 0 {level}" for bit, level in zip(range(BITS - 1, -1, -1), bit_levels(MIDDLE, vdd))),
+        "",
+        "* DEVICE, RUN STATE",
+        f"Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 {bits} cmult",
+        "",
+        "* PIN DRIVER",
+        f"Vsrc src 0 {vdd / 2}",
+        f"Rdrv src pin {DRIVER_OHM:g}",
+    ]
+    if with_filter:
+        lines += [
+            "",
+            "* DATASHEET FILTER",
+            "* In parallel with the 10 kOhm driver, which is opened for the filter's own operating point.",
+            "Vfilter src filter_in 0",
+            "Xfilter filter_in pin 0 lowpass_500",
+        ]
+    lines += ["", ".control", "set num_threads=1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# NGSPICE THROUGH ITS PIPE
+class Ngspice:
+    def __init__(self, folder, deck_text):
+        self.folder = folder
+        (folder / "trim.sp").write_text(deck_text)
+        self.log = (folder / "trim.log").open("w")
+        command = ["ngspice", "-p", "-n"]
+        if shutil.which("stdbuf"):
+            command = ["stdbuf", "-oL", *command]
+        try:
+            self.process = subprocess.Popen(command, cwd=folder, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            raise TrimError("ngspice is not installed") from None
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.count = 0
+        self.run("source trim.sp")
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def run(self, command):
+        """Output of one command, up to a marker echoed after it."""
+        self.count += 1
+        marker = f"@@trim {self.count}"
+        self.process.stdin.write(f"{command}\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        deadline = time.monotonic() + COMMAND_TIMEOUT
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                raise TrimError(f"{command}: no answer from ngspice in {COMMAND_TIMEOUT} s") from None
+            if line is None:
+                raise TrimError(f"{command}: ngspice ended")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        text = "".join(output)
+        if FAILURE.search(text):
+            raise TrimError(f"{command}: ngspice failed, see {self.folder / 'trim.log'}")
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=30)
+        except (OSError, subprocess.TimeoutExpired):
+            self.process.kill()
+        self.log.close()
+
+
+class Part:
+    """One mismatch sample in one ngspice process."""
+
+    def __init__(self, spice, vdd):
+        self.spice = spice
+        self.vdd = vdd
+        self.code = None
+        self.temperature = None
+
+    def set(self, code, temperature):
+        if code != self.code:
+            for bit, level in zip(range(BITS - 1, -1, -1), bit_levels(code, self.vdd)):
+                self.spice.run(f"alter vt{bit} dc = {level}")
+            self.code = code
+        if temperature != self.temperature:
+            self.spice.run(f"option temp = {temperature:g}")
+            self.temperature = temperature
+
+    def operating_point(self, current):
+        """Values printed after one operating point: the pin's offset voltage and the given current in nA."""
+        self.spice.run("op")
+        self.spice.run("let pin_mv = 1e3 * (v(pin) - v(src))")
+        self.spice.run(f"let pin_na = 1e9 * ({current})")
+        return self.spice.run("print pin_mv pin_na")
+
+    def offset_na(self, code, temperature=TRIM_TEMPERATURE, with_filter=False):
+        """DC current into the pin at VDD/2 through the driver, in nA."""
+        self.set(code, temperature)
+        current = f"(v(src) - v(pin)) / {DRIVER_OHM:g}" + (" - i(vfilter)" if with_filter else "")
+        return printed_value(self.operating_point(current), "pin_na")
+
+    def filter_offset_mv(self, code):
+        """Filter output against its driver with the 10 kOhm driver opened, at the trim temperature."""
+        self.set(code, TRIM_TEMPERATURE)
+        self.spice.run("alter rdrv = 1e15")
+        try:
+            offset = printed_value(self.operating_point("-i(vfilter)"), "pin_mv")
+        finally:
+            self.spice.run(f"alter rdrv = {DRIVER_OHM:g}")
+        # A false operating point of res_xhigh_po puts the pin far off the supply range.
+        if abs(offset) > 500 * self.vdd:
+            raise TrimError(f"filter operating point {offset:.4g} mV off its driver")
+        return offset
+
+
+def trim(part, with_filter=False):
+    code, measured = search(lambda c: part.offset_na(c, with_filter=with_filter))
+    figures = {"offset_untrimmed_na": measured[MIDDLE], "trim_code": code}
+    figures["code_margin"] = margin(code)
+    figures["offset_trim_na"] = measured[code]
+    figures["search_steps"] = len(measured)
+    for temperature, name in zip(CHECK_TEMPERATURES, ("offset_cold_na", "offset_hot_na")):
+        figures[name] = part.offset_na(code, temperature, with_filter=with_filter)
+    if with_filter:
+        figures["filter_offset_untrimmed_mv"] = part.filter_offset_mv(MIDDLE)
+        figures["filter_offset_trim_mv"] = part.filter_offset_mv(code)
+
+    repeat = part.offset_na(code, TRIM_TEMPERATURE, with_filter=with_filter)
+    figures["repeat_error_na"] = abs(repeat - figures["offset_trim_na"])
+    if figures["repeat_error_na"] > REPEAT_LIMIT_NA:
+        raise TrimError(f"the 27 C offset at code {code} moved from {figures['offset_trim_na']:.4f} nA to {repeat:.4f} nA "
+                        "over the run, so the sample's mismatch was not kept")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Offset trim of one mismatch sample.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--filter", action="store_true", help="add the datasheet filter and its output offsets")
+    args = parser.parse_args(argv)
+    for name in ("dir", "header", "netlist"):
+        if not getattr(args, name):
+            parser.error(f"needs --{name} or SIGNOFF_{name.upper()}")
+    if not math.isfinite(args.vdd):
+        parser.error("needs --vdd or SIGNOFF_VDD")
+    for path in (args.header, args.netlist):
+        if not Path(path).is_file():
+            print(f"trim: {path} is missing", file=sys.stderr)
+            return 1
+
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    spice = None
+    try:
+        spice = Ngspice(folder, deck(Path(args.header).resolve(), Path(args.netlist).resolve(), args.vdd, args.filter))
+        figures = trim(Part(spice, args.vdd), args.filter)
+    except TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if spice:
+            spice.close()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"trim: {figures['search_steps']} search steps in {time.monotonic() - start:.1f} s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
