@@ -1,20 +1,3 @@
-* TRIM UNITS
-* Stacks of short devices, whose current against the unit's rises about 13% to 20% at -40 C and
-* falls 7% to 10% at 85 C, as the untrimmed offset does. Single long devices moved 31% and 15%.
-.subckt cmult_bias_tsrc VDD G D
-XMt1 D G s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ five in series, one LSB from VBP
-XMt2 s1 G s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt3 s2 G s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt4 s3 G s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMt5 s4 G VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends cmult_bias_tsrc
-
-.subckt cmult_bias_tsnk VSS G D
-XMt1 D G s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ three in series, one LSB from vn_ref
-XMt2 s1 G s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMt3 s2 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends cmult_bias_tsnk
-
 * PMOS UNIT, Mp OVER Mcp
 .subckt cmult_bias_punit VDD G GC D MID
 XMpa MID G VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=3.6 as=7.2 pd=20.36 ps=40.72 $ equal to Mp, two fingers with a shared drain as drawn
@@ -186,10 +169,20 @@ XSinb_off inb BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.
 XKinb_p inb_pmid BOOST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 XKinb_n inb_nmid BOOST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
 
+* POWER-DOWN CLAMPS
+XCvbp VBP PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IREFI follows through the closed line switch
+XCvcp VCP PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to cut leakage when enabled
+XCvcn VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to cut leakage when enabled
+XCvn_ref vn_ref PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops IRQ and the boost sinks
+XKref ref_mid PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XKrep_p rep_pmid PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+XKrep_n rep_nmid PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+
+
 * OFFSET TRIM
-* The code is offset binary. With TRIM5 high the set lower bits source their units into IN, and
-* with TRIM5 low the clear lower bits and one more unit sink from IN, so 100000 connects nothing
-* to IN and every code is one LSB from its neighbours. The units follow VBP and vn_ref, so they
+* The code is offset binary. With TRIM5 high the set lower bits source their stacks into IN, and
+* with TRIM5 low the clear lower bits and one more LSB sink from IN, so 100000 connects nothing
+* to IN and every code is one LSB from its neighbours. The stacks follow VBP and vn_ref, so they
 * scale with the unit current and stop in power-down.
 XIt5_p TRIM5_N TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage in power-down
 XIt5_n TRIM5_N TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -205,87 +198,64 @@ XIt4_p TRIM4_N TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 XIt4_n TRIM4_N TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsrc IN TRIM5 trim_src VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the only source junction on IN
 XSsnk IN TRIM5_N trim_snk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the only sink junction on IN
-Xtsnk_half VSS vn_ref trim_snk cmult_bias_tsnk
 XSsrc0 trim_src TRIM0 tsrc0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsnk0 trim_snk TRIM0_N tsnk0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtsrc0_1 VDD VBP tsrc0 cmult_bias_tsrc
-Xtsnk0_1 VSS vn_ref tsnk0 cmult_bias_tsnk
 XSsrc1 trim_src TRIM1 tsrc1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsnk1 trim_snk TRIM1_N tsnk1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtsrc1_1 VDD VBP tsrc1 cmult_bias_tsrc
-Xtsrc1_2 VDD VBP tsrc1 cmult_bias_tsrc
-Xtsnk1_1 VSS vn_ref tsnk1 cmult_bias_tsnk
-Xtsnk1_2 VSS vn_ref tsnk1 cmult_bias_tsnk
 XSsrc2 trim_src TRIM2 tsrc2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsnk2 trim_snk TRIM2_N tsnk2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtsrc2_1 VDD VBP tsrc2 cmult_bias_tsrc
-Xtsrc2_2 VDD VBP tsrc2 cmult_bias_tsrc
-Xtsrc2_3 VDD VBP tsrc2 cmult_bias_tsrc
-Xtsrc2_4 VDD VBP tsrc2 cmult_bias_tsrc
-Xtsnk2_1 VSS vn_ref tsnk2 cmult_bias_tsnk
-Xtsnk2_2 VSS vn_ref tsnk2 cmult_bias_tsnk
-Xtsnk2_3 VSS vn_ref tsnk2 cmult_bias_tsnk
-Xtsnk2_4 VSS vn_ref tsnk2 cmult_bias_tsnk
 XSsrc3 trim_src TRIM3 tsrc3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsnk3 trim_snk TRIM3_N tsnk3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtsrc3_1 VDD VBP tsrc3 cmult_bias_tsrc
-Xtsrc3_2 VDD VBP tsrc3 cmult_bias_tsrc
-Xtsrc3_3 VDD VBP tsrc3 cmult_bias_tsrc
-Xtsrc3_4 VDD VBP tsrc3 cmult_bias_tsrc
-Xtsrc3_5 VDD VBP tsrc3 cmult_bias_tsrc
-Xtsrc3_6 VDD VBP tsrc3 cmult_bias_tsrc
-Xtsrc3_7 VDD VBP tsrc3 cmult_bias_tsrc
-Xtsrc3_8 VDD VBP tsrc3 cmult_bias_tsrc
-Xtsnk3_1 VSS vn_ref tsnk3 cmult_bias_tsnk
-Xtsnk3_2 VSS vn_ref tsnk3 cmult_bias_tsnk
-Xtsnk3_3 VSS vn_ref tsnk3 cmult_bias_tsnk
-Xtsnk3_4 VSS vn_ref tsnk3 cmult_bias_tsnk
-Xtsnk3_5 VSS vn_ref tsnk3 cmult_bias_tsnk
-Xtsnk3_6 VSS vn_ref tsnk3 cmult_bias_tsnk
-Xtsnk3_7 VSS vn_ref tsnk3 cmult_bias_tsnk
-Xtsnk3_8 VSS vn_ref tsnk3 cmult_bias_tsnk
 XSsrc4 trim_src TRIM4 tsrc4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsnk4 trim_snk TRIM4_N tsnk4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtsrc4_1 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_2 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_3 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_4 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_5 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_6 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_7 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_8 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_9 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_10 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_11 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_12 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_13 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_14 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_15 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsrc4_16 VDD VBP tsrc4 cmult_bias_tsrc
-Xtsnk4_1 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_2 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_3 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_4 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_5 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_6 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_7 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_8 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_9 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_10 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_11 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_12 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_13 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_14 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_15 VSS vn_ref tsnk4 cmult_bias_tsnk
-Xtsnk4_16 VSS vn_ref tsnk4 cmult_bias_tsnk
 
-* POWER-DOWN CLAMPS
-XCvbp VBP PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ IREFI follows through the closed line switch
-XCvcp VCP PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to cut leakage when enabled
-XCvcn VCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long to cut leakage when enabled
-XCvn_ref vn_ref PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stops IRQ and the boost sinks
-XKref ref_mid PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XKrep_p rep_pmid PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
-XKrep_n rep_nmid PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper
+* TRIM SOURCES AND SINKS
+* Each LSB is a stack of short devices, whose current against the unit's rises about 13% to 20%
+* at -40 C and falls 7% to 10% at 85 C, as the untrimmed offset does. Single long devices moved
+* 31% and 15%. A bit is one stack with mult and m equal to its weight, because the kit scales
+* mismatch with mult and repeated stacks slowed every transient bench by half.
+XMtsrc0_1 tsrc0 VBP Mtsrc0_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ five in series for one LSB from VBP
+XMtsrc0_2 Mtsrc0_s1 VBP Mtsrc0_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMtsrc0_3 Mtsrc0_s2 VBP Mtsrc0_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMtsrc0_4 Mtsrc0_s3 VBP Mtsrc0_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMtsrc0_5 Mtsrc0_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMtsrc1_1 tsrc1 VBP Mtsrc1_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMtsrc1_2 Mtsrc1_s1 VBP Mtsrc1_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMtsrc1_3 Mtsrc1_s2 VBP Mtsrc1_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMtsrc1_4 Mtsrc1_s3 VBP Mtsrc1_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMtsrc1_5 Mtsrc1_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMtsrc2_1 tsrc2 VBP Mtsrc2_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMtsrc2_2 Mtsrc2_s1 VBP Mtsrc2_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMtsrc2_3 Mtsrc2_s2 VBP Mtsrc2_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMtsrc2_4 Mtsrc2_s3 VBP Mtsrc2_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMtsrc2_5 Mtsrc2_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMtsrc3_1 tsrc3 VBP Mtsrc3_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMtsrc3_2 Mtsrc3_s1 VBP Mtsrc3_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMtsrc3_3 Mtsrc3_s2 VBP Mtsrc3_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMtsrc3_4 Mtsrc3_s3 VBP Mtsrc3_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMtsrc3_5 Mtsrc3_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMtsrc4_1 tsrc4 VBP Mtsrc4_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMtsrc4_2 Mtsrc4_s1 VBP Mtsrc4_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMtsrc4_3 Mtsrc4_s2 VBP Mtsrc4_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMtsrc4_4 Mtsrc4_s3 VBP Mtsrc4_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMtsrc4_5 Mtsrc4_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMtsnk_half_1 trim_snk vn_ref Mtsnk_half_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1 $ three in series for one LSB from vn_ref
+XMtsnk_half_2 Mtsnk_half_s1 vn_ref Mtsnk_half_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk_half_3 Mtsnk_half_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk0_1 tsnk0 vn_ref Mtsnk0_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk0_2 Mtsnk0_s1 vn_ref Mtsnk0_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk0_3 Mtsnk0_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk1_1 tsnk1 vn_ref Mtsnk1_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+XMtsnk1_2 Mtsnk1_s1 vn_ref Mtsnk1_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+XMtsnk1_3 Mtsnk1_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+XMtsnk2_1 tsnk2 vn_ref Mtsnk2_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+XMtsnk2_2 Mtsnk2_s1 vn_ref Mtsnk2_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+XMtsnk2_3 Mtsnk2_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+XMtsnk3_1 tsnk3 vn_ref Mtsnk3_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
+XMtsnk3_2 Mtsnk3_s1 vn_ref Mtsnk3_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
+XMtsnk3_3 Mtsnk3_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
+XMtsnk4_1 tsnk4 vn_ref Mtsnk4_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
+XMtsnk4_2 Mtsnk4_s1 vn_ref Mtsnk4_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
+XMtsnk4_3 Mtsnk4_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
 
 .ends cmult_bias

@@ -1,0 +1,119 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import trim  # noqa: E402
+from trim import TrimError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+LSB = 35.0
+
+
+def linear(untrimmed, lsb=LSB):
+    return lambda code: untrimmed + lsb * (code - trim.MIDDLE)
+
+
+class FakePart:
+    """Offsets of a linear DAC, with the offset at each temperature scaled from the one at 27 C."""
+
+    def __init__(self, untrimmed, scale=None, drift_after=None):
+        self.untrimmed = untrimmed
+        self.scale = scale or {}
+        self.drift_after = drift_after
+        self.calls = 0
+
+    def offset_na(self, code, temperature=trim.TRIM_TEMPERATURE, with_filter=False):
+        self.calls += 1
+        value = linear(self.untrimmed)(code) * self.scale.get(temperature, 1.0)
+        if self.drift_after is not None and self.calls > self.drift_after:
+            value += 3.0
+        return value
+
+
+# SEARCH
+@pytest.mark.parametrize("untrimmed, expected", [(0.0, 32), (100.0, 29), (-100.0, 35), (700.0, 12), (-700.0, 52)])
+def test_search_finds_the_code_nearest_zero(untrimmed, expected):
+    code, measured = trim.search(linear(untrimmed))
+    assert code == expected
+    assert abs(measured[code]) <= LSB / 2
+    assert len(measured) == trim.BITS
+
+
+def test_search_starts_at_the_middle_code():
+    order = []
+    trim.search(lambda code: order.append(code) or linear(50.0)(code))
+    assert order[0] == trim.MIDDLE
+
+
+@pytest.mark.parametrize("untrimmed, expected", [(20.0, 31), (15.0, 32), (-15.0, 32), (-20.0, 33)])
+def test_search_takes_the_nearer_of_the_codes_around_zero(untrimmed, expected):
+    assert trim.search(linear(untrimmed))[0] == expected
+
+
+def test_search_stops_at_the_ends_out_of_range():
+    assert trim.search(linear(5000.0))[0] == 0
+    assert trim.search(linear(-5000.0))[0] == 63
+
+
+def test_search_with_the_sign_swapped_ends_at_a_range_end():
+    code, _ = trim.search(lambda code: -linear(100.0)(code))
+    assert trim.margin(code) == 0
+
+
+def test_margin():
+    assert [trim.margin(code) for code in (0, 1, 2, 31, 32, 61, 62, 63)] == [0, 1, 2, 31, 31, 2, 1, 0]
+
+
+def test_bit_levels_are_msb_first():
+    assert trim.bit_levels(32, 1.8) == [1.8, 0, 0, 0, 0, 0]
+    assert trim.bit_levels(1, 1.8) == [0, 0, 0, 0, 0, 1.8]
+    assert trim.bit_levels(0b101100, 1.62) == [1.62, 0, 1.62, 1.62, 0, 0]
+    with pytest.raises(TrimError):
+        trim.bit_levels(64, 1.8)
+    with pytest.raises(TrimError):
+        trim.bit_levels(-1, 1.8)
+
+
+# NGSPICE OUTPUT
+def test_printed_value_reads_each_name():
+    text = (CASES / "trim_print.txt").read_text()
+    assert trim.printed_value(text, "pin_mv") == pytest.approx(5.557016)
+    assert trim.printed_value(text, "pin_na") == pytest.approx(-555.702)
+
+
+def test_printed_value_fails_on_a_missing_or_garbled_value():
+    text = (CASES / "trim_print.txt").read_text()
+    with pytest.raises(TrimError):
+        trim.printed_value(text, "pin_ua")
+    with pytest.raises(TrimError):
+        trim.printed_value(text.replace("-5.55702e+02", "-5.55x702e+02"), "pin_na")
+    with pytest.raises(TrimError):
+        trim.printed_value(text.replace("5.557016e+00", "nan"), "pin_mv")
+    with pytest.raises(TrimError):
+        trim.printed_value(text + "pin_na = 1.0\n", "pin_na")
+
+
+def test_failed_operating_point_is_caught():
+    assert trim.FAILURE.search((CASES / "trim_op_failed.txt").read_text())
+    assert not trim.FAILURE.search((CASES / "trim_print.txt").read_text())
+
+
+# WHOLE TRIM
+def test_trim_figures_of_a_linear_part():
+    part = FakePart(-100.0, scale={-40.0: 1.2, 85.0: 0.9})
+    figures = trim.trim(part)
+    assert figures["offset_untrimmed_na"] == pytest.approx(-100.0)
+    assert figures["trim_code"] == 35
+    assert figures["code_margin"] == 28
+    assert figures["offset_trim_na"] == pytest.approx(5.0)
+    assert figures["offset_cold_na"] == pytest.approx(6.0)
+    assert figures["offset_hot_na"] == pytest.approx(4.5)
+    assert figures["repeat_error_na"] == 0
+
+
+def test_trim_fails_when_the_repeated_point_moves():
+    part = FakePart(-100.0, drift_after=trim.BITS + 2)
+    with pytest.raises(TrimError):
+        trim.trim(part)
