@@ -97,6 +97,11 @@ def test_printed_value_fails_on_a_missing_or_garbled_value():
 
 def test_failed_operating_point_is_caught():
     assert trim.FAILURE.search((CASES / "trim_op_failed.txt").read_text())
+    assert trim.FAILURE.search("Error: no circuit loaded\n")
+
+
+def test_operating_point_found_by_a_later_method_passes():
+    assert not trim.FAILURE.search((CASES / "trim_op_stepped.txt").read_text())
     assert not trim.FAILURE.search((CASES / "trim_print.txt").read_text())
 
 

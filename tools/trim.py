@@ -25,8 +25,9 @@ DRIVER_OHM = 10e3
 REPEAT_LIMIT_NA = 0.05
 COMMAND_TIMEOUT = 300
 
-FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix|no convergence"
-                     r"|gmin stepping failed|source stepping failed|transient op", re.I | re.M)
+# A failed gmin step is followed by the next method, so only the end of the chain is a failure.
+FAILURE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|no convergence"
+                     r"|source stepping failed|transient op", re.I | re.M)
 PRINTED = re.compile(r"^(\S+) = (\S+)\s*$", re.M)
 
 
