@@ -38,6 +38,26 @@ PIN carries the CBASE current plus 20 times that current from the array, so Zs =
 | EN | digital input | enable, asynchronous |
 | RST_N | digital input | sequencer reset, active low |
 | CLK | digital input | 32.768 kHz, duty 40% to 60%, running whenever EN is high |
+| TRIM5 to TRIM0 | digital input | offset trim code, MSB first, static, 100000 for no trim |
+
+## Offset trim
+
+The pin's DC offset comes mostly from the input unit's own mismatch, returned 20 times by the array.
+TRIM[5:0] cancels it with a current into IN, which Mn then carries, so the array returns 20 times the trim current to the pin and gmIN and Q are left alone.
+The code is offset binary and is set by the integrator from fuses or registers after measuring the part at room temperature. It may change while the macro is enabled.
+
+| Code | Current into IN | At the pin, tt, 27 C |
+|---|---|---|
+| 000000 | -32 LSB | -1131 nA |
+| 011111 | -1 LSB | -35 nA |
+| 100000 | none, nothing is connected to IN | 0 |
+| 100001 | +1 LSB | +36 nA |
+| 111111 | +31 LSB | +1106 nA |
+
+A positive code step raises the DC current into the pin, driven at VDD/2, by one LSB (35.4 nA sinking, 35.7 nA sourcing, at tt and 27 C).
+Sourcing bits are stacks of PMOS on VBP and sinking bits stacks of NMOS on vn_ref, so the trim scales with the unit current and is off in power-down.
+Their current rises about 13% to 20% at -40 C and falls 7% to 10% at 85 C against the unit's, as the untrimmed offset does, so a code found at 27 C holds over the temperature range.
+The trim bench (`signoff sim signoff/cmult.toml trim --corner tt`) finds each sample's code by bisection at 27 C and holds it at -40 C and 85 C in the same run. The tries behind the unit shapes are in runs/trim_attempts.md.
 
 ## Wake-up
 

@@ -388,3 +388,25 @@ The run was stopped and restarted with the labels read as numbers, before any re
 The flow puts a delay buffer (clkdlybuf4s15_1) on each input and output and a small clock tree on the sequencer, 26 cells in place of the 13 that Yosys alone gave.
 The power-down current at ff_hot rose from 6.45 nA to 12.43 nA (`signoff sim signoff/cmult.toml pd --corner ff_hot` on commit 3dbf939 and on a copy of it with the synthesis-only netlist, extracted core), still well under 100 nA, and power, wake and function at tt moved by less than 0.1%.
 The plan had asked for no port buffers to save leakage. The buffers were kept, because the limit is met eight times over and the routed netlist is what is drawn.
+
+## Offset trim
+
+### Trim steps larger than W/L predicts
+The first DAC units were scaled from Mp and Mn in W/L alone (PMOS w=1 l=2, NMOS w=0.5 l=6), and gave steps of 51 nA and 94 nA at the pin against about 32 nA, because the long, narrow units carry more current at the unit's gate voltage than their W/L says.
+The units were then sized by simulation of single steps at tt (runs/trim_attempts.md).
+
+### Long units followed temperature too far
+With single long units (PMOS l=3, NMOS l=18) the steps grew by 31% and 35% at -40 C, while the untrimmed offset grows by only 13% (8 samples, each at three temperatures in one run). The trimmed offset at -40 C was 36.5 nA sigma against the 40 nA target.
+Stacks of short devices (five PMOS w=1 l=1, three NMOS w=0.5 l=6) move 20% and 13%, and the same check gave 14.5 nA sigma. A threshold trim on Mn would follow gm/ID and overshoot as the long units did, and it would need a change to the drawn core.
+
+### Repeated trim units slowed every bench
+With each LSB a repeated stack, the 250 added devices raised the CPU time of the power bench at tt from 50 s to 76 s.
+Each bit is now one stack whose devices carry mult and m equal to its weight. The kit scales mismatch with mult, so each bit still draws the mismatch of its whole area, and the steps are unchanged to 0.1 nA.
+
+### Trim search stopped on a recovered operating point
+Sample 12 failed its trim run at -40 C because the bench took "Dynamic gmin stepping failed" as a failure, while ngspice went on and found the operating point by true gmin stepping.
+The bench now fails only when source stepping fails or the operating point falls back to a transient one.
+
+### Trim block broke a planted fault
+The trim devices were first placed above the power-down clamps of cmult_bias, which moved the context of tests/faults/vbp_clamp_polarity.patch so that it no longer applied.
+They now sit at the end of the block, and every patch under tests/faults applies (`git apply --check`).
