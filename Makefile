@@ -99,9 +99,9 @@ test: unit signoff
 # LONG RUNS
 # Outside CI. Each target writes its record under runs/, failures too, and runs at most two
 # simulations at a time, on the extracted core that the layout target draws.
-.PHONY: drift crossings mc compliance filter_mc
+.PHONY: drift crossings mc trim_mc compliance filter_mc
 
-drift crossings mc compliance filter_mc: seq layout | $(VENV)/stamp
+drift crossings mc trim_mc compliance filter_mc: seq layout | $(VENV)/stamp
 	$(PYTHON) tools/long_runs.py $@ --command "make $@"
 
 clean:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Runs the long benches outside CI through signoff sim and writes their records under runs/.
 
-    python3 tools/long_runs.py drift|crossings|mc|compliance|filter_mc --command "make drift"
+    python3 tools/long_runs.py drift|crossings|mc|trim_mc|compliance|filter_mc --command "make drift"
 """
 import argparse
 import csv
@@ -34,6 +34,15 @@ CROSSING_CORNERS = ("sf_hot", "sf_cold", "fs_hot", "fs_cold", "ff_hot_1v62", "ss
 CROSSING_BENCHES = ("zs", "pd", "wake")
 
 MC_SAMPLES = 200
+TRIM_CORNERS = ("tt", "ss_cold")
+TRIM_FIGURES = (
+    ("offset_untrimmed_na", "pin offset, untrimmed, 27 C", "nA"),
+    ("offset_trim_na", "pin offset, trimmed, 27 C", "nA"),
+    ("offset_cold_na", "pin offset, trimmed, -40 C", "nA"),
+    ("offset_hot_na", "pin offset, trimmed, 85 C", "nA"),
+    ("filter_offset_untrimmed_mv", "filter output offset, untrimmed, 27 C", "mV"),
+    ("filter_offset_trim_mv", "filter output offset, trimmed, 27 C", "mV"),
+)
 FILTER_WAKE_SAMPLES = 40
 
 COMPLIANCE_CORNERS = ("ss_cold", "ss_hot", "ff_hot_1v62")
@@ -423,14 +432,14 @@ def crossings(command):
 
 
 # MONTE CARLO
-def mc(command):
+def mc(command, count=MC_SAMPLES):
     started = datetime.datetime.now()
-    run = Run(["zs", "filter"], ["tt"], "mc", samples=MC_SAMPLES)
+    run = Run(["zs", "filter"], ["tt"], "mc", samples=count)
 
-    samples, errors = sample_figures(run, "zs", MC_SAMPLES, ("k_2k", "pin_offset_na", "q_min_band"))
+    samples, errors = sample_figures(run, "zs", count, ("k_2k", "pin_offset_na", "q_min_band"))
 
     body = ["The zs bench at tt with fixed-seed mismatch samples (seeds 1 to "
-            f"{MC_SAMPLES}), each a whole draw of every device's mismatch.", ""]
+            f"{count}), each a whole draw of every device's mismatch.", ""]
     body += corner_table(["tt"]) + [""]
 
     if samples:
@@ -444,7 +453,7 @@ def mc(command):
         body += [
             "| Figure | Value |",
             "|---|---|",
-            f"| samples with figures | {len(samples)} of {MC_SAMPLES} |",
+            f"| samples with figures | {len(samples)} of {count} |",
             "| sigma/mean of k_2k, signoff's k_sigma statistic | "
             + ("none printed" if k_sigma is None else f"{k_sigma:.5f}") + f", {status} (at most 0.04) |",
             f"| k_2k, mean and sample sigma | {k.mean():.4f}, {k.std(ddof=1):.4f} |",
@@ -467,11 +476,29 @@ def mc(command):
         ]
     else:
         body += ["No sample gave its figures.", ""]
-    offsets, filter_errors = sample_figures(run, "filter", MC_SAMPLES, ("out_offset_mv", "r_op_kohm"))
-    body += filter_offset_section(offsets)
-    body += ["## Failures and errors", ""] + ((failure_lines(run) + errors + filter_errors) or ["None."]) + [""]
-    body += commands_section([run])
+    offsets, filter_errors = sample_figures(run, "filter", count, ("out_offset_mv", "r_op_kohm"))
+    body += filter_offset_section(offsets, count)
+    trim_lines, trim_runs, trim_errors = trim_section(count)
+    body += trim_lines
+    failures = failure_lines(run) + errors + filter_errors
+    for corner, trim_run in zip(TRIM_CORNERS, trim_runs):
+        failures += failure_lines(trim_run, corner)
+    body += ["## Failures and errors", ""] + ((failures + trim_errors) or ["None."]) + [""]
+    body += commands_section([run, *trim_runs])
     write_record("mc.md", "Mismatch samples of the zs bench and the datasheet filter", command, started, body)
+
+
+def trim_mc(command, count=MC_SAMPLES):
+    """The trim section of the mc record alone, for a record of the trim without the zs and filter runs."""
+    started = datetime.datetime.now()
+    lines, runs, errors = trim_section(count)
+    body = [f"Fixed-seed mismatch samples (seeds 1 to {count}) at tt and ss_cold. Netlists: {netlists()}.", ""]
+    body += corner_table(TRIM_CORNERS) + [""] + lines
+    failures = []
+    for corner, run in zip(TRIM_CORNERS, runs):
+        failures += failure_lines(run, corner)
+    body += ["## Failures and errors", ""] + ((failures + errors) or ["None."]) + [""] + commands_section(runs)
+    write_record("trim_mc.md", "Offset trim over mismatch samples", command, started, body)
 
 
 def filter_mc(command):
@@ -502,11 +529,11 @@ def filter_mc(command):
     write_record("filter_mc.md", "Wake-up of the datasheet filter over mismatch samples", command, started, body)
 
 
-def sample_figures(run, bench, count, names):
-    """Figures of each mismatch sample of one bench, read from its post script's log, and a line for each sample without them."""
+def sample_figures(run, bench, count, names, corner="tt", log_name="post.log"):
+    """Figures of each mismatch sample of one bench, read from its script's log, and a line for each sample without them."""
     samples, errors = {}, []
     for index in range(1, count + 1):
-        log = run.folder(bench, f"tt_sample_{index}") / "post.log"
+        log = run.folder(bench, f"{corner}_sample_{index}") / log_name
         try:
             figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M)}
         except (OSError, ValueError) as error:
@@ -519,7 +546,38 @@ def sample_figures(run, bench, count, names):
     return samples, errors
 
 
-def filter_offset_section(offsets):
+def trim_section(count):
+    """Pin and filter offsets before and after trim, each sample trimmed at 27 C by the trim bench."""
+    lines = ["## Offset trim", "",
+             "The trim bench with the datasheet filter beside its 10 kOhm driver, over the same seeds at each corner. "
+             "Each sample's code is found at 27 C by bisection on the sign of the pin current and then held at -40 C "
+             "and 85 C in the same run. The filter's output offset is taken with the 10 kOhm driver opened, at 27 C, "
+             "at code 100000 and at the sample's code. The spread is three sample sigmas about the mean.", ""]
+    runs, errors = [], []
+    for corner in TRIM_CORNERS:
+        run = Run(["trim_filter"], [corner], f"mc_trim_{corner}", samples=count)
+        runs.append(run)
+        names = [name for name, _, _ in TRIM_FIGURES] + ["trim_code", "code_margin"]
+        figures, missing = sample_figures(run, "trim_filter", count, names, corner=corner, log_name="command.log")
+        errors += [f"{line} at {corner}" for line in missing]
+        lines += [f"### {corner}", ""]
+        if not figures:
+            lines += ["No sample gave its figures.", ""]
+            continue
+        lines += ["| Figure | Mean | 3 sigma | Least | Greatest |", "|---|---|---|---|---|"]
+        for name, label, unit in TRIM_FIGURES:
+            values = np.array([sample[name] for sample in figures.values()])
+            spread = 3 * values.std(ddof=1) if len(values) > 1 else float("nan")
+            lines.append(f"| {label} | {values.mean():.1f} {unit} | {spread:.1f} {unit} | {values.min():.1f} {unit} | "
+                         f"{values.max():.1f} {unit} |")
+        codes = np.array([sample["trim_code"] for sample in figures.values()])
+        margins = np.array([sample["code_margin"] for sample in figures.values()])
+        lines += ["", f"Samples with figures: {len(figures)} of {count}. Codes {codes.min():.0f} to {codes.max():.0f}, "
+                  f"at least {margins.min():.0f} steps from either end.", ""]
+    return lines, runs, errors
+
+
+def filter_offset_section(offsets, count=MC_SAMPLES):
     """Output offset of the datasheet's 500 Hz low-pass over the mismatch samples."""
     lines = ["## Datasheet filter", "",
              "The filter bench (758 kOhm of res_xhigh_po against this Ceq, driven at half the supply) over the same "
@@ -530,7 +588,7 @@ def filter_offset_section(offsets):
     resistance = np.array([s["r_op_kohm"] for s in offsets.values()])
     return lines + [
         "| Figure | Value |", "|---|---|",
-        f"| samples with figures | {len(offsets)} of {MC_SAMPLES} |",
+        f"| samples with figures | {len(offsets)} of {count} |",
         f"| output offset, mean and sample sigma | {offset.mean():.2f} mV, {offset.std(ddof=1):.2f} mV |",
         f"| output offset, least and greatest | {offset.min():.2f} mV, {offset.max():.2f} mV |",
         f"| resistance at the operating point, mean and sample sigma | {resistance.mean():.1f} kOhm, {resistance.std(ddof=1):.2f} kOhm |",
@@ -626,9 +684,10 @@ def write_record(name, title, command, started, body):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("target", choices=("drift", "crossings", "mc", "compliance", "filter_mc", "drift-figures"))
+    parser.add_argument("target", choices=("drift", "crossings", "mc", "trim_mc", "compliance", "filter_mc", "drift-figures"))
     parser.add_argument("--command", default=None, help="the command to name in the record")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--samples", type=int, default=MC_SAMPLES, help="mc, trim_mc: mismatch samples at each corner")
     args = parser.parse_args()
     command = args.command or f"python3 tools/long_runs.py {args.target}"
 
@@ -641,7 +700,10 @@ def main():
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return 0
-    {"drift": drift, "crossings": crossings, "mc": mc, "compliance": compliance, "filter_mc": filter_mc}[args.target](command)
+    if args.target in ("mc", "trim_mc"):
+        {"mc": mc, "trim_mc": trim_mc}[args.target](command, args.samples)
+        return 0
+    {"drift": drift, "crossings": crossings, "compliance": compliance, "filter_mc": filter_mc}[args.target](command)
     return 0
 
 
