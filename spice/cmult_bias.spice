@@ -198,6 +198,11 @@ XIt4_p TRIM4_N TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 XIt4_n TRIM4_N TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsrc IN TRIM5 trim_src VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the only source junction on IN
 XSsnk IN TRIM5_N trim_snk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the only sink junction on IN
+* The sink gates join vn_ref only for sinking codes. Their 290 um2 on vn_ref slowed the wake-up
+* at ss_cold (IN error at PRE release 0.33 mV to 0.42 mV), so 100000 and every sourcing code
+* leave vn_ref as it was.
+XSgn_on vn_ref TRIM5_N trim_gn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no DC current
+XSgn_off trim_gn TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsrc0 trim_src TRIM0 tsrc0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsnk0 trim_snk TRIM0_N tsnk0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsrc1 trim_src TRIM1 tsrc1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -239,23 +244,23 @@ XMtsrc4_2 Mtsrc4_s1 VBP Mtsrc4_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as
 XMtsrc4_3 Mtsrc4_s2 VBP Mtsrc4_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XMtsrc4_4 Mtsrc4_s3 VBP Mtsrc4_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XMtsrc4_5 Mtsrc4_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
-XMtsnk_half_1 trim_snk vn_ref Mtsnk_half_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1 $ three in series for one LSB from vn_ref
-XMtsnk_half_2 Mtsnk_half_s1 vn_ref Mtsnk_half_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XMtsnk_half_3 Mtsnk_half_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XMtsnk0_1 tsnk0 vn_ref Mtsnk0_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XMtsnk0_2 Mtsnk0_s1 vn_ref Mtsnk0_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XMtsnk0_3 Mtsnk0_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XMtsnk1_1 tsnk1 vn_ref Mtsnk1_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
-XMtsnk1_2 Mtsnk1_s1 vn_ref Mtsnk1_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
-XMtsnk1_3 Mtsnk1_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
-XMtsnk2_1 tsnk2 vn_ref Mtsnk2_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
-XMtsnk2_2 Mtsnk2_s1 vn_ref Mtsnk2_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
-XMtsnk2_3 Mtsnk2_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
-XMtsnk3_1 tsnk3 vn_ref Mtsnk3_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
-XMtsnk3_2 Mtsnk3_s1 vn_ref Mtsnk3_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
-XMtsnk3_3 Mtsnk3_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
-XMtsnk4_1 tsnk4 vn_ref Mtsnk4_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
-XMtsnk4_2 Mtsnk4_s1 vn_ref Mtsnk4_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
-XMtsnk4_3 Mtsnk4_s2 vn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
+XMtsnk_half_1 trim_snk trim_gn Mtsnk_half_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1 $ three in series for one LSB from vn_ref
+XMtsnk_half_2 Mtsnk_half_s1 trim_gn Mtsnk_half_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk_half_3 Mtsnk_half_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk0_1 tsnk0 trim_gn Mtsnk0_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk0_2 Mtsnk0_s1 trim_gn Mtsnk0_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk0_3 Mtsnk0_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk1_1 tsnk1 trim_gn Mtsnk1_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+XMtsnk1_2 Mtsnk1_s1 trim_gn Mtsnk1_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+XMtsnk1_3 Mtsnk1_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+XMtsnk2_1 tsnk2 trim_gn Mtsnk2_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+XMtsnk2_2 Mtsnk2_s1 trim_gn Mtsnk2_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+XMtsnk2_3 Mtsnk2_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+XMtsnk3_1 tsnk3 trim_gn Mtsnk3_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
+XMtsnk3_2 Mtsnk3_s1 trim_gn Mtsnk3_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
+XMtsnk3_3 Mtsnk3_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
+XMtsnk4_1 tsnk4 trim_gn Mtsnk4_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
+XMtsnk4_2 Mtsnk4_s1 trim_gn Mtsnk4_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
+XMtsnk4_3 Mtsnk4_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
 
 .ends cmult_bias

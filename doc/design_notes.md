@@ -410,3 +410,8 @@ The bench now fails only when source stepping fails or the operating point falls
 ### Trim block broke a planted fault
 The trim devices were first placed above the power-down clamps of cmult_bias, which moved the context of tests/faults/vbp_clamp_polarity.patch so that it no longer applied.
 They now sit at the end of the block, and every patch under tests/faults applies (`git apply --check`).
+
+### Sink gates slowed the wake-up
+With the sink stacks' gates on vn_ref, the wake bench at ss_cold gave t_wake 44.27 us and an IN error at PRE release of 0.417 mV, against 42.03 us and 0.324 mV before the trim, because vn_ref carried 290 um2 more gate.
+With those gates moved off vn_ref in a scratch copy, the figures were 42.16 us and 0.332 mV, so the PMOS stacks on VBP cost little.
+The sink gates now join vn_ref through a switch only while TRIM5 is low, and are held at VSS otherwise, so code 100000 and every sourcing code leave vn_ref's load as it was. A part trimmed to a sinking code still carries the extra load at wake-up.

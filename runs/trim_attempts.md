@@ -59,3 +59,11 @@ The 250 added devices slowed every bench of the macro (power at tt from 50 s to 
 The units of attempt 3, with each bit one stack whose devices carry mult and m equal to the bit's weight. The kit scales each device's mismatch with mult, so a bit draws the mismatch of its whole area.
 The steps and ratios are those of attempt 3 to within 0.1 nA, and one trim run takes 12 s of CPU in place of 23 s.
 The rows' figures over 40 samples are in the design notes.
+
+## Attempt 5: sink gates off vn_ref for code 100000
+
+The wake bench at ss_cold moved with attempt 4 (t_wake 42.03 us to 44.27 us, IN error at PRE release 0.324 mV to 0.417 mV), and returned to 42.16 us and 0.332 mV with the sink gates taken off vn_ref.
+
+    signoff sim signoff/cmult.toml wake --corner ss_cold --samples 0 -j 1 --out build/checks_wake
+
+The sink gates now reach vn_ref through a switch that is on only while TRIM5 is low. The steps are unchanged.
