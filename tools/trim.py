@@ -208,7 +208,7 @@ class Part:
     def offset_na(self, code, temperature=TRIM_TEMPERATURE, with_filter=False):
         """DC current into the pin at VDD/2 through the driver, in nA."""
         self.set(code, temperature)
-        current = f"(v(src) - v(pin)) / {DRIVER_OHM:g}" + (" - i(vfilter)" if with_filter else "")
+        current = f"(v(src) - v(pin)) / {DRIVER_OHM:g}" + (" + i(vfilter)" if with_filter else "")
         return printed_value(self.operating_point(current), "pin_na")
 
     def filter_offset_mv(self, code):
@@ -216,7 +216,7 @@ class Part:
         self.set(code, TRIM_TEMPERATURE)
         self.spice.run("alter rdrv = 1e15")
         try:
-            offset = printed_value(self.operating_point("-i(vfilter)"), "pin_mv")
+            offset = printed_value(self.operating_point("i(vfilter)"), "pin_mv")
         finally:
             self.spice.run(f"alter rdrv = {DRIVER_OHM:g}")
         # A false operating point of res_xhigh_po puts the pin far off the supply range.
