@@ -448,3 +448,30 @@ Three things then moved the filter output by 45 to 70 mV at ss_hot, each from fe
 - The base capacitor gate's channel charge went half onto the plate at power-down. A half-size dummy on the plate takes it back.
 
 With 10 pF of MIM from PIN to VSS in the switch block, the remaining coupling at the bias edge and at the gates' closing is divided by twenty. It raises k by 0.5.
+
+## Offset trim
+
+### Trim steps larger than W/L predicts
+The first DAC units were scaled from Mp and Mn in W/L alone (PMOS w=1 l=2, NMOS w=0.5 l=6), and gave steps of 51 nA and 94 nA at the pin against about 32 nA, because the long, narrow units carry more current at the unit's gate voltage than their W/L says.
+The units were then sized by simulation of single steps at tt (runs/trim_attempts.md).
+
+### Long units followed temperature too far
+With single long units (PMOS l=3, NMOS l=18) the steps grew by 31% and 35% at -40 C, while the untrimmed offset grows by only 13% (8 samples, each at three temperatures in one run). The trimmed offset at -40 C was 36.5 nA sigma against the 40 nA target.
+Stacks of short devices (five PMOS w=1 l=1, three NMOS w=0.5 l=6) move 20% and 13%, and the same check gave 14.5 nA sigma. A threshold trim on Mn would follow gm/ID and overshoot as the long units did, and it would need a change to the drawn core.
+
+### Repeated trim units slowed every bench
+With each LSB a repeated stack, the 250 added devices raised the CPU time of the power bench at tt from 50 s to 76 s.
+Each bit is now one stack whose devices carry mult and m equal to its weight. The kit scales mismatch with mult, so each bit still draws the mismatch of its whole area, and the steps are unchanged to 0.1 nA.
+
+### Trim search stopped on a recovered operating point
+Sample 12 failed its trim run at -40 C because the bench took "Dynamic gmin stepping failed" as a failure, while ngspice went on and found the operating point by true gmin stepping.
+The bench now fails only when source stepping fails or the operating point falls back to a transient one.
+
+### Trim block broke a planted fault
+The trim devices were first placed above the power-down clamps of cmult_bias, which moved the context of tests/faults/vbp_clamp_polarity.patch so that it no longer applied.
+They now sit at the end of the block, and every patch under tests/faults applies (`git apply --check`).
+
+### Sink gates slowed the wake-up
+With the sink stacks' gates on vn_ref, the wake bench at ss_cold gave t_wake 44.27 us and an IN error at PRE release of 0.417 mV, against 42.03 us and 0.324 mV before the trim, because vn_ref carried 290 um2 more gate.
+With those gates moved off vn_ref in a scratch copy, the figures were 42.16 us and 0.332 mV, so the PMOS stacks on VBP cost little.
+The sink gates now join vn_ref through a switch only while TRIM5 is low, and are held at VSS otherwise, so code 100000 and every sourcing code leave vn_ref's load as it was. A part trimmed to a sinking code still carries the extra load at wake-up.
