@@ -179,6 +179,27 @@ def test_band_outside_sweep_fails():
         zs.least_band_quality(NOMINAL, low, zs.pin_impedance(2j * math.pi * low, NOMINAL))
 
 
+def test_pin_load_adds_its_share_to_k():
+    # 10 pF beside a 20 pF base capacitor adds 0.5 to k; a factor of 2 or a sign slip moves it by 0.5
+    p = Parameters(gm_in=10e-6, c_par_in=2e-12, c_base=20e-12, m=20, r_p=50e6, c_pin=10e-12)
+    assert zs.multiplication(2e3, p) == pytest.approx(zs.multiplication(2e3, NOMINAL) + 0.5, rel=1e-3)
+
+
+def test_pin_load_of_a_capacitor(tmp_path):
+    s = 2j * math.pi * SWEEP
+    ac = read_wrdata(write_wrdata(tmp_path / "out.dat", SWEEP, vpin=np.ones_like(s), ipin=1 / 43.6e6 + s * 0.14e-12,
+                                  iswitch=s * 10e-12))
+    assert zs.pin_load(ac) == pytest.approx(10e-12, rel=1e-6)
+    assert zs.array_resistance(ac) == pytest.approx(43.6e6, rel=1e-6)
+
+
+def test_pin_load_missing_fails(tmp_path):
+    s = 2j * math.pi * SWEEP
+    ac = read_wrdata(write_wrdata(tmp_path / "out.dat", SWEEP, vpin=np.ones_like(s), ipin=1 / 43.6e6 + s * 0.14e-12))
+    with pytest.raises(MeasureError):
+        zs.pin_load(ac)
+
+
 def test_missing_vector_fails(tmp_path):
     ac = read_wrdata(write_wrdata(tmp_path / "in.dat", SWEEP, vin=np.ones_like(SWEEP)))
     with pytest.raises(MeasureError):
