@@ -24,7 +24,7 @@ class FakePart:
         self.drift_after = drift_after
         self.calls = 0
 
-    def offset_na(self, code, temperature=trim.TRIM_TEMPERATURE, with_filter=False):
+    def offset_na(self, code, temperature=trim.TRIM_TEMPERATURE):
         self.calls += 1
         value = linear(self.untrimmed)(code) * self.scale.get(temperature, 1.0)
         if self.drift_after is not None and self.calls > self.drift_after:
@@ -122,3 +122,30 @@ def test_trim_fails_when_the_repeated_point_moves():
     part = FakePart(-100.0, drift_after=trim.BITS + 2)
     with pytest.raises(TrimError):
         trim.trim(part)
+
+
+class FakeSpice:
+    """Answers every command with the same printed values."""
+
+    def __init__(self, printed):
+        self.printed = printed
+        self.commands = []
+
+    def run(self, command):
+        self.commands.append(command)
+        return self.printed if command.startswith("print") else ""
+
+
+def test_part_sets_bits_msb_first_and_reads_the_current():
+    spice = FakeSpice("pin_mv = -0.35\npin_na = 35.0\n")
+    part = trim.Part(spice, 1.8)
+    assert part.offset_na(33) == pytest.approx(35.0)
+    assert "alter vt5 dc = 1.8" in spice.commands and "alter vt0 dc = 1.8" in spice.commands
+    assert "alter vt4 dc = 0.0" in spice.commands
+    assert "option temp = 27" in spice.commands
+
+
+def test_part_fails_on_a_false_operating_point():
+    part = trim.Part(FakeSpice("pin_mv = -1473.26\npin_na = -4588620\n"), 1.8)
+    with pytest.raises(TrimError):
+        part.offset_na(48)

@@ -22,6 +22,8 @@ MIDDLE = 1 << (BITS - 1)
 TRIM_TEMPERATURE = 27.0
 CHECK_TEMPERATURES = (-40.0, 85.0)
 DRIVER_OHM = 10e3
+OPEN_OHM = 1e15
+CLOSED_OHM = 1e-3
 REPEAT_LIMIT_NA = 0.05
 COMMAND_TIMEOUT = 300
 
@@ -114,9 +116,11 @@ def deck(header, netlist, vdd, with_filter):
         lines += [
             "",
             "* DATASHEET FILTER",
-            "* In parallel with the 10 kOhm driver, which is opened for the filter's own operating point.",
-            "Vfilter src filter_in 0",
-            "Xfilter filter_in pin 0 lowpass_500",
+            "* Switched in only for its own operating point, with the 10 kOhm driver opened, because the",
+            "* res_xhigh_po string beside the driver gave false operating points during the search.",
+            f"Rfilter src filter_in {OPEN_OHM:g}",
+            "Vfilter filter_in filter_drive 0",
+            "Xfilter filter_drive pin 0 lowpass_500",
         ]
     lines += ["", ".control", "set num_threads=1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -199,45 +203,46 @@ class Part:
             self.temperature = temperature
 
     def operating_point(self, current):
-        """Values printed after one operating point: the pin's offset voltage and the given current in nA."""
+        """The pin's offset voltage in mV and the given current in nA, after one operating point."""
         self.spice.run("op")
         self.spice.run("let pin_mv = 1e3 * (v(pin) - v(src))")
         self.spice.run(f"let pin_na = 1e9 * ({current})")
-        return self.spice.run("print pin_mv pin_na")
+        output = self.spice.run("print pin_mv pin_na")
+        offset = printed_value(output, "pin_mv")
+        if abs(offset) > 500 * self.vdd:
+            raise TrimError(f"code {self.code} at {self.temperature:g} C: the pin sits {offset:.4g} mV off its driver")
+        return offset, printed_value(output, "pin_na")
 
-    def offset_na(self, code, temperature=TRIM_TEMPERATURE, with_filter=False):
+    def offset_na(self, code, temperature=TRIM_TEMPERATURE):
         """DC current into the pin at VDD/2 through the driver, in nA."""
         self.set(code, temperature)
-        current = f"(v(src) - v(pin)) / {DRIVER_OHM:g}" + (" + i(vfilter)" if with_filter else "")
-        return printed_value(self.operating_point(current), "pin_na")
+        return self.operating_point(f"(v(src) - v(pin)) / {DRIVER_OHM:g}")[1]
 
     def filter_offset_mv(self, code):
         """Filter output against its driver with the 10 kOhm driver opened, at the trim temperature."""
         self.set(code, TRIM_TEMPERATURE)
-        self.spice.run("alter rdrv = 1e15")
+        self.spice.run(f"alter rdrv = {OPEN_OHM:g}")
+        self.spice.run(f"alter rfilter = {CLOSED_OHM:g}")
         try:
-            offset = printed_value(self.operating_point("i(vfilter)"), "pin_mv")
+            return self.operating_point("i(vfilter)")[0]
         finally:
+            self.spice.run(f"alter rfilter = {OPEN_OHM:g}")
             self.spice.run(f"alter rdrv = {DRIVER_OHM:g}")
-        # A false operating point of res_xhigh_po puts the pin far off the supply range.
-        if abs(offset) > 500 * self.vdd:
-            raise TrimError(f"filter operating point {offset:.4g} mV off its driver")
-        return offset
 
 
 def trim(part, with_filter=False):
-    code, measured = search(lambda c: part.offset_na(c, with_filter=with_filter))
+    code, measured = search(part.offset_na)
     figures = {"offset_untrimmed_na": measured[MIDDLE], "trim_code": code}
     figures["code_margin"] = margin(code)
     figures["offset_trim_na"] = measured[code]
     figures["search_steps"] = len(measured)
     for temperature, name in zip(CHECK_TEMPERATURES, ("offset_cold_na", "offset_hot_na")):
-        figures[name] = part.offset_na(code, temperature, with_filter=with_filter)
+        figures[name] = part.offset_na(code, temperature)
     if with_filter:
         figures["filter_offset_untrimmed_mv"] = part.filter_offset_mv(MIDDLE)
         figures["filter_offset_trim_mv"] = part.filter_offset_mv(code)
 
-    repeat = part.offset_na(code, TRIM_TEMPERATURE, with_filter=with_filter)
+    repeat = part.offset_na(code, TRIM_TEMPERATURE)
     figures["repeat_error_na"] = abs(repeat - figures["offset_trim_na"])
     if figures["repeat_error_na"] > REPEAT_LIMIT_NA:
         raise TrimError(f"the 27 C offset at code {code} moved from {figures['offset_trim_na']:.4f} nA to {repeat:.4f} nA "

@@ -415,3 +415,7 @@ They now sit at the end of the block, and every patch under tests/faults applies
 With the sink stacks' gates on vn_ref, the wake bench at ss_cold gave t_wake 44.27 us and an IN error at PRE release of 0.417 mV, against 42.03 us and 0.324 mV before the trim, because vn_ref carried 290 um2 more gate.
 With those gates moved off vn_ref in a scratch copy, the figures were 42.16 us and 0.332 mV, so the PMOS stacks on VBP cost little.
 The sink gates now join vn_ref through a switch only while TRIM5 is low, and are held at VSS otherwise, so code 100000 and every sourcing code leave vn_ref's load as it was. A part trimmed to a sinking code still carries the extra load at wake-up.
+
+### False operating points of the filter beside the trim driver
+In the first 200-sample `make trim_mc`, the datasheet filter sat beside the 10 kOhm driver through the whole search. In 2 of 200 samples at tt, res_xhigh_po gave a false operating point (the pin 1.47 V off its driver, -4.6 mA): sample 87 at code 110000 during the search, so its search went wrong and left 362 nA, and sample 166 at 85 C.
+The bench now switches the filter in only for its own operating point, with the driver opened, so the search and the temperature points see exactly the CI circuit. Any operating point whose pin sits more than half the supply off its driver now fails the run instead of giving figures.
