@@ -25,6 +25,8 @@ SOURCES = {
     "supply": TRANSISTORS,
     "noise": TRANSISTORS,
     "filter": TRANSISTORS + ", res_xhigh_po",
+    "psrr": TRANSISTORS + ", res_xhigh_po",
+    "trim": TRANSISTORS,
     "power": TRANSISTORS + ", routed sequencer",
     "pd": TRANSISTORS + ", routed sequencer",
     "wake": TRANSISTORS + ", routed sequencer",
