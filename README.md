@@ -1,9 +1,14 @@
 # edelweiss-cmult
 
-Edelweiss-cmult is a grounded 420 pF capacitor for SKY130, built from a 20 pF cap_mim_m3_1 base capacitor and a class-AB current mirror of gain 20, so k = 21.
-It is the filter capacitor of sub-kilohertz sensor filters, where a 420 pF MIM capacitor would cost too much area.
-It runs from one 1.8 V supply (1.62 V to 1.98 V) at -40 C to 85 C on about 11 uW, with a power-down pin and a sequenced wake-up.
+Edelweiss-cmult is a grounded capacitor of about 430 pF for SKY130, built from a 20 pF cap_mim_m3_1 base capacitor and a class-AB current mirror of gain 20 (k = 21), with 10 pF of MIM from the pin to ground that keeps the pin quiet while the macro wakes.
+It is the filter capacitor of sub-kilohertz sensor filters, where a 430 pF MIM capacitor would cost too much area.
+It runs from one 1.8 V supply (1.62 V to 1.98 V) at -40 C to 85 C on about 10 uW, with a power-down pin, a sequenced wake-up that leaves the filter's output quiet, and a six-bit offset trim.
 The pin sits at half the supply, set by the circuit that drives it.
+
+```
+make        # every view (core GDS, routed sequencer, gm/ID tables), then k, |Q| and the pin offset at tt
+make test   # the whole sign-off that CI runs
+```
 
 The mirror follows "±0.25-V Class-AB CMOS Capacitance Multiplier and Precision Rectifiers" (Section II-A).
 Coupling capacitors and gate-biased pseudo-resistors form quasi-floating gates that carry the swing of the input node IN onto the PMOS and cascode gates, so each half of the mirror can deliver more than its quiescent current.
@@ -14,68 +19,22 @@ Coupling capacitors and gate-biased pseudo-resistors form quasi-floating gates t
 VBP --Rq-- BPQ -+ Mp  (C2 from IN)          20 units   BPQ ---+ Mp
 VCP --Rq-- CPQ -+ Mcp (C3 from IN)                     CPQ ---+ Mcp
                 |                                             |
-PIN --CBASE--- IN                                             +------ PIN
+       CBASE   IN <-- trim DAC                              DRAIN
+PIN ---||--- PLATE                                            |
+ |              | (plate gate, CONN)            (array gate, CONN)
+ = 10 pF        IN                                           PIN
                 |                                             |
 VCN --Rq-- CNQ -+ Mcn (C1 from IN)                     CNQ ---+ Mcn
             IN -+ Mn                                    IN ---+ Mn
                 |                                             |
                VSS                                          VSSO
 
-IREF -> series switch -> cmult_bias (VBP, VCP, VCN, IRQ, IN replica and BOOST branches)
-EN, RST_N, CLK -> cmult_seq (PD, PRE, BOOST) -> cmult_bias, cmult_switch (clamps, PRE switches)
+IREF -> series switch -> cmult_bias (VBP, VCP, VCN, IRQ, IN replica and BOOST branches, TRIM DAC)
+EN, RST_N, CLK -> cmult_seq (PD, PRE, BOOST, CONN) -> cmult_bias, cmult_switch (clamps, PRE switches, gates)
 ```
 
-PIN carries the CBASE current plus 20 times that current from the array, so Zs = (1/21)(1/(sC) + 1/gmIN) in parallel with Rp.
-
-## Ports of cmult_top
-
-| Port | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.62 V to 1.98 V, ground |
-| VDDO, VSSO | supply | the output array's rails, tied to VDD and VSS by the integrator |
-| PIN | analog | the capacitor terminal, held at VDD/2 by the driving circuit |
-| IREF | analog | 200 nA sunk by the chip's reference, opened in power-down |
-| EN | digital input | enable, asynchronous |
-| RST_N | digital input | sequencer reset, active low |
-| CLK | digital input | 32.768 kHz, duty 40% to 60%, running whenever EN is high |
-| TRIM5 to TRIM0 | digital input | offset trim code, MSB first, static, 100000 for no trim |
-
-## Offset trim
-
-The pin's DC offset comes mostly from the input unit's own mismatch, returned 20 times by the array.
-TRIM[5:0] cancels it with a current into IN, which Mn then carries, so the array returns 20 times the trim current to the pin and gmIN and Q are left alone.
-The code is offset binary and is set by the integrator from fuses or registers after measuring the part at room temperature. It may change while the macro is enabled.
-
-| Code | Current into IN | At the pin, tt, 27 C |
-|---|---|---|
-| 000000 | -32 LSB | -1131 nA |
-| 011111 | -1 LSB | -35 nA |
-| 100000 | none, nothing is connected to IN | 0 |
-| 100001 | +1 LSB | +36 nA |
-| 111111 | +31 LSB | +1106 nA |
-
-A positive code step raises the DC current into the pin, driven at VDD/2, by one LSB (35.4 nA sinking, 35.7 nA sourcing, at tt and 27 C).
-Sourcing bits are stacks of PMOS on VBP and sinking bits stacks of NMOS on vn_ref, so the trim scales with the unit current and is off in power-down.
-Their current rises about 13% to 20% at -40 C and falls 7% to 10% at 85 C against the unit's, as the untrimmed offset does, so a code found at 27 C holds over the temperature range.
-The trim bench (`signoff sim signoff/cmult.toml trim --corner tt`) finds each sample's code by bisection at 27 C and holds it at -40 C and 85 C in the same run. The tries behind the unit shapes are in runs/trim_attempts.md.
-
-## Wake-up
-
-| Time after EN rises | Event |
-|---|---|
-| 0 to 30.5 us | first rising CLK edge: PD low, BOOST and BOOSTL high, PRE still high |
-| + 15.3 us | falling edge: BOOSTL low, VBP back on the reference alone |
-| + 30.5 us | next rising edge: PRE low, exactly one period after the bias was enabled |
-| + 45.8 us | the falling edge after that: BOOST low |
-
-EN low or RST_N low returns to power-down at once.
-BOOSTL drives VBP from 15 units at the unit's current density, and BOOST drives IN from a 30-unit replica of the input branch.
-BOOSTL ends first so that the gates are released at the line's own level.
-BOOST outlasts PRE so that a signal already at PIN cannot move IN much while the gates are released.
-
-The RTL is checked in Icarus against an event model of this table (benches/cmult_seq_tb.sv, run by `signoff sim signoff/cmult.toml seq_rtl`), with EN rising at swept clock phases, EN glitches, EN falling and RST_N asserted at every step of the sequence, clock duties of 40%, 50% and 60%, and a reset test that counts unknown outputs.
-Inputs are never changed in the same picosecond as a clock edge, where an RTL simulation shows only its own event order.
-A clock that stops during the wake-up holds every output where it is, so BOOST stays on after PRE is released until the clock runs again or EN falls, which is why CLK must run whenever EN is high.
+PIN carries the CBASE current plus 20 times that current from the array, so Zs = (1/21)(1/(sC) + 1/gmIN) in parallel with Rp and the 10 pF.
+The array's drains and CBASE's IN-side plate reach PIN and IN through gates that close once the macro has settled after a wake-up and open first at power-down, so neither the array's unequal currents nor IN's rise from its power-down clamp reach the filter.
 
 ## Results
 
@@ -129,6 +88,58 @@ The pin impedance at the four corners on the extracted core, from the zs runs of
 The gm/ID tables that the sizing comments quote are generated by tools/gmid.py:
 
 ![gm/ID of nfet_01v8 and pfet_01v8](doc/plots/gmid.png)
+
+## Ports of cmult_top
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V, ground |
+| VDDO, VSSO | supply | the output array's rails, tied to VDD and VSS by the integrator |
+| PIN | analog | the capacitor terminal, held at VDD/2 by the driving circuit |
+| IREF | analog | 200 nA sunk by the chip's reference, opened in power-down |
+| EN | digital input | enable, asynchronous |
+| RST_N | digital input | sequencer reset, active low |
+| CLK | digital input | 32.768 kHz, duty 40% to 60%, running whenever EN is high |
+| TRIM5 to TRIM0 | digital input | offset trim code, MSB first, static, 100000 for no trim |
+
+## Offset trim
+
+The pin's DC offset comes mostly from the input unit's own mismatch, returned 20 times by the array.
+TRIM[5:0] cancels it with a current into IN, which Mn then carries, so the array returns 20 times the trim current to the pin and gmIN and Q are left alone.
+The code is offset binary and is set by the integrator from fuses or registers after measuring the part at room temperature. It may change while the macro is enabled.
+
+| Code | Current into IN | At the pin, tt, 27 C |
+|---|---|---|
+| 000000 | -32 LSB | -1131 nA |
+| 011111 | -1 LSB | -35 nA |
+| 100000 | none, nothing is connected to IN | 0 |
+| 100001 | +1 LSB | +36 nA |
+| 111111 | +31 LSB | +1106 nA |
+
+A positive code step raises the DC current into the pin, driven at VDD/2, by one LSB (35.4 nA sinking, 35.7 nA sourcing, at tt and 27 C).
+Sourcing bits are stacks of PMOS on VBP and sinking bits stacks of NMOS on vn_ref, so the trim scales with the unit current and is off in power-down.
+Their current rises about 13% to 20% at -40 C and falls 7% to 10% at 85 C against the unit's, as the untrimmed offset does, so a code found at 27 C holds over the temperature range.
+The trim bench (`signoff sim signoff/cmult.toml trim --corner tt`) finds each sample's code by bisection at 27 C and holds it at -40 C and 85 C in the same run. The tries behind the unit shapes are in runs/trim_attempts.md.
+
+## Wake-up
+
+| Time after EN rises | Event |
+|---|---|
+| 0 to 30.5 us | first rising CLK edge: PD low, BOOST and BOOSTL high, PRE still high |
+| + 15.3 us | falling edge: BOOSTL low, VBP back on the reference alone |
+| + 30.5 us | next rising edge: PRE low, exactly one period after the bias was enabled |
+| + 45.8 us | the falling edge after that: BOOST low |
+| + 61.0 us | the rising edge after that: CONN high, the array gate and the plate gate close |
+
+EN low or RST_N low returns to power-down at once. CONN falls in the same step, ahead of PD, so the gates open before IN is clamped.
+BOOSTL drives VBP from 15 units at the unit's current density, and BOOST drives IN from a 30-unit replica of the input branch.
+BOOSTL ends first so that the gates are released at the line's own level.
+BOOST outlasts PRE so that a signal already at PIN cannot move IN much while the gates are released.
+While the gates are open, CBASE's open plate is held at IN's run level, by a diode at Mn's current density in power-down and by a 0.8 MOhm link to IN from PRE release until the gates close, so closing the plate gate moves nothing at the pin.
+
+The RTL is checked in Icarus against an event model of this table (benches/cmult_seq_tb.sv, run by `signoff sim signoff/cmult.toml seq_rtl`), with EN rising at swept clock phases, EN glitches, EN falling and RST_N asserted at every step of the sequence, clock duties of 40%, 50% and 60%, and a reset test that counts unknown outputs.
+Inputs are never changed in the same picosecond as a clock edge, where an RTL simulation shows only its own event order.
+A clock that stops during the wake-up holds every output where it is, so BOOST stays on after PRE is released until the clock runs again or EN falls, which is why CLK must run whenever EN is high.
 
 ## Layout
 
