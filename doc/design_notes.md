@@ -479,3 +479,17 @@ The sink gates now join vn_ref through a switch only while TRIM5 is low, and are
 ### False operating points of the filter beside the trim driver
 In the first 200-sample `make trim_mc`, the datasheet filter sat beside the 10 kOhm driver through the whole search. In 2 of 200 samples at tt, res_xhigh_po gave a false operating point (the pin 1.47 V off its driver, -4.6 mA): sample 87 at code 110000 during the search, so its search went wrong and left 362 nA, and sample 166 at 85 C.
 The bench now switches the filter in only for its own operating point, with the driver opened, so the search and the temperature points see exactly the CI circuit. Any operating point whose pin sits more than half the supply off its driver now fails the run instead of giving figures.
+
+## Model and build
+
+### Model without the pin's hold capacitor
+Once the switch block put 10 pF of MIM from PIN to VSS, the macro's k rose by 0.5 and the model, which knew only the mirror and CBASE, read 3.44% under the transistors in |Zs| at 2 kHz at tt (`signoff sim signoff/cmult.toml model --corner tt` on the merged circuit), against 1.04% before.
+The output-array run now meters the switch block's own current at PIN, the model takes its capacitance as Cpin in parallel with Zs, and the same run reads 1.04% again with Cpin at 10.02 pF.
+
+### Old ports in a block deck
+The model's input-stage deck instantiates cmult_bias and cmult_switch by position, and it kept their old port lists when the trim and gate ports were added.
+ngspice refused the deck, so the model rows gave no value at any corner (fresh-clone run of 87d20f2). The deck now carries the new ports, and every deck that instantiates a block by position was checked with grep.
+
+### make stopped on a row that is pending
+`make` first ran the zs bench with its 40 mismatch samples, and `signoff sim` exits non-zero while pin_offset_sigma is missed, so the first build of a fresh clone ended in an error after printing its figures.
+`make` now characterises the nominal part only (`--samples 0`), and the mismatch rows stay with `make test`.
