@@ -181,7 +181,7 @@ The filter and filter_wake benches run it at the four corners in sign-off, `make
 - ngspice drops the temperature coefficient of the res_xhigh_po body, whose resistance is an expression of its own voltage. The body reads 872.4 kOhm at both ss_cold and ss_hot. From the kit model's own coefficients (tc1 = -2.47e-3 /K at the nominal sheet and tc2 = 2.7e-6 /K2, about 25 C) the real resistance is 1.172 times the simulated one at -40 C and 0.862 times at 85 C, which puts the corner near 334 Hz at ss_cold, 449 Hz at ss_hot and 768 Hz at ff_hot. These are calculations, not simulations.
 - ngspice also gives the body no noise, so its 4kTR is added by hand (3 uV rms). The filter's noise is the multiplier's.
 - The output offset is the pin offset current times R, so mismatch spreads it. Over the 200 samples of `make mc` at tt (record "Mismatch samples of the zs bench and the datasheet filter", commit 7764592) the output offset is -16.2 mV mean and 133.3 mV sigma, from -367.6 mV to 317.5 mV, with the resistance at 758.6 kOhm and 1.37 kOhm sigma.
-- At wake-up the two array halves do not carry equal currents during BOOST and just after PRE is released, and through 758 kOhm that moves the output by up to about half a volt for a few tens of microseconds. The output then settles with the filter's time constant and stays within 1 mV of its settled value within 2.5 ms at every corner (row filter_settle). The filter's output must be ignored for at least 2.5 ms after EN.
+- At wake-up the two array halves do not carry equal currents during BOOST and just after PRE is released, and through 758 kOhm that moves the output by up to about half a volt for a few tens of microseconds. The output then settles with the filter's time constant and stays within 1 mV of its settled value within 2.5 ms at every corner (row filter_settle). A part trimmed with its own code does the same under mismatch: over 10 samples at tt the output stayed within 1 mV of its own final value from at most 1.13 ms after EN (row filter_settle_trimmed). The filter's output must be ignored for at least 2.5 ms after EN.
 - Under mismatch the wake-up is longer. Over 40 samples at tt (record "Wake-up of the datasheet filter over mismatch samples", `make filter_mc` on commit 291e1a8) the output moved by up to 0.79 V. 32 samples stayed within 1 mV of their own settled value after 1.68 ms on average and 2.70 ms at most. The other 8 were still drifting at the end of the 3 ms record, by about 1 mV a millisecond in the one that was examined, so their settling time is not known and is longer than 3 ms.
 
 ![500 Hz low-pass](plots/filter.png)

@@ -475,3 +475,28 @@ They now sit at the end of the block, and every patch under tests/faults applies
 With the sink stacks' gates on vn_ref, the wake bench at ss_cold gave t_wake 44.27 us and an IN error at PRE release of 0.417 mV, against 42.03 us and 0.324 mV before the trim, because vn_ref carried 290 um2 more gate.
 With those gates moved off vn_ref in a scratch copy, the figures were 42.16 us and 0.332 mV, so the PMOS stacks on VBP cost little.
 The sink gates now join vn_ref through a switch only while TRIM5 is low, and are held at VSS otherwise, so code 100000 and every sourcing code leave vn_ref's load as it was. A part trimmed to a sinking code still carries the extra load at wake-up.
+
+## Trimmed wake-up behind the filter
+
+The trim_wake bench (tools/trim_wake.py) finds each sample's code and then wakes the same cmult_top up behind the datasheet filter, in one ngspice run.
+The code is bisected on the sign of the filter's DC current into the pin at operating points with EN and RST_N high and CLK low, and the pin voltage at the chosen code is the sample's final value.
+The transient then starts from the power-down operating point at that code, with EN rising at 36 us, and runs to 5 ms.
+Each run-state point is refused unless PD, PRE, BOOST, BOOSTL and CONN_N are low and their complements high, and the run ends with the same point repeated.
+
+Over seeds 1 to 10 at tt the codes ran from 27 to 40, and the output stayed within 1 mV of its own final value from 91 us to 1126 us after EN (row filter_settle_trimmed, 12.6 CPU-minutes in all).
+From 2.5 ms on, the largest distance from the final value was 0.52 mV (seed 5), and at 5 ms every sample was within 0.34 mV, still closing slowly as the gates relax.
+The nominal part at code 32 ended its record 0.005 mV from the operating point, so that point is the transient's own asymptote.
+
+### Flops of an operating point with EN high
+With EN and RST_N high and CLK steady, each flop's holding latch is bistable.
+Gmin stepping left the three positive-edge flops at zero, so PD and PRE were high and CONN low, and .nodeset on every flop node did not change that, because ngspice applies it only before the first gmin step.
+The bench now holds every flop node at its run-state level through 1 mS while Vstate is 1, for those points alone, and fails when any held node sits more than 1 uV off its level. The holds then carry under 4 pA, so the point is a DC solution of the free circuit.
+
+### The transient ran at the middle code
+The first trial reset the circuit before the transient, and every sample ended 26 mV to 194 mV from its trimmed final value, about its untrimmed offset through 758 kOhm.
+Reset reloads the deck, so the TRIM sources set with alter went back to code 100000. The bench no longer resets, because alter needs no reset.
+The `save` of the transient also held for the repeated operating point that followed, which then lacked its vectors. `delete all` after the transient clears it.
+
+### Step limit of the sequence
+The 3 MHz step limit runs from 1 us before EN rises to 160 us, 33 us after CONN closes, in place of 0 to 200 us. The flops sit in reset before EN.
+On the nominal part the settling time moved by 0.01 us, and the run took 95 s of CPU in place of 107 s.
