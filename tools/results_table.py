@@ -27,6 +27,7 @@ SOURCES = {
     "filter": TRANSISTORS + ", res_xhigh_po",
     "psrr": TRANSISTORS + ", res_xhigh_po",
     "trim": TRANSISTORS,
+    "trim_wake": TRANSISTORS + ", routed sequencer, res_xhigh_po",
     "power": TRANSISTORS + ", routed sequencer",
     "pd": TRANSISTORS + ", routed sequencer",
     "wake": TRANSISTORS + ", routed sequencer",
