@@ -34,6 +34,12 @@ Btick tick 0 v = (time < 200u) ? sin(2 * pi * 3meg * time) : 0
 Rtick tick tick_rc 1k
 Ctick tick_rc 0 1p
 
+* OPERATING POINT
+* The kit string's false operating point, with its nodes at a kilovolt, came up in 8 of 40
+* samples from its nodesets alone. At the operating point only, 1 mS holds the pin at the driver,
+* as in the filter_wake bench, and carries no current there.
+Bhold drv pin i = (time <= 0) ? (v(drv) - v(pin)) * 1m : 0
+
 .option trtol=1
 
 .control

@@ -518,3 +518,7 @@ The `save` of the transient also held for the repeated operating point that foll
 ### Step limit of the sequence
 The 3 MHz step limit runs from 1 us before EN rises to 160 us, 33 us after CONN closes, in place of 0 to 200 us. The flops sit in reset before EN.
 On the nominal part the settling time moved by 0.01 us, and the run took 95 s of CPU in place of 107 s.
+
+### False operating point in the 60 ms filter record
+The first `make filter_mc` on the quiet wake-up (commit bcd36fe) lost 8 of its 40 samples, whose filter string started at about 1.46 kV, a false operating point that the nodesets of lowpass_500 did not prevent once the pin had no DC path in power-down.
+filter_wake_long.sp now holds the pin at the driver through 1 mS during the operating point alone, as filter_wake.sp does.
