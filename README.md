@@ -175,7 +175,9 @@ We ran pd, power, wake and function with `signoff sim` at one corner each, on th
 - Every mirror unit runs at 250 nA and the array at 5 uA, from the 200 nA reference through a 5:4 mirror. In a schematic run of the core alone at 200 nA, with ideal bias-line stand-ins, the least |Q| at ss_hot was 9.6, because the kit's pfet_01v8 reaches only about 19 /V of gm/ID. Quiescent power is 10.2 uW at tt against 18 uW (p_quiescent in the results table).
 - The pseudo-resistors are NMOS devices in isolated p-wells on their bias lines, gate-biased from replicas that carry copies of a 6 nA current from the bias block. At the operating point of the zs bench, in schematic runs made while designing before the core was drawn, the BPQ pseudo-resistor was 2.0 nS (ss_hot) to 4.8 nS (ff_hot) and the other two 0.9 to 2.1 nS, where a zero-VGS device ranged from 1e-20 S to 1e-13 S. The BPQ corner is then 29 Hz to 67 Hz, above the plan's 50 Hz at ff_hot, which the Q rows absorb.
 - BOOST is split. The bias-line branches (BOOSTL) end at the first falling edge as planned, and the IN replica (BOOST) ends half a period after PRE is released, not before it.
-- The sequencer has four flops that alternate between the two clock edges, so no stage samples data that changes on its own edge.
+- The sequencer has five flops that alternate between the two clock edges, so no stage samples data that changes on its own edge. The fifth closes the wake-up gates (CONN) at the rising edge after BOOST ends.
+- The switch block holds 10 pF of MIM from PIN to VSS. While both gates are open the pin and CBASE's open plate float together on about 0.5 pF, and the femtocoulombs that the bias edge, PRE and the closing gates couple onto them moved the filter output by 45 mV to 70 mV at ss_hot. The capacitor sits in parallel with Ceq, so k is about 21.7 rather than 21.
+- The offset trim is a current into IN, not a threshold trim on Mn. Over eight samples at three temperatures the untrimmed offset grew only 13% at -40 C and fell 6% at 85 C, less than gm/ID predicts, and stacks of short units whose current follows temperature about as much held the trimmed offset to 14.5 nA and 16.2 nA sigma there (runs/trim_attempts.md).
 
 Each design failure met on the way, with its cause and fix, is in [doc/design_notes.md](doc/design_notes.md), and the review findings with the runs that cover them are in [doc/design_review.rst](doc/design_review.rst).
 
