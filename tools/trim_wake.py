@@ -172,10 +172,10 @@ class AwakePart(Part):
         """Filter current into the pin in nA and the pin voltage, at the run-state operating point."""
         self.run_state(True)
         self.set(code, None)
-        output = self.operating_point("i(vfilter)")
+        _, current = self.operating_point("i(vfilter)")
         self.worst_hold = max(self.worst_hold, self.check_controls())
         pin = printed_value(self.spice.run("print v(pin)"), "v(pin)")
-        return printed_value(output, "pin_na"), pin
+        return current, pin
 
     def wake(self, code, stop=RECORD):
         """Transient from the power-down operating point, EN rising at EN_RISE, written to trim_wake_tran.dat."""
