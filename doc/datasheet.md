@@ -1,10 +1,11 @@
 # edelweiss-cmult datasheet
 
-Edelweiss-cmult is a grounded capacitor of 420 pF for SKY130, made from a 20 pF cap_mim_m3_1 base capacitor and a class-AB current mirror of gain 20.
-The base capacitor sits between the pin PIN and the input node IN. Its current enters an input branch whose gates follow IN through coupling capacitors and pseudo-resistors (quasi-floating gates), and an array of 20 copies of that branch returns twenty times the current to PIN, so the pin sees k = 21 times the base capacitor.
-Because the gates float for the signal, each half of the mirror can carry several times its quiescent current, and a 0.4 V peak signal at 5 kHz stays below 1% THD on 10 uW.
+Edelweiss-cmult is a grounded capacitor of about 430 pF for SKY130, made from a 20 pF cap_mim_m3_1 base capacitor, a class-AB current mirror of gain 20 and 10 pF of MIM from the pin to ground.
+The base capacitor sits between the pin PIN and the input node IN. Its current enters an input branch whose gates follow IN through coupling capacitors and pseudo-resistors (quasi-floating gates), and an array of 20 copies of that branch returns twenty times the current to PIN, so the pin sees k = 21 times the base capacitor, plus the 10 pF, which brings k to about 21.7.
+Because the gates float for the signal, each half of the mirror can carry several times its quiescent current, and a 0.4 V peak signal at 5 kHz stays near 1% THD on 10 uW.
 The pin must be held at half the supply by the circuit that drives it, and the macro is meant as the capacitor of sub-kilohertz filters.
-A sequencer on a 32.768 kHz clock enables the bias while the floating gates are held on their bias lines, then releases them one period later.
+A sequencer on a 32.768 kHz clock enables the bias while the floating gates are held on their bias lines, releases them one period later, and connects the array and the base capacitor to the pin and to IN one period after that, so the filter around the macro stays quiet at wake-up and at power-down.
+A six-bit trim cancels the pin's offset current, which comes mostly from the input unit's own mismatch.
 
 ## Pins
 
@@ -17,6 +18,7 @@ A sequencer on a 32.768 kHz clock enables the bias while the floating gates are 
 | EN | digital input | enable, asynchronous; low is power-down |
 | RST_N | digital input | sequencer reset, active low |
 | CLK | digital input | 32.768 kHz |
+| TRIM5 to TRIM0 | digital input | offset trim code, MSB first, offset binary, 100000 for no trim; static, may change while enabled |
 
 ## Operating conditions
 
@@ -33,7 +35,7 @@ A sequencer on a 32.768 kHz clock enables the bias while the floating gates are 
 The clock must run while EN is high. A clock that stops during the wake-up holds the sequencer where it is, and if it stops while BOOST is high the IN replica stays on (about 14 uA, k near 3) until the clock runs again or EN falls.
 A step of the supply after the gates are released moves both array halves until the pseudo-resistors have recharged the gates (row supply_step, up to 28.6 ms for a 50 mV step), which is why EN must follow a settled supply.
 
-## Wake-up
+## Wake-up and power-down
 
 | Time after EN rises | Event |
 |---|---|
@@ -41,9 +43,12 @@ A step of the supply after the gates are released moves both array halves until 
 | + 15.3 us | falling edge: BOOSTL low, VBP back on the reference alone |
 | + 30.5 us | next rising edge: PRE low, one period after the bias was enabled |
 | + 45.8 us | the falling edge after that: BOOST low |
+| + 61.0 us | the next rising edge: CONN high, the array gate and the plate gate close |
 
-EN low or RST_N low returns to power-down at once.
-The array currents are within 5% of their settled values 36 us to 42 us after EN at the four corners, and within 78 us in every mismatch sample of the sign-off run (rows t_wake and t_wake_mismatch below).
+EN low or RST_N low returns to power-down at once. CONN falls in the same step, ahead of PD, so both gates are open before IN is clamped.
+While the gates are open, the array's drains are parted from PIN and CBASE's IN-side plate from IN. The plate is held at IN's run level, by a diode at Mn's current density in power-down and by a 0.8 MOhm link to IN from PRE release until the gates close, so neither IN's rise from its clamp nor the array's unequal currents reach the pin.
+The array currents are within 5% of their settled values within 94 us of EN at the four corners (row t_wake), and within 91 us in every mismatch sample (row t_wake_mismatch), because the NMOS half stays off until the gates close.
+The filter figures of the wake-up and power-down are under Application.
 
 ![wake-up](plots/wake.png)
 
@@ -110,14 +115,10 @@ With the base capacitor C between PIN and IN, the input branch loading IN with g
     Zs(s) = Rp (gmIN + s (C + CparIN)) / (s^2 Rp C CparIN + s ((C + CparIN) + Rp C (1 + m) gmIN) + gmIN)
 
 with one zero at gmIN / (2 pi (C + CparIN)) and two poles. Between them Zs is close to (1/(1 + m)) (1/(sC) + 1/gmIN), and 1/Q = w (C + m CparIN / (1 + m)) / gmIN.
-model/zs.py takes gmIN, CparIN and m from a run of the input stage with its QFG network, the base capacitor and the array's gate load, and Rp from a run of the output array alone, both on the blocks' schematics at the corner in question, and compares |Zs| at 2 kHz with the whole macro on the extracted core.
+model/zs.py takes gmIN, CparIN and m from a run of the input stage with its QFG network, the base capacitor and the array's gate load, and Rp and the switch block's own capacitance at PIN (Cpin, mostly the 10 pF hold capacitor, in parallel with Zs) from a run of the output array and the switch block, all on the blocks' schematics at the corner in question. It compares |Zs| at 2 kHz and the least |Q| from 1 kHz to 5 kHz with the whole macro on the extracted core (rows model_zs and model_q_band). The table is from the model bench of the sign-off run.
 
-| Corner | gmIN (uS) | CparIN (pF) | m | Rp (MOhm) | C (pF) | zero (kHz) | poles (Hz, MHz) | valid from (Hz) | k, model | k, extracted | error at 2 kHz |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.87 | 2.29 | 20.007 | 43.6 | 20.00 | 70.5 | 8.7, 14.4 | 505 | 21.00 | 21.22 | 1.04% |
-| ss_cold | 11.62 | 2.43 | 20.003 | 31.7 | 22.49 | 74.2 | 10.6, 16.0 | 293 | 21.00 | 21.20 | 0.95% |
-| ff_hot | 8.93 | 2.23 | 20.010 | 49.3 | 17.65 | 71.5 | 8.7, 13.4 | 723 | 21.00 | 21.25 | 1.17% |
-| ss_hot | 9.06 | 2.26 | 20.001 | 50.7 | 22.49 | 58.3 | 6.6, 13.4 | 258 | 20.99 | 21.19 | 0.96% |
+<!-- table: model -->
+<!-- end of table -->
 
 The model holds from ten times the corner of the quasi-floating gates (26 Hz to 72 Hz, measured in the input stage's run), below which the PMOS gate no longer follows IN, up to a tenth of the second pole, where the array's own poles begin to matter.
 The transistors read about 1% more capacitance than the model at every corner. About half of it is the 85.5 fF that the extraction finds between IN and PIN, which the block schematics do not have.
@@ -134,66 +135,109 @@ A 0.4 V peak, 5 kHz sine at the pin through 10 kOhm gives a source current of ab
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise below is an estimate from .noise with the macro held in its run state and the pin held at VDD/2 (noise bench).
 
-| Corner | 10 Hz | 100 Hz | 1 kHz | 10 kHz | 100 kHz | 10 Hz to 100 kHz through the 500 Hz filter |
-|---|---|---|---|---|---|---|
-| tt | 286 | 107 | 41.0 | 17.0 | 5.9 | 2.11 nA |
-| ss_cold | 325 | 122 | 46.3 | 18.6 | 6.1 | 2.40 nA |
-| ff_hot | 265 | 99 | 38.1 | 16.3 | 6.0 | 1.96 nA |
-| ss_hot | 264 | 99 | 38.1 | 16.2 | 5.3 | 1.96 nA |
+<!-- table: noise -->
+<!-- end of table -->
 
 Densities are in pA/rtHz. The last column integrates the density weighted by a first-order 500 Hz response.
-The noise is flicker noise of the input unit's Mn for the most part, which the mirror returns to the pin twenty times. In the filter below it gives about 1.8 mV rms at the output, against 3 uV from the filter resistor.
+The noise is flicker noise of the input unit's Mn for the most part, which the mirror returns to the pin twenty times. In the filter below it gives about 2 mV rms at the output from 0.1 Hz to 100 kHz, against about 3 uV from the filter resistor.
 The pseudo-resistors make noise in these runs, but the kit's nfet_01v8 gives them 0.71 to 0.77 of the thermal noise power of their conductance (row qfg_noise), so their share, which lies below the QFG corner, is underestimated by about a quarter.
 
 ![current noise at the pin](plots/noise.png)
 
+## Offset trim
+
+TRIM[5:0] adds a current into IN, which Mn then carries, so the array returns twenty times it to the pin and gmIN and Q are left alone.
+Sourcing bits are stacks of PMOS on VBP, and sinking bits stacks of NMOS on vn_ref, so the trim scales with the unit current, is off in power-down, and connects nothing to IN at 100000.
+
+| Code | Current into IN | Pin current change at tt, 27 C |
+|---|---|---|
+| 000000 | -32 LSB | -1131 nA |
+| 011111 | -1 LSB | -35 nA |
+| 100000 | none | 0 |
+| 100001 | +1 LSB | +36 nA |
+| 111111 | +31 LSB | +1106 nA |
+
+The integrator trims each part once, at room temperature:
+
+1. Hold PIN at VDD/2 through a low resistance and enable the macro with TRIM at 100000. Let the pin current settle: the quasi-floating gates relax with time constants of 15 ms to 29 ms.
+2. Bisect the code from the MSB down on the sign of the DC current into PIN, letting each step settle the same way. A current out of the pin asks for a higher code.
+3. Store the code in fuses or registers and drive TRIM from them whenever the macro is powered. The code may change while the macro is enabled.
+
+The trim bench does the same on DC operating points, so the settling of each step in a real measurement was not simulated.
+
+Over 200 mismatch samples (record "Mismatch samples of the zs bench and the datasheet filter", `make mc` on commit 09af008), with each code found at 27 C and held:
+
+| Corner | Untrimmed, mean and 3 sigma | Trimmed at 27 C | Trimmed, held at -40 C | Trimmed, held at 85 C | Codes |
+|---|---|---|---|---|---|
+| tt | -1.6 nA, 565.9 nA | -1.1 nA, 31.4 nA | 5.1 nA, 55.6 nA | -3.6 nA, 49.8 nA | 17 to 47 |
+| ss_cold | -2.9 nA, 569.0 nA | -0.4 nA, 30.9 nA | 7.9 nA, 64.4 nA | -4.2 nA, 46.0 nA | 13 to 46 |
+
+A few samples of that record gave no figures (2 at tt, 3 at ss_cold), as the record lists. The project's rows hold the trimmed offset over 40 samples at tt to at most 15 nA sigma at 27 C and 40 nA sigma at -40 C and 85 C, with every code at least two steps from either end (rows trim_offset, trim_offset_cold, trim_offset_hot and trim_margin).
+
 ## Pin offset
 
 The macro sinks or sources a small DC current at the pin, which the driver's resistance turns into a shift of the pin's DC level.
-The systematic part is 8.0 nA to 12.8 nA out of the pin at the four corners (row pin_offset_abs), and the mismatch part is 142 nA sigma over the sign-off run's 40 samples, or 178.8 nA sigma over the 200 samples of `make mc` (record "Mismatch samples of the zs bench and the datasheet filter").
+The systematic part is 8 nA to 13 nA out of the pin at the four corners (row pin_offset_abs). The mismatch part is 174 nA sigma untrimmed over 200 samples at tt, and about 10 nA sigma at 27 C after trim (Offset trim above).
 
-A 0.4 V peak, 5 kHz sine at the pin still meets the specification's THD and k_large limits with the pin's DC level up to 0.35 V either side of half the supply, and fails at 0.4 V, at ss_cold, ss_hot and ff_hot at 1.62 V (record "Pin compliance at low supply", `make compliance` on commit c9b478c). At 0.35 V the THD is already 1.8% to 2.6%, so we take 0.3 V (THD at most 1.13%) as the usable range.
+A 0.4 V peak, 5 kHz sine at the pin meets the specification's THD and k_large limits with the pin's DC level up to 0.35 V either side of half the supply, and fails at 0.4 V, at ss_cold, ss_hot and ff_hot at 1.62 V (record "Pin compliance at low supply", `make compliance` on commit c9b478c, before the gates and the trim). At 0.35 V the THD is already 1.8% to 2.6%, so we take 0.3 V as the usable range.
 
-The driver's resistance R moves the pin by R times the offset current. Keeping a part at 3 sigma (536 nA from the 200-sample sigma, plus the 12.8 nA systematic at its worst) within 0.3 V gives:
+The driver's resistance R moves the pin by R times the offset current. A part at mean plus 3 sigma must stay within 0.3 V:
 
-| Figure | Value |
-|---|---|
-| Systematic offset current, four corners | 8.0 nA to 12.8 nA, out of the pin |
-| Mismatch sigma of the offset current, tt | 178.8 nA (200 samples), 142 nA (the sign-off run's 40) |
-| Usable pin range at 1.62 V with a 0.4 V peak signal | VDD/2 plus or minus 0.3 V (0.35 V at the edge) |
-| Largest driver resistance for a 3-sigma part | 546 kOhm (637 kOhm to the 0.35 V edge) |
+| Part | Offset, worst mean plus 3 sigma | Largest driver resistance for 0.3 V |
+|---|---|---|
+| untrimmed, tt or ss_cold | 572 nA | 524 kOhm |
+| trimmed at 27 C, held at -40 C (worst of tt and ss_cold) | 72 nA | 4.1 MOhm |
+| trimmed at 27 C, held at 85 C | 53 nA | 5.6 MOhm |
 
-With the 758 kOhm of the filter below, a part at 2.6 sigma of offset reaches the 0.35 V edge, so that filter takes a 0.4 V peak signal at 1.62 V on about 99% of parts, not on every 3-sigma part. A lower resistance with a proportionally larger capacitance, or a smaller signal, restores the margin.
+The offsets are from `make mc` on commit 09af008. The datasheet's filter uses 758 kOhm at tt and 1031 kOhm at ss_cold with the resistor's real temperature coefficient, so an untrimmed part takes a 0.4 V peak signal at 1.62 V only within about 1.5 sigma of its offset at ss_cold, while every trimmed part at 3 sigma stays within 0.08 V.
 
 ## Application: 500 Hz first-order low-pass
 
-The filter is a 758 kOhm string of res_xhigh_po (eight segments of 1.41 um by 64.2 um in series, benches/parts.spice) from the signal source to PIN, with this macro as its capacitor.
-The filter and filter_wake benches run it at the four corners in sign-off, `make mc` runs its operating point over 200 mismatch samples and `make filter_mc` its wake-up over 40.
+The filter is a 758 kOhm string of res_xhigh_po (eight segments of 1.41 um by 64.2 um in series, benches/parts.spice) from the signal source to PIN, with this macro as its capacitor. The output is PIN.
+ngspice drops the temperature coefficient of the res_xhigh_po body and gives it no noise, so each segment carries a plain resistor of the nominal body with the kit's own tc1, tc2 and tnom beside a noiseless one of minus that value. The string then reads 1.18 times its tt value at ss_cold and carries its 4kTR noise (0.9996 to 0.99999 of it in the filter bench's noise summary).
+The filter, filter_wake, psrr and trim_wake benches run it in sign-off, and `make mc` and `make filter_mc` over mismatch samples.
 
-| Corner | Corner frequency | R at the operating point | Output offset | Output noise, 1 Hz to 100 kHz | Largest move after EN | Settled within 1 mV after EN |
-|---|---|---|---|---|---|---|
-| tt | 500 Hz | 758.7 kOhm | -7.5 mV | 1.84 mV rms | 545 mV | 1.65 ms |
-| ss_cold | 391 Hz | 872.4 kOhm | -6.8 mV | 2.30 mV rms | 505 mV | 2.31 ms |
-| ff_hot | 661 Hz | 644.8 kOhm | -8.2 mV | 1.50 mV rms | 488 mV | 1.08 ms |
-| ss_hot | 387 Hz | 872.4 kOhm | -6.9 mV | 1.89 mV rms | 415 mV | 2.17 ms |
+<!-- table: filter -->
+<!-- end of table -->
 
-- The operating point of res_xhigh_po was checked in every run: the largest node voltage of the string is 0.81 V to 0.99 V, the driver's own level (row filter_op), and the resistance read from the operating point agrees with the sheet resistance of the kit's model.
-- ngspice drops the temperature coefficient of the res_xhigh_po body, whose resistance is an expression of its own voltage. The body reads 872.4 kOhm at both ss_cold and ss_hot. From the kit model's own coefficients (tc1 = -2.47e-3 /K at the nominal sheet and tc2 = 2.7e-6 /K2, about 25 C) the real resistance is 1.172 times the simulated one at -40 C and 0.862 times at 85 C, which puts the corner near 334 Hz at ss_cold, 449 Hz at ss_hot and 768 Hz at ff_hot. These are calculations, not simulations.
-- ngspice also gives the body no noise, so its 4kTR is added by hand (3 uV rms). The filter's noise is the multiplier's.
-- The output offset is the pin offset current times R, so mismatch spreads it. Over the 200 samples of `make mc` at tt (record "Mismatch samples of the zs bench and the datasheet filter", commit 7764592) the output offset is -16.2 mV mean and 133.3 mV sigma, from -367.6 mV to 317.5 mV, with the resistance at 758.6 kOhm and 1.37 kOhm sigma.
-- At wake-up the two array halves do not carry equal currents during BOOST and just after PRE is released, and through 758 kOhm that moves the output by up to about half a volt for a few tens of microseconds. The output then settles with the filter's time constant and stays within 1 mV of its settled value within 2.5 ms at every corner (row filter_settle). A part trimmed with its own code does the same under mismatch: over 10 samples at tt the output stayed within 1 mV of its own final value from at most 1.13 ms after EN (row filter_settle_trimmed). The filter's output must be ignored for at least 2.5 ms after EN.
-- Under mismatch the wake-up is longer. Over 40 samples at tt (record "Wake-up of the datasheet filter over mismatch samples", `make filter_mc` on commit 291e1a8) the output moved by up to 0.79 V. 32 samples stayed within 1 mV of their own settled value after 1.68 ms on average and 2.70 ms at most. The other 8 were still drifting at the end of the 3 ms record, by about 1 mV a millisecond in the one that was examined, so their settling time is not known and is longer than 3 ms.
+- The DC gain is R/Rp low, because the array's output resistance Rp (32 to 51 MOhm) loads the filter. The -3 dB point is taken against the DC gain.
+- Above the zero of Zs near 70 kHz the macro turns resistive (about 5 kOhm), so the stopband levels off at about -39 dB to -47 dB instead of falling on.
+- The noise is almost all the multiplier's, mostly the input Mn's flicker noise, which adds about 1 mV rms a decade below 1 Hz. From 1 Hz it is about 8% lower.
+- The string's operating point is checked in every run (row filter_op). In power-down the pin has no DC path but the filter, and gmin stepping can find a false operating point of the string with its nodes at hundreds of volts, so the wake benches hold the pin at the driver during their operating point alone.
 
-![500 Hz low-pass](plots/filter.png)
+Output offset, from `make mc` on commit 09af008 (200 samples at each corner, with the string's real resistance):
+
+| Corner | Untrimmed, mean and 3 sigma | Trimmed at 27 C, mean and 3 sigma |
+|---|---|---|
+| tt | 1.3 mV, 420.1 mV | 0.8 mV, 23.3 mV |
+| ss_cold | 2.5 mV, 483.7 mV | 0.3 mV, 26.3 mV |
+
+Wake-up and power-down, from the power-down operating point (the state after a power-down of any length), with EN raised 36 us into the record and lowered 2.6 ms later. Each move is the largest distance of the output from its value when EN changed (rows filter_wake_excursion and filter_off_excursion, at most 20 mV; filter_settle, at most 2.5 ms):
+
+<!-- table: filter_wake -->
+<!-- end of table -->
+
+- A trimmed part behaves the same. Over 10 mismatch samples at tt, each trimmed with its own code, the output stayed within 1 mV of its own final value from at most 1.13 ms after EN (row filter_settle_trimmed, at most 2.5 ms).
+- An untrimmed part under mismatch settles slowly, because the input unit's offset is frozen on the gates at PRE release and relaxes through the pseudo-resistors. Over 40 samples at tt with 60 ms records (record "Wake-up of the datasheet filter over mismatch samples", `make filter_mc`), the time to stay within 1 mV of each sample's own end value is given there as mean and 3 sigma. Trim the part before relying on its wake-up.
+- The output must be ignored for 2.5 ms after EN on a trimmed part.
+
+## Supply rejection
+
+IN follows VDD by a gmp/(gmn + a gmp), about 0.40, and Ceq is referred to IN, so a ripple on VDD and VDDO reaches the filter output. The psrr bench drives 1 V of AC on both supplies with a clean driver at VDD/2 (rows supply_gain, supply_gain_half and supply_ripple, reported and not bound):
+
+<!-- table: psrr -->
+<!-- end of table -->
+
+The last column is the supply ripple, at its worst frequency from 10 Hz to 100 kHz, that moves the output by 1 mV against VDD/2. Under mismatch the pin's offset current follows the supply too, and 758 kOhm turns it into output voltage: over the 40 samples at tt the gain to ground at 100 Hz spread up to about 2.5 V/V and the ripple for 1 mV fell to 0.33 mV in the worst sample (fresh-clone run of ab6eaff, rows supply_gain_mismatch and supply_ripple_mismatch). A trimmed part has little offset current to modulate, but that case was not simulated. The supply of a filter built on this macro must be quiet to a few hundred microvolts in its passband.
 
 ## Power
 
-Quiescent power is 10.2 uW at tt (row p_quiescent), of which the array takes 4.76 uA. In power-down the supply current is 3.5 nA to 12.4 nA (row i_pd), almost all of it the sequencer's leakage.
+Quiescent power is 10.25 uW at tt (row p_quiescent), of which the array takes 4.76 uA. In power-down the supply current is at most 43 nA at ff_hot (row i_pd), of which the sequencer takes 13 nA and the plate's level stack, which needs no reference, most of the rest.
 
 ## Layout
 
-The core is 21137 um2 (its bounding box), clean in the KLayout and Magic DRC decks and matched by netgen LVS (signoff/core.toml in the same CI run). The 34 MIM units lie above the mirror rows, whose units are common-centroid with the input unit at the centre and dummies at the row ends.
-The bias block and the switch network are not drawn. The sequencer is routed in a 45 um by 45 um block by the OpenROAD flow.
+The core is 21525 um2 (its bounding box), clean in the KLayout and Magic DRC decks and matched by netgen LVS (signoff/core.toml). The 34 MIM units lie above the mirror rows, whose units are common-centroid with the input unit at the centre and dummies at the row ends. The array's drains (DRAIN) and CBASE's IN-side plate (PLATE) are ports of the core for the gates.
+The bias block, with the trim, and the switch network, with the gates and the 10 pF hold capacitor, are not drawn. The sequencer is routed in a 45 um by 45 um block by the OpenROAD flow.
 
 ![layout of cmult_core](plots/core_layout.png)
 
