@@ -218,7 +218,7 @@ Wake-up and power-down, from the power-down operating point (the state after a p
 <!-- end of table -->
 
 - A trimmed part behaves the same. Over 10 mismatch samples at tt, each trimmed with its own code, the output stayed within 1 mV of its own final value from at most 1.13 ms after EN (row filter_settle_trimmed, at most 2.5 ms).
-- An untrimmed part under mismatch settles slowly, because the input unit's offset is frozen on the gates at PRE release and relaxes through the pseudo-resistors. Over 40 samples at tt with 60 ms records (record "Wake-up of the datasheet filter over mismatch samples", `make filter_mc`), the time to stay within 1 mV of each sample's own end value is given there as mean and 3 sigma. Trim the part before relying on its wake-up.
+- An untrimmed part under mismatch settles slowly, because the input unit's offset is frozen on the gates at PRE release and relaxes through the pseudo-resistors. Over 40 untrimmed samples at tt with 60 ms records (record "Wake-up of the datasheet filter over mismatch samples", `make filter_mc` on commit ab6eaff), the output moved up to 284 mV from its own end value, and the time to stay within 1 mV of that value was 3.58 ms mean, 12.6 ms at mean plus 3 sigma and 11.3 ms in the worst sample, with 18 of the 40 over 2.5 ms. Trim the part before relying on its wake-up.
 - The output must be ignored for 2.5 ms after EN on a trimmed part.
 
 ## Supply rejection
