@@ -219,3 +219,123 @@ Rows marked open are on the pending list.
      - Row t_wake_mismatch over ten samples at tt (fresh-clone run); measurement tests of
        wake_mc on ideal exponential tails, a record that has not settled, a growing tail and
        a sequencer that leaves the run state.
+
+The drawn core and the application
+----------------------------------
+
+A review of the drawn core and the datasheet found A1 to A5, and a review of the plan's sections
+on the application and on programmable k found R13 to R17. The same reviews measured the
+sign-off itself (P1 to P5). Figures name their run; "fresh-clone run" is ``.ci/run`` on a
+fresh clone of commit 9fda14a, with the core extracted and the bias block, the switches and
+the sequencer's routed netlist around it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1, R15
+     - A ripple on VDD reaches the output of the 500 Hz filter: 0.36 V/V against ground at
+       1 kHz at tt, because IN follows VDD by a gmp/(gmn + a gmp), about 0.40, and Ceq is
+       referred to IN. Raising that factor towards one half costs Q at ss_hot below its limit
+       by every lever found, and coupling VDD onto BPQ lowers it.
+     - application, no bench
+     - Supply rejection is measured and reported, not bound. The datasheet gives the ripple
+       that moves the filter output by 1 mV.
+     - psrr bench at every corner and over the 40 mismatch samples at tt, stretch rows
+       supply_gain, supply_gain_half, supply_ripple and their mismatch rows. At 1 kHz, 0.34 to 0.39 V/V to ground and 0.24 to 0.37 V/V against VDD/2 over the corners, and 1.6 to 1.7 mV of ripple for 1 mV at the output; 0.33 mV in the worst mismatch sample (fresh-clone run of ab6eaff).
+   * - A2
+     - ngspice drops the temperature coefficient of the res_xhigh_po body, so the filter read
+       872.4 kOhm at both ss_cold and ss_hot, and filter_settle was judged with the wrong R.
+     - a signed-off row was not true
+     - lowpass_500 puts a plain resistor of the nominal body with the kit's tc1, tc2 and tnom
+       across each segment, with a noiseless one of minus that value, so the string carries
+       the body's temperature coefficient and its 4kTR noise. With it and the old wake-up,
+       filter_settle missed at ss_cold (2768.8 us); the quiet wake-up (R13) mends it.
+     - filter at every corner (poly_noise_ratio, r_op_kohm), row filter_settle with the real
+       resistor. The string reads 1031 kOhm at ss_cold and 755 kOhm at tt.
+   * - A3
+     - The filter's wake-up under mismatch had no bound: 8 of 40 samples still moved at the
+       end of a 3 ms record, and the rest were judged against a fit to the same record.
+     - datasheet bound unfounded
+     - ``make filter_mc`` records 60 ms a sample and judges each against its own mean over the
+       last 1 ms, refusing a sample whose end still moves. The quiet wake-up and the trim bound it in CI: row filter_settle_trimmed trims each of 10 samples at tt with its own code, found on the same instances at a run-state operating point with the sequencer's flops held and checked, and judges the wake-up against that sample's own final value.
+     - runs/filter_mc.md. Untrimmed, 40 samples: 3.58 ms mean, 12.6 ms at mean plus 3 sigma, 18 over 2.5 ms (commit ab6eaff). Trimmed, 10 samples: at most 1.13 ms (row filter_settle_trimmed).
+   * - A4
+     - The filter table gave a few millivolts of output offset from matched macros beside a
+       spread of 133 mV sigma, and the largest driver resistance used the tt resistance.
+     - misleads an integrator
+     - Offsets are given as mean and 3 sigma, trimmed and untrimmed, at tt and ss_cold, and
+       the offset trim (TRIM[5:0]) cancels the input unit's offset.
+     - runs/mc.md; trim rows trim_offset, trim_offset_cold, trim_offset_hot and trim_margin
+       over 40 samples at tt. Over 200 samples at tt, 566 nA at 3 sigma untrimmed and 31.4 nA trimmed at 27 C, 55.6 nA held at -40 C (make mc on 09af008); the datasheet's largest driver resistance uses the worst of tt and ss_cold.
+   * - A5
+     - The -3 dB point was taken against the response at 1 Hz, which hid the DC gain loss
+       R/Rp, and the stopband floor and the noise below 1 Hz were not reported.
+     - unreported figures
+     - The filter bench prints the DC gain, the -3 dB point against it, the least and greatest
+       gain from 100 kHz to 1 MHz, and the noise from 0.1 Hz.
+     - filter at every corner. DC gain 1.1% to 3.1% low, stopband -39 dB to -47 dB, noise from 0.1 Hz about 8% above that from 1 Hz.
+   * - R13
+     - With only the array gated, CBASE's IN-side plate still rises from its power-down clamp
+       to IN's run level in a few microseconds and couples 0.32 to 0.51 V onto the pin.
+     - breaks a quiet wake-up
+     - A transmission gate in the array's drains and an NMOS gate on CBASE's IN-side plate,
+       both closed by CONN one period after PRE is released and opened by EN or RST_N falling
+       ahead of PD. The open plate is held at IN's run level by a diode at Mn's density in
+       power-down and by a 0.8 MOhm link to IN until the gates close. 10 pF of MIM from PIN to
+       VSS holds the floating pin against the femtocoulombs of the switching, and adds 0.5 to k.
+     - rows filter_wake_excursion and filter_off_excursion (at most 20 mV) and filter_settle at
+       every corner, from the power-down operating point. Moves of 13 to 19 mV after EN and 5 to 8 mV after EN falls, settling within 1.6 ms (signoff sim of filter_wake at the four corners on the gates' commit 42d68e8 and its successor, and the fresh-clone run).
+   * - R14
+     - Ending BOOST before PRE leaves IN held by gmn alone, and a live signal then freezes
+       about 25% of the array current.
+     - breaks live_wake
+     - BOOST still outlasts PRE, and the gates close only after BOOST.
+     - row live_wake at every corner. 0.03% to 0.09% at tt and ss_hot (signoff sim on the merged circuit).
+   * - R16
+     - With programmable k, one trim code found at K = 20 leaves 29 to 39 nA at other codes.
+     - later work
+     - Programmable k is not built. The trim range is plus or minus 1.1 uA at K = 20.
+     - none yet.
+   * - R17
+     - An open gate with its drain at a rail leaks into PIN, up to about 110 nA for a short
+       PMOS at ff_hot.
+     - breaks the trim at 85 C
+     - The array gate's devices are at L 0.5 um, and the drains are parked at VSS only in
+       power-down.
+     - row pin_offset_abs at every corner, with the gate closed. 8 nA to 13 nA.
+   * - P1
+     - CI took 290 CPU-minutes on the reviewers' machine, four fifths of it in five long
+       transients.
+     - CI budget
+     - Steps are kept short only where the flops clock or a figure is read, and the clock
+       stops after five periods in function and wake_live, as it already did in wake_mc.
+     - ``time .ci/run``: P1TBD
+   * - P2
+     - pip refused to install into an externally managed python3, so .ci/run failed.
+     - CI cannot run
+     - The Makefile installs requirements.txt into build/venv and runs every Python step
+       and post script from it.
+     - the fresh-clone run.
+   * - P3
+     - ``make`` and ``make test`` both ran the whole sign-off.
+     - usability
+     - ``make`` builds every view and characterises the capacitor at tt in a few minutes.
+     - README.
+   * - P4
+     - model_zs compared |Zs| at 2 kHz only, where k is close to 1 + m by construction.
+     - weak check
+     - Row model_q_band compares the model's least |Q| from 1 kHz to 5 kHz with the
+       transistors' at every corner, within 10%.
+     - model at every corner. 0.8% at tt and 2.4% at ss_hot before the hold capacitor; 3.2% at tt after.
+   * - P5
+     - The pending reason of core_k_2k started with 'tool:' for blocks that are simply not
+       drawn yet.
+     - wrong reason
+     - Reworded; drawing cmult_bias and cmult_switch is later work.
+     - signoff/pending.

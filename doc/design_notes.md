@@ -522,3 +522,33 @@ On the nominal part the settling time moved by 0.01 us, and the run took 95 s of
 ### False operating point in the 60 ms filter record
 The first `make filter_mc` on the quiet wake-up (commit bcd36fe) lost 8 of its 40 samples, whose filter string started at about 1.46 kV, a false operating point that the nodesets of lowpass_500 did not prevent once the pin had no DC path in power-down.
 filter_wake_long.sp now holds the pin at the driver through 1 mS during the operating point alone, as filter_wake.sp does.
+
+## Sign-off time
+
+### Long transients at a short step throughout
+A fresh-clone `.ci/run` of 87d20f2, the circuit of 3120b44 with the new ports, took 13.9 min and 80.6 CPU-minutes on this 8-core machine for signoff/cmult.toml (it stopped there on the model deck's old ports), and the reviewers had measured 290 CPU-minutes on another machine.
+The large bench kept a 0.5 us step over its whole 40 ms record, and function and wake_live kept the flops' 50 ns step over records of 1.5 ms and 0.8 ms while the clock ran throughout.
+The large bench now steps at most 1 us and holds 0.5 us only over the last millisecond, where its figures are read, through a 300 kHz sine on an unconnected RC. At ss_cold that moved THD from 0.902% to 0.893% and k_dev from 0.077% to 0.075%, which fits the earlier note on the rectified offset's dependence on the step.
+function and wake_live now take the five-period clock of wake_mc and hold the short step through its 3 MHz sine until 200 us, after which the step may grow to 2 us. k_tran at tt moved from 21.221 to 21.220 and live_error_pct from 0.317% to 0.322%.
+The wake bench was left as it was: its 340 us record is short, and the 3 MHz sine holds steps near 18 ns, so the change made it slower (133 s to 145 s at tt).
+
+CPU time (user and sys) of one `signoff sim` of each bench at one corner, with many runs sharing the machine in both columns:
+
+| Bench, corner | Before, 87d20f2 | After, on the merged circuit |
+|---|---|---|
+| large, ss_cold | 176 s | 160 s, 99 s before the gates and the trim were merged |
+| wake_live, tt | 261 s | 133 s before the merge |
+| wake_live, ss_hot | 213 s | 302 s |
+| function, tt | 219 s | 64 s before the merge |
+| function, ff_hot | 225 s | 122 s |
+| wake, ss_cold | 119 s | 176 s |
+| filter_wake, ss_hot | 193 s (3 ms, EN rising only) | 291 s (2.84 ms, EN rising and falling) |
+| wake_mc, tt, 10 samples and the nominal run | 1043 s | 1483 s |
+| supply | 28 s at tt (one step) | 10 s at ss_hot (both steps) |
+| power, tt | 63 s | 77 s |
+| pd, ff_hot | 53 s at tt | 62 s |
+| psrr, ss_cold, with its 40 samples at tt | none | 207 s |
+| trim, tt, 40 samples | none | 462 s |
+| trim_wake, tt, 10 samples | none | 756 s |
+
+The gates, the trim's devices and the switch block's hold capacitor slowed every whole-circuit transient by a third to a half, and the new trim, trim_wake and psrr benches and the trim fault add about 30 CPU-minutes. The fresh-clone run of the whole sign-off is in the review table (P1).
