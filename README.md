@@ -38,9 +38,9 @@ The array's drains and CBASE's IN-side plate reach PIN and IN through gates that
 
 ## Results
 
-Every row of the specification is judged by `signoff`, at the corners of the locked limits.
-The table below is from the last whole run. Its transistor rows ran the core (input unit, QFG network, output array and base capacitor) as extracted from its layout, with the bias block and the switch still schematic and the sequencer as the routed netlist of the OpenROAD flow on the kit's transistor-level cells. The last column names what each row simulated. pin_offset_sigma is unmet (142 nA against 70 nA) after three recorded attempts (runs/input_unit_attempts.md) and stands in signoff/pending with its best figure.
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same table with the model, the noise estimate, the pin offset and the 500 Hz filter.
+Every row of the specification is judged by `signoff`, at the corners of the locked limits, and the project's own rows follow.
+The table below is from the last whole run. Its transistor rows ran the core (input unit, QFG network, output array and base capacitor) as extracted from its layout, with the bias block and the switch network still schematic and the sequencer as the routed netlist of the OpenROAD flow on the kit's transistor-level cells. The last column names what each row simulated. pin_offset_sigma, the untrimmed offset, is unmet after three recorded attempts (runs/input_unit_attempts.md) and stands in signoff/pending with its figure; the trimmed offset meets its rows (trim_offset and the rows after it). The supply rows are reported and bound nothing.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same table with the model, the noise estimate, the trim, the pin offset, the 500 Hz filter and its supply rejection.
 
 <!-- results: written by tools/results_table.py from the sign-off table.md -->
 
@@ -143,7 +143,7 @@ A clock that stops during the wake-up holds every output where it is, so BOOST s
 
 ## Layout
 
-The core (input unit, QFG network, output array and base capacitor) is drawn by layout/core.py with gdstk and judged by signoff/core.toml: zero DRC errors in both the KLayout and Magic decks, an LVS match, and a core area of 21137 um2 (`signoff run signoff/core.toml` in `.ci/run` on a fresh clone, 2026-12-23, commit c9b478c). The bias block and the switch are not drawn, because the specification draws only the core. signoff still fails the core's row core_k_2k for their missing layouts, so that row stands in the pending list with a reason that starts with 'tool:', and its schematic item, which simulates the extracted core, is met.
+The core (input unit, QFG network, output array and base capacitor) is drawn by layout/core.py with gdstk and judged by signoff/core.toml: zero DRC errors in both the KLayout and Magic decks, an LVS match, and a core area of 21525 um2, with the array's drains (DRAIN) and CBASE's IN-side plate (PLATE) as ports for the gates. The bias block (with the trim) and the switch network (with the gates and the hold capacitor) are not drawn yet. A row of kind analog fails while a listed cell has no layout, so the core's row core_k_2k stands in the pending list until they are, and its schematic item, which simulates the extracted core with those two blocks from their schematics, is met.
 The mirror units stand in common-centroid columns with the input unit in the centre and dummies at the row ends, and the 34 MIM units lie above them with every top plate on IN.
 
 ![layout of cmult_core](doc/plots/core_layout.png)
