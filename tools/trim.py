@@ -85,16 +85,18 @@ def printed_value(output, name):
 
 
 # DECK
-def deck(header, netlist, vdd, with_filter):
-    """The zs bench's DC circuit with each TRIM bit on its own source."""
-    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
-    lines = ["trim search of the pin offset", f".include {header}", f".include {netlist}"]
-    for part in ("spice/cmult.spice", "benches/parts.spice"):
-        names = set(re.findall(r"^\.subckt\s+(\S+)", (ROOT / part).read_text(), re.M | re.I))
+def deck_opening(title, header, netlist, vdd, parts):
+    """Title, includes, supplies, the bench reference and each TRIM bit on its own source at 100000.
+
+    A part is included only where the netlist lacks one of its subcircuits, as signoff does for a deck.
+    """
+    defined = set(name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
+    lines = [title, f".include {header}", f".include {netlist}"]
+    for part in parts:
+        names = set(name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", (ROOT / part).read_text(), re.M | re.I))
         if not names <= defined:
             lines.append(f".include {ROOT / part}")
-    bits = " ".join(f"t{bit}" for bit in range(BITS - 1, -1, -1))
-    lines += [
+    return lines + [
         "",
         "* SUPPLIES AND REFERENCE",
         f"Vvdd vdd 0 {vdd}",
@@ -105,6 +107,14 @@ def deck(header, netlist, vdd, with_filter):
         "* TRIM CODE",
         *(f"Vt{bit} t{bit} 0 {level}" for bit, level in zip(range(BITS - 1, -1, -1), bit_levels(MIDDLE, vdd))),
         "",
+    ]
+
+
+def deck(header, netlist, vdd, with_filter):
+    """The zs bench's DC circuit with each TRIM bit on its own source."""
+    bits = " ".join(f"t{bit}" for bit in range(BITS - 1, -1, -1))
+    lines = deck_opening("trim search of the pin offset", header, netlist, vdd, ("spice/cmult.spice", "benches/parts.spice"))
+    lines += [
         "* DEVICE, RUN STATE",
         f"Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 {bits} cmult",
         "",

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 import trim  # noqa: E402
 from cmult import measure  # noqa: E402
-from trim import BITS, REPEAT_LIMIT_NA, Ngspice, Part, TrimError, bit_levels, printed_value, search  # noqa: E402
+from trim import BITS, REPEAT_LIMIT_NA, Ngspice, Part, TrimError, deck_opening, printed_value, search  # noqa: E402
 
 PERIOD = 30.517578e-6
 EN_RISE = 5e-6 + PERIOD + 0.5e-6
@@ -64,25 +64,10 @@ def holds(levels):
 
 
 def deck(header, netlist, vdd):
-    text = Path(netlist).read_text()
-    defined = set(name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
-    lines = ["trimmed wake-up behind the 500 Hz low-pass", f".include {header}", f".include {netlist}"]
-    for part in ("spice/cmult.spice", "spice/cmult_top.spice", "benches/parts.spice"):
-        names = set(name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", (ROOT / part).read_text(), re.M | re.I))
-        if not names <= defined:
-            lines.append(f".include {ROOT / part}")
     bits = " ".join(f"t{bit}" for bit in range(BITS - 1, -1, -1))
+    lines = deck_opening("trimmed wake-up behind the 500 Hz low-pass", header, netlist, vdd,
+                         ("spice/cmult.spice", "spice/cmult_top.spice", "benches/parts.spice"))
     lines += [
-        "",
-        "* SUPPLIES AND REFERENCE",
-        f"Vvdd vdd 0 {vdd}",
-        f"Vvddo vddo 0 {vdd}",
-        "Vvsso vsso 0 0",
-        "Xiref iref 0 bench_iref",
-        "",
-        "* TRIM CODE",
-        *(f"Vt{bit} t{bit} 0 {level}" for bit, level in zip(range(BITS - 1, -1, -1), bit_levels(1 << (BITS - 1), vdd))),
-        "",
         "* CONTROLS",
         "* EN rises 0.5 us after a rising CLK edge and the clock stops low after five periods, as in the",
         "* filter_wake bench. Vrun_en and Vrun_rst add the supply to EN and RST_N for the run-state",
@@ -107,7 +92,7 @@ def deck(header, netlist, vdd):
         "* level through 1 mS for those operating points alone, and each point is refused unless the",
         "* latches hold the same levels on their own, so that the holds carry no current.",
         "Vstate state 0 0",
-        *holds(flop_levels(sequencer_flops(text), vdd)),
+        *holds(flop_levels(sequencer_flops(Path(netlist).read_text()), vdd)),
         "",
         "* STEP LIMIT WHILE THE SEQUENCE RUNS",
         "* As in the filter_wake bench, a 3 MHz sine on an unconnected RC holds the step near 50 ns, here",
