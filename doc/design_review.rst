@@ -315,7 +315,7 @@ the sequencer's routed netlist around it.
      - CI budget
      - Steps are kept short only where the flops clock or a figure is read, and the clock
        stops after five periods in function and wake_live, as it already did in wake_mc.
-     - ``time .ci/run``: P1TBD
+     - ``time .ci/run`` on a fresh clone of 9fda14a with an empty HOME: 24.0 min and 141.3 CPU-minutes (user 138.97, sys 2.39) on this 8-core machine, every row at its corners and samples.
    * - P2
      - pip refused to install into an externally managed python3, so .ci/run failed.
      - CI cannot run
@@ -332,7 +332,7 @@ the sequencer's routed netlist around it.
      - weak check
      - Row model_q_band compares the model's least |Q| from 1 kHz to 5 kHz with the
        transistors' at every corner, within 10%.
-     - model at every corner. 0.8% at tt and 2.4% at ss_hot before the hold capacitor; 3.2% at tt after.
+     - model at every corner. 3.2% to 4.8% over the four corners (fresh-clone run).
    * - P5
      - The pending reason of core_k_2k started with 'tool:' for blocks that are simply not
        drawn yet.

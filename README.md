@@ -44,40 +44,53 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the same table with t
 
 <!-- results: written by tools/results_table.py from the sign-off table.md -->
 
-From `signoff run signoff/cmult.toml` (verdict SIGNOFF OPEN) in `.ci/run` on a fresh clone, 2026-12-23, on the circuit of commit c9b478c: cmult_core extracted from its layout (capacitance only), cmult_bias and cmult_switch schematic, the sequencer as the OpenROAD flow's routed netlist, at tt, ss_cold, ff_hot and ss_hot, 40 mismatch samples for k_sigma and pin_offset_sigma and 10 for t_wake_mismatch.
+From `signoff run signoff/cmult.toml` (verdict SIGNOFF OPEN) in `.ci/run` on a fresh clone, 2026-12-24, on the circuit of commit 9fda14a: cmult_core extracted from its layout (capacitance only), cmult_bias and cmult_switch schematic, the sequencer as the OpenROAD flow's routed netlist, at tt, ss_cold, ff_hot and ss_hot, 40 mismatch samples for k_sigma, pin_offset_sigma, the trim rows and the supply mismatch rows, and 10 for t_wake_mismatch and filter_settle_trimmed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| k at 2 kHz, 1/(w\|Zs\|) over the base capacitor, untrimmed | at least 19, at most 23 | 21.249 |  | ff_hot | 21.191 | 21.249 | met on the schematic | extracted core, schematic bias and switch |
-| least \|Q\| from 1 kHz to 5 kHz | at least 10 | 11.258 |  | ss_hot | 11.258 | 14.155 | met on the schematic | extracted core, schematic bias and switch |
-| least \|Q\| from 500 Hz to 7 kHz | at least 10 | 9.7533 |  | tt | 9.7533 | 9.7533 | missed on the schematic (stretch) | extracted core, schematic bias and switch |
-| mismatch sigma of k at 2 kHz, relative | at most 0.04 | 0.018713 |  | tt, sigma/mean of 40 samples | 0.018713 | 0.018713 | met on the schematic | extracted core, schematic bias and switch |
+| k at 2 kHz, 1/(w\|Zs\|) over the base capacitor, untrimmed | at least 19, at most 23 | 21.756 |  | ff_hot | 21.683 | 21.756 | met on the schematic | extracted core, schematic bias and switch |
+| least \|Q\| from 1 kHz to 5 kHz | at least 10 | 11.354 |  | ss_hot | 11.354 | 14.094 | met on the schematic | extracted core, schematic bias and switch |
+| least \|Q\| from 500 Hz to 7 kHz | at least 10 | 9.8806 |  | tt | 9.8806 | 9.8806 | missed on the schematic (stretch) | extracted core, schematic bias and switch |
+| mismatch sigma of k at 2 kHz, relative | at most 0.04 | 0.018339 |  | tt, sigma/mean of 40 samples | 0.018339 | 0.018339 | met on the schematic | extracted core, schematic bias and switch |
 | stability: peaking of the pin voltage driven through 10 kOhm, 1 Hz to 100 MHz | at most 1 | 0 | dB | tt | 0 | 0 | met on the schematic | extracted core, schematic bias and switch |
-| source-current THD, 0.4 V peak 5 kHz sine at the pin through 10 kOhm | at most 3 | 0.90168 | % | ss_cold | 0.4058 | 0.90168 | met on the schematic | extracted core, schematic bias and switch |
-| k under the same sine against its small-signal value at 5 kHz | at most 10 | 0.077128 | % | ss_cold | 0.039638 | 0.077128 | met on the schematic | extracted core, schematic bias and switch |
-| quiescent power, enabled | at most 18 | 10.216 | uW | tt | 10.216 | 10.216 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
-| supply current in power-down, averaged over whole clock periods | at most 100 | 12.431 | nA | ff_hot | 3.5352 | 12.431 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
-| enable to output-stage quiescent current within 5% of its settled value | at most 150 | 42.03 | us | ss_cold | 35.96 | 42.03 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
-| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.221 |  | tt | 21.221 | 21.221 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
-| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.25 |  | ff_hot | 21.192 | 21.25 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
-| Zs model against the transistors, \|Zs\| at 2 kHz | at most 5 | 1.1692 | % | ff_hot | 0.95343 | 1.1692 | met on the schematic | model from schematic blocks, against the extracted core |
+| source-current THD, 0.4 V peak 5 kHz sine at the pin through 10 kOhm | at most 3 | 1.046 | % | ss_cold | 0.3945 | 1.046 | met on the schematic | extracted core, schematic bias and switch |
+| k under the same sine against its small-signal value at 5 kHz | at most 10 | 0.11402 | % | ss_cold | 0.039752 | 0.11402 | met on the schematic | extracted core, schematic bias and switch |
+| quiescent power, enabled | at most 18 | 10.251 | uW | tt | 10.251 | 10.251 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| supply current in power-down, averaged over whole clock periods | at most 100 | 42.941 | nA | ff_hot | 14.382 | 42.941 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| enable to output-stage quiescent current within 5% of its settled value | at most 150 | 93.88 | us | ss_cold | 34.9 | 93.88 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.724 |  | tt | 21.724 | 21.724 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| k from the transient of the whole circuit after the sequencer woke it | at least 19, at most 23 | 21.757 |  | ff_hot | 21.638 | 21.757 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| Zs model against the transistors, \|Zs\| at 2 kHz | at most 5 | 1.1691 | % | ff_hot | 0.86273 | 1.1691 | met on the schematic | model from schematic blocks, against the extracted core |
 | self-checking sequencer bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | sequencer routed with no DRC violation | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer in OpenROAD |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 | 15257 | ns | tt | 15257 | 15257 | met | routed sequencer in OpenROAD |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 | 15258 | ns | tt | 15258 | 15258 | met | routed sequencer in OpenROAD |
 | noise power of each QFG node at 0.1 Hz against 4kT Re(Z) of that node, so that the noise estimate counts the pseudo-resistors | at least 0.5 | 0.70799 |  | ss_cold | 0.70799 | 0.76091 | met on the schematic | extracted core, schematic bias and switch |
-| datasheet filter: enable to the filter output staying within 1 mV of its settled value | at most 2500 | 2313.8 | us | ss_cold | 1076.2 | 2313.8 | met on the schematic | extracted core, schematic bias and switch, routed sequencer, res_xhigh_po |
+| datasheet filter: enable to the filter output staying within 1 mV of its settled value | at most 2500 | 1580.5 | us | ss_cold | 91.17 | 1580.5 | met on the schematic | extracted core, schematic bias and switch, routed sequencer, res_xhigh_po |
+| datasheet filter: largest move of the output after EN rises, from the power-down operating point | at most 20 | 18.627 | mV | ss_hot | 13.475 | 18.627 | met on the schematic | extracted core, schematic bias and switch, routed sequencer, res_xhigh_po |
+| datasheet filter: largest move of the output after EN falls | at most 20 | 8.0785 | mV | ff_hot | 4.8837 | 8.0785 | met on the schematic | extracted core, schematic bias and switch, routed sequencer, res_xhigh_po |
 | largest node voltage of the datasheet filter's res_xhigh_po string at its operating point | at most 2 | 0.99 | V | ff_hot | 0.81 | 0.99 | met on the schematic | extracted core, schematic bias and switch, res_xhigh_po |
-| largest DC error of BPQ, CPQ, CNQ against their bias lines | at most 1 | 0.028302 | mV | ss_hot | 0.017894 | 0.028302 | met on the schematic | extracted core, schematic bias and switch |
-| IN against its run-state DC point when PRE is released | at most 0.5 | 0.3243 | mV | ss_cold | 0.092216 | 0.3243 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
-| array current error 200 us after a 0.4 V, 1 kHz sine at the pin through wake-up, its current peak at PRE release | at most 5 | 0.39348 | % | ss_hot | 0.092786 | 0.39348 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
-| array currents back within 5% after a 50 mV supply step in the run state | at most 50 | 28.613 | ms | ss_hot | 7.9408 | 28.613 | met on the schematic | extracted core, schematic bias and switch |
-| mismatch sigma of the DC current at the pin, driven at VDD/2 through 10 kOhm | at most 70 | 142.23 | nA | tt, sigma of 40 samples | 142.23 | 142.23 | missed on the schematic | extracted core, schematic bias and switch |
-| systematic DC current at the pin, driven at VDD/2 through 10 kOhm, absolute | at most 20 | 12.848 | nA | ff_hot | 7.9944 | 12.848 | met on the schematic | extracted core, schematic bias and switch |
-| bench reference against 200 nA, sunk at the IREF pin's own voltage | at least -0.5, at most 0.5 | 0.13368 | % | ff_hot | -0.00094158 | 0.13368 | met on the schematic | extracted core, schematic bias and switch |
-| least \|Q\| from 1 kHz to 5 kHz with margin for the extracted core | at least 10.5 | 11.258 |  | ss_hot | 11.258 | 11.258 | met on the schematic | extracted core, schematic bias and switch |
-| enable to output-stage quiescent current within 5% of the same instance's settled value, each mismatch sample | at most 150 | 77.99 | us | tt sample 4 | 38.9 | 77.99 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| datasheet filter: output over a ripple on VDD and VDDO at 1 kHz, driver clean, reported and not bound | no limit | 0.35142 | V/V | tt | 0.3407 | 0.39375 | measured on the schematic (stretch) | extracted core, schematic bias and switch, res_xhigh_po |
+| the same, output against half the supply, reported and not bound | no limit | 0.29152 | V/V | tt | 0.23746 | 0.36797 | measured on the schematic (stretch) | extracted core, schematic bias and switch, res_xhigh_po |
+| supply ripple that moves the filter output by 1 mV against half the supply, worst frequency from 10 Hz to 100 kHz | no limit | 1.6243 | mV | tt | 1.5877 | 1.7321 | measured on the schematic (stretch) | extracted core, schematic bias and switch, res_xhigh_po |
+| datasheet filter: output over supply ripple at 100 Hz, each mismatch sample, reported and not bound | no limit | 2.0012 | V/V | tt sample 1 | 0.12976 | 2.541 | measured on the schematic (stretch) | extracted core, schematic bias and switch, res_xhigh_po |
+| supply ripple that moves the filter output by 1 mV against half the supply, each mismatch sample, reported and not bound | no limit | 0.66441 | mV | tt sample 1 | 0.32753 | 2.1381 | measured on the schematic (stretch) | extracted core, schematic bias and switch, res_xhigh_po |
+| Zs model against the transistors, least \|Q\| from 1 kHz to 5 kHz | at most 10 | 4.7876 | % | ss_cold | 3.1934 | 4.7876 | met on the schematic | model from schematic blocks, against the extracted core |
+| largest DC error of BPQ, CPQ, CNQ against their bias lines | at most 1 | 0.028302 | mV | ss_hot | 0.017895 | 0.028302 | met on the schematic | extracted core, schematic bias and switch |
+| IN against its run-state DC point when PRE is released | at most 0.5 | 0.39822 | mV | ss_cold | 0.038711 | 0.39822 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| array current error 200 us after a 0.4 V, 1 kHz sine at the pin through wake-up, its current peak at PRE release | at most 5 | 0.8708 | % | ss_cold | 0.0058492 | 0.8708 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| array currents back within 5% after a 50 mV supply step in the run state, the slower of a falling and a rising step | at most 50 | 28.619 | ms | ss_hot | 10.211 | 28.619 | met on the schematic | extracted core, schematic bias and switch |
+| mismatch sigma of the DC current at the pin, driven at VDD/2 through 10 kOhm | at most 70 | 189.58 | nA | tt, sigma of 40 samples | 189.58 | 189.58 | missed on the schematic | extracted core, schematic bias and switch |
+| systematic DC current at the pin, driven at VDD/2 through 10 kOhm, absolute | at most 20 | 12.541 | nA | ff_hot | 7.766 | 12.541 | met on the schematic | extracted core, schematic bias and switch |
+| bench reference against 200 nA, sunk at the IREF pin's own voltage | at least -0.5, at most 0.5 | 0.13368 | % | ff_hot | -0.0009416 | 0.13368 | met on the schematic | extracted core, schematic bias and switch |
+| least \|Q\| from 1 kHz to 5 kHz with margin for the extracted core | at least 10.5 | 11.354 |  | ss_hot | 11.354 | 11.354 | met on the schematic | extracted core, schematic bias and switch |
+| enable to output-stage quiescent current within 5% of the same instance's settled value, each mismatch sample | at most 150 | 90.61 | us | tt sample 8 | 37.06 | 90.61 | met on the schematic | extracted core, schematic bias and switch, routed sequencer |
+| mismatch sigma of the DC current at the pin with the code found at 27 C, driven at VDD/2 through 10 kOhm | at most 15 | 11.383 | nA | tt, sigma of 40 samples | 11.383 | 11.383 | met on the schematic | extracted core, schematic bias and switch |
+| mismatch sigma of the DC current at the pin at -40 C with the code found at 27 C | at most 40 | 20.412 | nA | tt, sigma of 40 samples | 20.412 | 20.412 | met on the schematic | extracted core, schematic bias and switch |
+| mismatch sigma of the DC current at the pin at 85 C with the code found at 27 C | at most 40 | 15.322 | nA | tt, sigma of 40 samples | 15.322 | 15.322 | met on the schematic | extracted core, schematic bias and switch |
+| steps from each sample's code to the nearer end of the range | at least 2 | 16 |  | tt sample 19 | 16 | 31 | met on the schematic | extracted core, schematic bias and switch |
+| datasheet filter, each mismatch sample trimmed: enable to the output staying within 1 mV of the same part's run-state operating point, from the power-down operating point | at most 2500 | 1125.9 | us | tt sample 3 | 91.054 | 1125.9 | met on the schematic | extracted core, schematic bias and switch, routed sequencer, res_xhigh_po |
 
 <!-- end of results -->
 

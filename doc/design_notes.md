@@ -551,4 +551,4 @@ CPU time (user and sys) of one `signoff sim` of each bench at one corner, with m
 | trim, tt, 40 samples | none | 462 s |
 | trim_wake, tt, 10 samples | none | 756 s |
 
-The gates, the trim's devices and the switch block's hold capacitor slowed every whole-circuit transient by a third to a half, and the new trim, trim_wake and psrr benches and the trim fault add about 30 CPU-minutes. The fresh-clone run of the whole sign-off is in the review table (P1).
+The gates, the trim's devices and the switch block's hold capacitor slowed every whole-circuit transient by a third to a half, and the new trim, trim_wake and psrr benches and the trim fault add about 30 CPU-minutes. A fresh-clone `.ci/run` of 9fda14a with an empty HOME took 24.0 min and 141.3 CPU-minutes (user 138.97, sys 2.39) on this machine, within the 150 CPU-minutes, with no row losing a corner or a sample.
