@@ -66,11 +66,11 @@ signoff: layout
 plots: doc/plots/core_layout.png doc/plots/seq_layout.png | $(VENV)/stamp
 
 doc/plots/core_layout.png: build/layout/cmult_core.gds tools/plot_layout.py
-	$(PYTHON) tools/plot_layout.py $< $@
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $< $@
 
 # Wells, implants and cell boundaries are hidden, because they cover the rows of fill cells.
 doc/plots/seq_layout.png: $(SEQ_FINAL) tools/plot_layout.py
-	$(PYTHON) tools/plot_layout.py --width 600 --hide 64/20,64/59,78/44,81/4,93/44,94/20,95/20,122/16,236/0 \
+	$${PYTHON_EXE:-python3} tools/plot_layout.py --width 600 --hide 64/20,64/59,78/44,81/4,93/44,94/20,95/20,122/16,236/0 \
 	  $(dir $(SEQ_FINAL))6_final.gds $@
 
 # PLOTS AND RECORDED RUNS

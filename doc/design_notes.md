@@ -552,3 +552,6 @@ CPU time (user and sys) of one `signoff sim` of each bench at one corner, with m
 | trim_wake, tt, 10 samples | none | 756 s |
 
 The gates, the trim's devices and the switch block's hold capacitor slowed every whole-circuit transient by a third to a half, and the new trim, trim_wake and psrr benches and the trim fault add about 30 CPU-minutes. A fresh-clone `.ci/run` of 9fda14a with an empty HOME took 24.0 min and 141.3 CPU-minutes (user 138.97, sys 2.39) on this machine, within the 150 CPU-minutes, with no row losing a corner or a sample.
+
+### Layout plots outside the virtual environment
+tools/plot_layout.py imports KLayout's Python module, which the virtual environment in build/ does not have, so `make plots` stopped at the first layout plot. The layout plots now run on $PYTHON_EXE, which has it. The other plots were made from the fresh-clone sign-off of 9fda14a with the virtual environment's Python, and the core's plot from that clone's GDS.
