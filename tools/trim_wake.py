@@ -63,7 +63,7 @@ def holds(levels):
             for index, (node, level) in enumerate(levels.items(), 1)]
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, levels):
     bits = " ".join(f"t{bit}" for bit in range(BITS - 1, -1, -1))
     lines = deck_opening("trimmed wake-up behind the 500 Hz low-pass", header, netlist, vdd,
                          ("spice/cmult.spice", "spice/cmult_top.spice", "benches/parts.spice"))
@@ -92,7 +92,7 @@ def deck(header, netlist, vdd):
         "* level through 1 mS for those operating points alone, and each point is refused unless the",
         "* latches hold the same levels on their own, so that the holds carry no current.",
         "Vstate state 0 0",
-        *holds(flop_levels(sequencer_flops(Path(netlist).read_text()), vdd)),
+        *holds(levels),
         "",
         "* STEP LIMIT WHILE THE SEQUENCE RUNS",
         "* As in the filter_wake bench, a 3 MHz sine on an unconnected RC holds the step near 50 ns, here",
@@ -231,7 +231,7 @@ def main(argv=None):
     try:
         netlist = Path(args.netlist).resolve()
         levels = flop_levels(sequencer_flops(netlist.read_text()), args.vdd)
-        spice = Ngspice(folder, deck(Path(args.header).resolve(), netlist, args.vdd))
+        spice = Ngspice(folder, deck(Path(args.header).resolve(), netlist, args.vdd, levels))
         figures = trim_wake(AwakePart(spice, args.vdd, levels))
     except (TrimError, measure.MeasureError) as error:
         print(f"trim_wake: {error}", file=sys.stderr)
