@@ -247,7 +247,7 @@ the sequencer's routed netlist around it.
      - Supply rejection is measured and reported, not bound. The datasheet gives the ripple
        that moves the filter output by 1 mV.
      - psrr bench at every corner and over the 40 mismatch samples at tt, stretch rows
-       supply_gain, supply_gain_half, supply_ripple and their mismatch rows. At 1 kHz, 0.34 to 0.39 V/V to ground and 0.24 to 0.37 V/V against VDD/2 over the corners, and 1.6 to 1.7 mV of ripple for 1 mV at the output; 0.33 mV in the worst mismatch sample (fresh-clone run of ab6eaff).
+       supply_gain, supply_gain_half, supply_ripple and their mismatch rows. At 1 kHz, 0.34 to 0.39 V/V to ground and 0.24 to 0.37 V/V against VDD/2 over the corners, and 1.6 to 1.7 mV of ripple for 1 mV at the output; 0.33 mV in the worst mismatch sample (fresh-clone run of 9fda14a).
    * - A2
      - ngspice drops the temperature coefficient of the res_xhigh_po body, so the filter read
        872.4 kOhm at both ss_cold and ss_hot, and filter_settle was judged with the wrong R.

@@ -254,7 +254,7 @@ Wake-up and power-down, from the power-down operating point (the state after a p
 | ss_hot | 18.6 mV | 4.9 mV | 1.19 ms |
 <!-- end of table -->
 
-- A trimmed part behaves the same. Over 10 mismatch samples at tt, each trimmed with its own code, the output stayed within 1 mV of its own final value from at most 1.13 ms after EN (row filter_settle_trimmed, at most 2.5 ms).
+- A trimmed part behaves the same. Over 10 mismatch samples at tt, each trimmed with its own code (fresh-clone run of 9fda14a, row filter_settle_trimmed, at most 2.5 ms), the output stayed within 1 mV of its own final value from 0.60 ms after EN on the mean and 1.05 ms at 3 sigma, 1.13 ms in the worst sample, and its move after EN was 14.9 mV mean and 9.9 mV at 3 sigma (at most 18.8 mV).
 - An untrimmed part under mismatch settles slowly, because the input unit's offset is frozen on the gates at PRE release and relaxes through the pseudo-resistors. Over 40 untrimmed samples at tt with 60 ms records (record "Wake-up of the datasheet filter over mismatch samples", `make filter_mc` on commit ab6eaff), the output moved up to 284 mV from its own end value, and the time to stay within 1 mV of that value was 3.58 ms mean, 12.6 ms at mean plus 3 sigma and 11.3 ms in the worst sample, with 18 of the 40 over 2.5 ms. Trim the part before relying on its wake-up.
 - The output must be ignored for 2.5 ms after EN on a trimmed part.
 
@@ -271,7 +271,7 @@ IN follows VDD by a gmp/(gmn + a gmp), about 0.40, and Ceq is referred to IN, so
 | ss_hot | 0.119 / 0.394 / 0.429 | 0.567 / 0.242 / 0.075 | 1.73 mV |
 <!-- end of table -->
 
-The last column is the supply ripple, at its worst frequency from 10 Hz to 100 kHz, that moves the output by 1 mV against VDD/2. Under mismatch the pin's offset current follows the supply too, and 758 kOhm turns it into output voltage: over the 40 samples at tt the gain to ground at 100 Hz spread up to about 2.5 V/V and the ripple for 1 mV fell to 0.33 mV in the worst sample (fresh-clone run of ab6eaff, rows supply_gain_mismatch and supply_ripple_mismatch). A trimmed part has little offset current to modulate, but that case was not simulated. The supply of a filter built on this macro must be quiet to a few hundred microvolts in its passband.
+The last column is the supply ripple, at its worst frequency from 10 Hz to 100 kHz, that moves the output by 1 mV against VDD/2. Under mismatch the pin's offset current follows the supply too, and 758 kOhm turns it into output voltage. Over the 40 untrimmed samples at tt (fresh-clone run of 9fda14a, rows supply_gain_mismatch and supply_ripple_mismatch, and the same run's psrr figures), as mean and 3 sigma: the gain to ground is 1.01 and 2.01 V/V at 100 Hz (0.13 to 2.54) and 0.62 and 0.76 V/V at 1 kHz, the gain against VDD/2 at 1 kHz 0.55 and 1.01 V/V, and the ripple for 1 mV against VDD/2 is 1.11 mV mean with a sample sigma of 0.59 mV, 0.33 mV in the worst sample. A trimmed part has little offset current to modulate, but that case was not simulated. The supply of a filter built on this macro must be quiet to a few hundred microvolts in its passband.
 
 ## Power
 
