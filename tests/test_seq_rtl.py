@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parent.parent / "tools" / "seq_rtl.py"
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "seq_rtl.py"
 CASES = Path(__file__).parent / "cases"
 spec = importlib.util.spec_from_file_location("seq_rtl", SCRIPT)
 seq_rtl = importlib.util.module_from_spec(spec)

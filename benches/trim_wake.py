@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
 from cmult import measure  # noqa: E402
 from trim import BITS, REPEAT_LIMIT_NA, Ngspice, Part, TrimError, deck_opening, printed_value, search  # noqa: E402

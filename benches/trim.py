@@ -142,7 +142,7 @@ class Ngspice:
         self.folder = folder
         (folder / "trim.sp").write_text(deck_text)
         self.log = (folder / "trim.log").open("w")
-        command = ["ngspice", "-p", "-n"]
+        command = ["ngspice", "-p"]
         if shutil.which("stdbuf"):
             command = ["stdbuf", "-oL", *command]
         try:

@@ -223,11 +223,11 @@ The project needs these tools on the machine:
 | spice/ | one hand-written subcircuit a block: cmult_bias, cmult_input, cmult_qfg, cmult_output, cmult_cbase, cmult_switch, and the levels cmult_core, cmult, cmult_top |
 | rtl/ | the sequencer in SystemVerilog |
 | flow/ | the sequencer's flow configuration, SDC and run script, and the OpenROAD script of the seq_flow bench |
-| benches/ | ngspice decks, one a bench, with the bench reference and clock in parts.spice |
+| benches/ | every bench: the ngspice decks, with the bench reference and clock in parts.spice, the sequencer's Icarus testbench, and the command benches (trim.py, trim_wake.py, seq_rtl.py, seq_flow.py) |
 | cmult/measure.py | the figures of every bench, run as each bench's post script |
 | model/ | the Zs(s) model, whose parameters come from block runs, run as the model bench |
 | tests/ | tests of the measurement code, the model and the tools, on ideal networks simulated in ngspice and small cases in tests/cases, and the planted faults in tests/faults |
-| tools/ | gm/ID tables, the sequencer netlist converter, the seq_flow bench, plots, the gmin run, the long runs and the README table |
+| tools/ | gm/ID tables, the sequencer netlist converter, plots, the gmin run, the long runs and the README table |
 | layout/ | layout/core.py, which draws cmult_core with gdstk |
 | signoff/ | the sign-off configurations (cmult.toml for the whole circuit, core.toml for the drawn core), the locked limits and the pending list |
 | runs/ | the records of the long runs, each with the command and commit that made it |
