@@ -10,7 +10,7 @@ Vvsso vsso 0 0
 Xiref iref 0 bench_iref
 
 * BIAS AND SWITCH, RUN STATE
-Xbias vdd 0 irefi vbp vcp vcn irq in 0 vdd 0 vdd 0 vdd vdd 0 0 0 0 0 cmult_bias
+Xbias vdd 0 irefi vbp vcp vcn irq in 0 vdd 0 vdd 0 vdd vdd 0 0 0 0 0 bpq cmult_bias
 Xswitch vdd 0 iref irefi in bpq cpq cnq vbp vcp vcn 0 vdd 0 vdd vdd 0 pin switch_drain switch_plate cmult_switch
 
 * CORE BLOCKS

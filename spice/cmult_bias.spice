@@ -12,7 +12,7 @@ XMcn D GC MID VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8
 .ends cmult_bias_nunit
 
 .subckt cmult_bias VDD VSS IREFI VBP VCP VCN IRQ IN PD PD_N BOOST BOOST_N BOOSTL BOOSTL_N
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BPQ
 
 * REFERENCE DIODE
 * The reference diode sits on IREFI, which is parted from the heavy VBP line while BOOSTL
