@@ -1,9 +1,11 @@
-"""Offset trim of one part: the TRIM code found at 27 C and the pin offset it leaves at -40 C and 85 C.
+"""Offset trim of one part: the TRIM code found at 27 C, the pin offset it leaves at -40 C and 85 C,
+and the supply gain through the datasheet filter with and without it.
 
 Every operating point of a sample runs in one ngspice process, driven through its pipe, because
 a new run would draw the sample's mismatch again.
 """
 import argparse
+import contextlib
 import math
 import os
 import queue
@@ -25,6 +27,10 @@ DRIVER_OHM = 10e3
 OPEN_OHM = 1e15
 CLOSED_OHM = 1e-3
 REPEAT_LIMIT_NA = 0.05
+RIPPLE_FREQUENCY = 100.0
+RETRY_GMIN_STEPS = 20
+PIN_PROBE = "@m.xprobe.msky130_fd_pr__nfet_01v8[vgs]"
+AC_PIN_TOLERANCE_MV = 0.1
 COMMAND_TIMEOUT = 300
 
 # A failed gmin step is followed by the next method, so only the end of the chain is a failure.
@@ -85,7 +91,7 @@ def printed_value(output, name):
 
 
 # DECK
-def deck_opening(title, header, netlist, vdd, parts):
+def deck_opening(title, header, netlist, vdd, parts, supply_ac=False):
     """Title, includes, supplies, the bench reference and each TRIM bit on its own source at 100000.
 
     A part is included only where the netlist lacks one of its subcircuits, as signoff does for a deck.
@@ -99,8 +105,8 @@ def deck_opening(title, header, netlist, vdd, parts):
     return lines + [
         "",
         "* SUPPLIES AND REFERENCE",
-        f"Vvdd vdd 0 {vdd}",
-        f"Vvddo vddo 0 {vdd}",
+        *(("* VDD and VDDO carry the same 1 V AC.", f"Vvdd vdd 0 dc {vdd} ac 1", f"Vvddo vddo 0 dc {vdd} ac 1") if supply_ac
+          else (f"Vvdd vdd 0 {vdd}", f"Vvddo vddo 0 {vdd}")),
         "Vvsso vsso 0 0",
         "Xiref iref 0 bench_iref",
         "",
@@ -110,10 +116,11 @@ def deck_opening(title, header, netlist, vdd, parts):
     ]
 
 
-def deck(header, netlist, vdd, with_filter):
-    """The zs bench's DC circuit with each TRIM bit on its own source."""
+def deck(header, netlist, vdd):
+    """The zs bench's DC circuit with each TRIM bit on its own source, and the datasheet filter switched out."""
     bits = " ".join(f"t{bit}" for bit in range(BITS - 1, -1, -1))
-    lines = deck_opening("trim search of the pin offset", header, netlist, vdd, ("spice/cmult.spice", "benches/parts.spice"))
+    lines = deck_opening("trim search of the pin offset", header, netlist, vdd, ("spice/cmult.spice", "benches/parts.spice"),
+                         supply_ac=True)
     lines += [
         "* DEVICE, RUN STATE",
         f"Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 {bits} cmult",
@@ -121,18 +128,24 @@ def deck(header, netlist, vdd, with_filter):
         "* PIN DRIVER",
         f"Vsrc src 0 {vdd / 2}",
         f"Rdrv src pin {DRIVER_OHM:g}",
+        "",
+        "* DATASHEET FILTER",
+        "* Switched in only for its own operating points, with the 10 kOhm driver opened, because the",
+        "* res_xhigh_po string beside the driver gave false operating points during the search.",
+        f"Rfilter src filter_in {OPEN_OHM:g}",
+        "Vfilter filter_in filter_drive 0",
+        "Xfilter filter_drive pin 0 lowpass_500",
+        "",
+        "* PIN PROBE",
+        "* Its gate keeps the pin's DC voltage in the device state, which an AC analysis leaves in place,",
+        "* so the operating point under each AC analysis can be compared with the one checked before it.",
+        "Xprobe 0 pin 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+        "",
+        ".control",
+        "set num_threads=1",
+        ".endc",
+        ".end",
     ]
-    if with_filter:
-        lines += [
-            "",
-            "* DATASHEET FILTER",
-            "* Switched in only for its own operating point, with the 10 kOhm driver opened, because the",
-            "* res_xhigh_po string beside the driver gave false operating points during the search.",
-            f"Rfilter src filter_in {OPEN_OHM:g}",
-            "Vfilter filter_in filter_drive 0",
-            "Xfilter filter_drive pin 0 lowpass_500",
-        ]
-    lines += ["", ".control", "set num_threads=1", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -226,15 +239,58 @@ class Part:
     def offset_na(self, code, temperature=TRIM_TEMPERATURE):
         """DC current into the pin at VDD/2 through the driver, in nA."""
         self.set(code, temperature)
-        return self.operating_point(f"(v(src) - v(pin)) / {DRIVER_OHM:g}")[1]
+        return self.retried(lambda: self.operating_point(f"(v(src) - v(pin)) / {DRIVER_OHM:g}")[1])
+
+    def retried(self, step):
+        """`step()`, and once more with stepped gmin if it fails.
+
+        Dynamic gmin stepping now and then ends in a transient operating point, or in a false one of
+        the filter's res_xhigh_po body with its inner nodes at tens of kilovolts. Stepped gmin takes
+        another path, and its result must pass the same checks.
+        """
+        try:
+            return step()
+        except TrimError as error:
+            first = error
+        self.spice.run(f"option gminsteps={RETRY_GMIN_STEPS}")
+        try:
+            return step()
+        except TrimError as error:
+            raise TrimError(f"{first}, and again with {RETRY_GMIN_STEPS} gmin steps: {error}") from None
+        finally:
+            self.spice.run("option gminsteps=1")
 
     def filter_offset_mv(self, code):
         """Filter output against its driver with the 10 kOhm driver opened, at the trim temperature."""
-        self.set(code, TRIM_TEMPERATURE)
+        with self.filtered(code, TRIM_TEMPERATURE):
+            return self.operating_point("i(vfilter)")[0]
+
+    def supply_gain(self, code, temperature):
+        """|V(pin)/V(vdd)| at RIPPLE_FREQUENCY through the datasheet filter, at the filter's own operating point."""
+        with self.filtered(code, temperature):
+            return self.retried(lambda: self._supply_gain(code, temperature))
+
+    def _supply_gain(self, code, temperature):
+        offset = self.operating_point("i(vfilter)")[0]
+        self.spice.run(f"ac lin 1 {RIPPLE_FREQUENCY:g} {RIPPLE_FREQUENCY:g}")
+        self.spice.run("let ripple_gain = mag(v(pin)) / mag(v(vdd))")
+        self.spice.run(f"let ac_pin_mv = 1e3 * ({PIN_PROBE} - {self.vdd / 2:g})")
+        output = self.spice.run("print ripple_gain ac_pin_mv")
+        gain, ac_offset = printed_value(output, "ripple_gain"), printed_value(output, "ac_pin_mv")
+        if abs(ac_offset - offset) > AC_PIN_TOLERANCE_MV:
+            raise TrimError(f"code {code} at {temperature:g} C: the AC analysis put the pin {ac_offset:.4g} mV off its "
+                            f"driver, against {offset:.4g} mV at the operating point before it")
+        if gain <= 0:
+            raise TrimError(f"code {code} at {temperature:g} C: no supply ripple reached the filter output")
+        return gain
+
+    @contextlib.contextmanager
+    def filtered(self, code, temperature):
+        self.set(code, temperature)
         self.spice.run(f"alter rdrv = {OPEN_OHM:g}")
         self.spice.run(f"alter rfilter = {CLOSED_OHM:g}")
         try:
-            return self.operating_point("i(vfilter)")[0]
+            yield
         finally:
             self.spice.run(f"alter rfilter = {OPEN_OHM:g}")
             self.spice.run(f"alter rdrv = {DRIVER_OHM:g}")
@@ -248,6 +304,12 @@ def trim(part, with_filter=False):
     figures["search_steps"] = len(measured)
     for temperature, name in zip(CHECK_TEMPERATURES, ("offset_cold_na", "offset_hot_na")):
         figures[name] = part.offset_na(code, temperature)
+
+    # 85 C first, so that the temperature changes twice
+    figures["gain_gnd_100_hot"] = part.supply_gain(code, CHECK_TEMPERATURES[1])
+    figures["gain_gnd_100_cold"] = part.supply_gain(code, CHECK_TEMPERATURES[0])
+    figures["gain_gnd_100_trim"] = part.supply_gain(code, TRIM_TEMPERATURE)
+    figures["gain_gnd_100"] = part.supply_gain(MIDDLE, TRIM_TEMPERATURE)
     if with_filter:
         figures["filter_offset_untrimmed_mv"] = part.filter_offset_mv(MIDDLE)
         figures["filter_offset_trim_mv"] = part.filter_offset_mv(code)
@@ -266,7 +328,7 @@ def main(argv=None):
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
-    parser.add_argument("--filter", action="store_true", help="add the datasheet filter and its output offsets")
+    parser.add_argument("--filter", action="store_true", help="add the filter output offsets")
     args = parser.parse_args(argv)
     for name in ("dir", "header", "netlist"):
         if not getattr(args, name):
@@ -283,7 +345,7 @@ def main(argv=None):
     start = time.monotonic()
     spice = None
     try:
-        spice = Ngspice(folder, deck(Path(args.header).resolve(), Path(args.netlist).resolve(), args.vdd, args.filter))
+        spice = Ngspice(folder, deck(Path(args.header).resolve(), Path(args.netlist).resolve(), args.vdd))
         figures = trim(Part(spice, args.vdd), args.filter)
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)

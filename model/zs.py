@@ -15,6 +15,11 @@ m times the input branch's current to PIN through its output resistance Rp:
 Cpin is the switch block's own load on PIN, mostly the hold capacitor that keeps the pin quiet while
 the wake-up gates are open, and it adds Cpin/C to k.
 
+gmIN is gmn + a gmp, with a = C2/(C2 + Cbpq) the share of the IN swing that reaches BPQ. The offset
+trim's copies of Mp and Mn in the bias block hang on BPQ and IN, so Cbpq holds their 7 um2 on BPQ
+beside the 21 PMOS gates, and CparIN their 2.2 um2 on IN. The input-stage run holds the bias block
+with both nodes wired, so gmIN and CparIN are read with that load in them.
+
 The equations leave out the high-pass through which the quasi-floating gates follow IN, and the
 array's own poles. The model therefore holds from VALID_FACTOR times the BPQ corner that the
 input-stage run measures (50 Hz at tt) up to a VALID_FACTOR-th of its second pole, and the bench

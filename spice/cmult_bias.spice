@@ -182,8 +182,9 @@ XKrep_n rep_nmid PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * OFFSET TRIM
 * The code is offset binary. With TRIM5 high the set lower bits source their stacks into IN, and
 * with TRIM5 low the clear lower bits and one more LSB sink from IN, so 100000 connects nothing
-* to IN and every code is one LSB from its neighbours. The stacks follow VBP and vn_ref, so they
-* scale with the unit current and stop in power-down.
+* to IN and every code is one LSB from its neighbours. Only the drains are switched, so a code
+* change moves no gate charge onto IN. The stacks stop in power-down with BPQ, IN and the cascode
+* lines that their lines copy.
 XIt5_p TRIM5_N TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long for low leakage in power-down
 XIt5_n TRIM5_N TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIt0_p TRIM0_N TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -198,11 +199,6 @@ XIt4_p TRIM4_N TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1
 XIt4_n TRIM4_N TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsrc IN TRIM5 trim_src VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the only source junction on IN
 XSsnk IN TRIM5_N trim_snk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the only sink junction on IN
-* The sink gates join vn_ref only for sinking codes. Their 290 um2 on vn_ref slowed the wake-up
-* at ss_cold (IN error at PRE release 0.33 mV to 0.42 mV), so 100000 and every sourcing code
-* leave vn_ref as it was.
-XSgn_on vn_ref TRIM5_N trim_gn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no DC current
-XSgn_off trim_gn TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsrc0 trim_src TRIM0 tsrc0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsnk0 trim_snk TRIM0_N tsnk0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsrc1 trim_src TRIM1 tsrc1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -214,53 +210,80 @@ XSsnk3 trim_snk TRIM3_N tsnk3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218
 XSsrc4 trim_src TRIM4 tsrc4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSsnk4 trim_snk TRIM4_N tsnk4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* TRIM LINES
+* Under supply ripple every unit current moves by about 8 /V, and the pin offset with it, so the
+* trim current must move by the same fraction. The stacks therefore hang on two lines that carry
+* copies of the input unit's own currents, from copies of Mp on BPQ and of Mn on IN, each with its
+* cascode. Each line ends in a diode of a fifth of a unit, so it sits where VBP and vn_ref sit at
+* DC and the stacks keep their temperature ratio. BPQ sees 7 um2 of gate and IN 2.2 um2.
+* About 85% of each line's current is copied from the half on its own side, folded through a long
+* 1:1 mirror, and the rest from the other half. For a signal on IN the two copies move in opposite
+* directions, so the trim adds less conductance at IN. Lines copied from their own side alone made
+* the trim part of the input unit, and k fell to 18.9 at ff_cold with the code at 000010. Lines
+* copied from the other side alone closed a positive loop through IN, which latched with IN near
+* VDD in an operating point at -40 C.
+XMtrep_p tsrc_rmid BPQ VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ Mp at 7/40, 46 nA at tt
+XMctrep_p tsrc_fold VCP tsrc_rmid VDD sky130_fd_pr__pfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ Mcp at 7/40, holds Mp's VSD
+XMtfold_n tsrc_fold tsrc_fold VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ long pair, matched and with little DIBL
+XMtmir_n trim_pline tsrc_fold VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMtcross_n tsrc_xmid IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 nA at tt, narrow devices carry more than their W/L
+XMctcross_n trim_pline VCN tsrc_xmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest cascode
+XMtdio_p trim_pline trim_pline VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Mp at a fifth, source line at VBP's level
+XMtrep_n tsnk_rmid IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mn at a fifth, 44 nA at tt
+XMctrep_n tsnk_fold VCN tsnk_rmid VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ Mcn at a fifth, holds Mn's VDS
+XMtfold_p tsnk_fold tsnk_fold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long pair, matched and with little DIBL
+XMtmir_p trim_nline tsnk_fold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtcross_p tsnk_xmid BPQ VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 8 nA at tt, W of 0.5 and 1 both gave 23 nA
+XMctcross_p trim_nline VCP tsnk_xmid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest cascode
+XMtdio_n trim_nline trim_nline VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mn at a fifth, sink line at vn_ref's level
+
 * TRIM SOURCES AND SINKS
 * Each LSB is a stack of short devices, whose current against the unit's rises about 13% to 20%
 * at -40 C and falls 7% to 10% at 85 C, as the untrimmed offset does. Single long devices moved
 * 31% and 15%. A bit is one stack with mult and m equal to its weight, because the kit scales
 * mismatch with mult and repeated stacks slowed every transient bench by half.
-XMtsrc0_1 tsrc0 VBP Mtsrc0_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ five in series for one LSB from VBP
-XMtsrc0_2 Mtsrc0_s1 VBP Mtsrc0_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-XMtsrc0_3 Mtsrc0_s2 VBP Mtsrc0_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-XMtsrc0_4 Mtsrc0_s3 VBP Mtsrc0_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-XMtsrc0_5 Mtsrc0_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-XMtsrc1_1 tsrc1 VBP Mtsrc1_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-XMtsrc1_2 Mtsrc1_s1 VBP Mtsrc1_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-XMtsrc1_3 Mtsrc1_s2 VBP Mtsrc1_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-XMtsrc1_4 Mtsrc1_s3 VBP Mtsrc1_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-XMtsrc1_5 Mtsrc1_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-XMtsrc2_1 tsrc2 VBP Mtsrc2_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
-XMtsrc2_2 Mtsrc2_s1 VBP Mtsrc2_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
-XMtsrc2_3 Mtsrc2_s2 VBP Mtsrc2_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
-XMtsrc2_4 Mtsrc2_s3 VBP Mtsrc2_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
-XMtsrc2_5 Mtsrc2_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
-XMtsrc3_1 tsrc3 VBP Mtsrc3_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
-XMtsrc3_2 Mtsrc3_s1 VBP Mtsrc3_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
-XMtsrc3_3 Mtsrc3_s2 VBP Mtsrc3_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
-XMtsrc3_4 Mtsrc3_s3 VBP Mtsrc3_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
-XMtsrc3_5 Mtsrc3_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
-XMtsrc4_1 tsrc4 VBP Mtsrc4_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
-XMtsrc4_2 Mtsrc4_s1 VBP Mtsrc4_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
-XMtsrc4_3 Mtsrc4_s2 VBP Mtsrc4_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
-XMtsrc4_4 Mtsrc4_s3 VBP Mtsrc4_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
-XMtsrc4_5 Mtsrc4_s4 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
-XMtsnk_half_1 trim_snk trim_gn Mtsnk_half_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1 $ three in series for one LSB from vn_ref
-XMtsnk_half_2 Mtsnk_half_s1 trim_gn Mtsnk_half_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XMtsnk_half_3 Mtsnk_half_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XMtsnk0_1 tsnk0 trim_gn Mtsnk0_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XMtsnk0_2 Mtsnk0_s1 trim_gn Mtsnk0_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XMtsnk0_3 Mtsnk0_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XMtsnk1_1 tsnk1 trim_gn Mtsnk1_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
-XMtsnk1_2 Mtsnk1_s1 trim_gn Mtsnk1_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
-XMtsnk1_3 Mtsnk1_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
-XMtsnk2_1 tsnk2 trim_gn Mtsnk2_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
-XMtsnk2_2 Mtsnk2_s1 trim_gn Mtsnk2_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
-XMtsnk2_3 Mtsnk2_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
-XMtsnk3_1 tsnk3 trim_gn Mtsnk3_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
-XMtsnk3_2 Mtsnk3_s1 trim_gn Mtsnk3_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
-XMtsnk3_3 Mtsnk3_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
-XMtsnk4_1 tsnk4 trim_gn Mtsnk4_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
-XMtsnk4_2 Mtsnk4_s1 trim_gn Mtsnk4_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
-XMtsnk4_3 Mtsnk4_s2 trim_gn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
+XMtsrc0_1 tsrc0 trim_pline Mtsrc0_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1 $ five in series for one LSB
+XMtsrc0_2 Mtsrc0_s1 trim_pline Mtsrc0_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMtsrc0_3 Mtsrc0_s2 trim_pline Mtsrc0_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMtsrc0_4 Mtsrc0_s3 trim_pline Mtsrc0_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMtsrc0_5 Mtsrc0_s4 trim_pline VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XMtsrc1_1 tsrc1 trim_pline Mtsrc1_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMtsrc1_2 Mtsrc1_s1 trim_pline Mtsrc1_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMtsrc1_3 Mtsrc1_s2 trim_pline Mtsrc1_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMtsrc1_4 Mtsrc1_s3 trim_pline Mtsrc1_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMtsrc1_5 Mtsrc1_s4 trim_pline VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XMtsrc2_1 tsrc2 trim_pline Mtsrc2_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMtsrc2_2 Mtsrc2_s1 trim_pline Mtsrc2_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMtsrc2_3 Mtsrc2_s2 trim_pline Mtsrc2_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMtsrc2_4 Mtsrc2_s3 trim_pline Mtsrc2_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMtsrc2_5 Mtsrc2_s4 trim_pline VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XMtsrc3_1 tsrc3 trim_pline Mtsrc3_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMtsrc3_2 Mtsrc3_s1 trim_pline Mtsrc3_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMtsrc3_3 Mtsrc3_s2 trim_pline Mtsrc3_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMtsrc3_4 Mtsrc3_s3 trim_pline Mtsrc3_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMtsrc3_5 Mtsrc3_s4 trim_pline VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
+XMtsrc4_1 tsrc4 trim_pline Mtsrc4_s1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMtsrc4_2 Mtsrc4_s1 trim_pline Mtsrc4_s2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMtsrc4_3 Mtsrc4_s2 trim_pline Mtsrc4_s3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMtsrc4_4 Mtsrc4_s3 trim_pline Mtsrc4_s4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMtsrc4_5 Mtsrc4_s4 trim_pline VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+XMtsnk_half_1 trim_snk trim_nline Mtsnk_half_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1 $ three in series for one LSB
+XMtsnk_half_2 Mtsnk_half_s1 trim_nline Mtsnk_half_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk_half_3 Mtsnk_half_s2 trim_nline VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk0_1 tsnk0 trim_nline Mtsnk0_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk0_2 Mtsnk0_s1 trim_nline Mtsnk0_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk0_3 Mtsnk0_s2 trim_nline VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XMtsnk1_1 tsnk1 trim_nline Mtsnk1_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+XMtsnk1_2 Mtsnk1_s1 trim_nline Mtsnk1_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+XMtsnk1_3 Mtsnk1_s2 trim_nline VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=2 m=2
+XMtsnk2_1 tsnk2 trim_nline Mtsnk2_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+XMtsnk2_2 Mtsnk2_s1 trim_nline Mtsnk2_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+XMtsnk2_3 Mtsnk2_s2 trim_nline VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+XMtsnk3_1 tsnk3 trim_nline Mtsnk3_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
+XMtsnk3_2 Mtsnk3_s1 trim_nline Mtsnk3_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
+XMtsnk3_3 Mtsnk3_s2 trim_nline VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=8 m=8
+XMtsnk4_1 tsnk4 trim_nline Mtsnk4_s1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
+XMtsnk4_2 Mtsnk4_s1 trim_nline Mtsnk4_s2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
+XMtsnk4_3 Mtsnk4_s2 trim_nline VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=6 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=16 m=16
 
 .ends cmult_bias

@@ -31,6 +31,11 @@ class FakePart:
             value += 3.0
         return value
 
+    def supply_gain(self, code, temperature):
+        """A nominal gain by temperature, plus 0.01 V/V for each nA of offset left."""
+        nominal = {-40.0: 0.18, 27.0: 0.13, 85.0: 0.11}[temperature]
+        return nominal + 0.01 * abs(linear(self.untrimmed)(code) * self.scale.get(temperature, 1.0))
+
 
 # SEARCH
 @pytest.mark.parametrize("untrimmed, expected", [(0.0, 32), (100.0, 29), (-100.0, 35), (700.0, 12), (-700.0, 52)])
@@ -118,6 +123,15 @@ def test_trim_figures_of_a_linear_part():
     assert figures["repeat_error_na"] == 0
 
 
+def test_trim_supply_gains_by_temperature_and_code():
+    # untrimmed 100 nA adds 1 V/V, trimmed 5 nA adds 0.05, 6 at -40 C and 4.5 at 85 C
+    figures = trim.trim(FakePart(-100.0, scale={-40.0: 1.2, 85.0: 0.9}))
+    assert figures["gain_gnd_100"] == pytest.approx(1.13)
+    assert figures["gain_gnd_100_trim"] == pytest.approx(0.18)
+    assert figures["gain_gnd_100_cold"] == pytest.approx(0.24)
+    assert figures["gain_gnd_100_hot"] == pytest.approx(0.155)
+
+
 def test_trim_fails_when_the_repeated_point_moves():
     part = FakePart(-100.0, drift_after=trim.BITS + 2)
     with pytest.raises(TrimError):
@@ -143,6 +157,69 @@ def test_part_sets_bits_msb_first_and_reads_the_current():
     assert "alter vt5 dc = 1.8" in spice.commands and "alter vt0 dc = 1.8" in spice.commands
     assert "alter vt4 dc = 0.0" in spice.commands
     assert "option temp = 27" in spice.commands
+
+
+class ScriptedSpice(FakeSpice):
+    """Answers each print command with the next text of a list, and every other command with nothing."""
+
+    def __init__(self, *printed):
+        super().__init__("")
+        self.printed = list(printed)
+
+    def run(self, command):
+        self.commands.append(command)
+        return self.printed.pop(0) if command.startswith("print") else ""
+
+
+def ripple_print():
+    """The printouts of the filter's operating point and of the AC point after it."""
+    operating_point, ac_point = (CASES / "trim_ripple_print.txt").read_text().split("ngspice 10071", 1)
+    return operating_point, "ngspice 10071" + ac_point
+
+
+def test_supply_gain_reads_the_ac_point_through_the_filter():
+    spice = ScriptedSpice(*ripple_print())
+    part = trim.Part(spice, 1.8)
+    assert part.supply_gain(40, 85.0) == pytest.approx(0.12762593214)
+    assert "option temp = 85" in spice.commands
+    assert "alter vt3 dc = 1.8" in spice.commands
+    ac = spice.commands.index("ac lin 1 100 100")
+    assert spice.commands.index(f"alter rdrv = {trim.OPEN_OHM:g}") < ac
+    assert spice.commands.index(f"alter rfilter = {trim.CLOSED_OHM:g}") < ac
+    assert spice.commands.index("op") < ac
+    assert spice.commands[-2:] == [f"alter rfilter = {trim.OPEN_OHM:g}", f"alter rdrv = {trim.DRIVER_OHM:g}"]
+    assert not any("gminsteps" in command for command in spice.commands)
+
+
+@pytest.mark.parametrize("old, new", [("1.2762593214e-01", "0.0"), ("1.2762593214e-01", "1.27x62593214e-01"),
+                                      ("ac_pin_mv = -5.301495645e+00", "ac_pin_mv = -5.501495645e+00"),
+                                      ("ac_pin_mv = -5.301495645e+00", "")])
+def test_supply_gain_fails_on_a_zero_garbled_or_moved_ac_point(old, new):
+    operating_point, ac_point = ripple_print()
+    bad = ac_point.replace(old, new)
+    part = trim.Part(ScriptedSpice(operating_point, bad, operating_point, bad), 1.8)
+    with pytest.raises(TrimError):
+        part.supply_gain(32, 27.0)
+
+
+def test_supply_gain_takes_a_second_try_with_stepped_gmin():
+    operating_point, ac_point = ripple_print()
+    false_point = operating_point.replace("pin_mv = -5.301495645e+00", "pin_mv = 1.1080366747e+03")
+    spice = ScriptedSpice(false_point, operating_point, ac_point)
+    assert trim.Part(spice, 1.8).supply_gain(27, 27.0) == pytest.approx(0.12762593214)
+    retry = spice.commands.index(f"option gminsteps={trim.RETRY_GMIN_STEPS}")
+    assert spice.commands.index("ac lin 1 100 100") > retry
+    assert spice.commands.index("option gminsteps=1") > spice.commands.index("ac lin 1 100 100")
+    assert spice.commands[-1] == f"alter rdrv = {trim.DRIVER_OHM:g}"
+
+
+def test_supply_gain_fails_when_the_second_try_fails_too():
+    operating_point, _ = ripple_print()
+    false_point = operating_point.replace("pin_mv = -5.301495645e+00", "pin_mv = -1473.26")
+    spice = ScriptedSpice(false_point, false_point)
+    with pytest.raises(TrimError):
+        trim.Part(spice, 1.8).supply_gain(32, 27.0)
+    assert spice.commands[-3:] == ["option gminsteps=1", f"alter rfilter = {trim.OPEN_OHM:g}", f"alter rdrv = {trim.DRIVER_OHM:g}"]
 
 
 def test_part_fails_on_a_false_operating_point():
