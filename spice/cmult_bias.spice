@@ -214,8 +214,10 @@ XSsnk4 trim_snk TRIM4_N tsnk4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218
 * Under supply ripple every unit current moves by about 8 /V, and the pin offset with it, so the
 * trim current must move by the same fraction. The stacks therefore hang on two lines that carry
 * copies of the input unit's own currents, from copies of Mp on BPQ and of Mn on IN, each with its
-* cascode. Each line ends in a diode of a fifth of a unit, so it sits where VBP and vn_ref sit at
-* DC and the stacks keep their temperature ratio. BPQ sees 7 um2 of gate and IN 2.2 um2.
+* cascode. Each line ends in a diode of a fifth of a unit, close to where VBP and vn_ref sit at DC,
+* so the stacks keep most of their temperature ratio. BPQ sees 7 um2 of gate and IN 2.2 um2.
+* The diodes are not cascoded as VBP's and vn_ref's are, because with cascodes one sample in 40
+* found no operating point at -40 C.
 * About 85% of each line's current is copied from the half on its own side, folded through a long
 * 1:1 mirror, and the rest from the other half. For a signal on IN the two copies move in opposite
 * directions, so the trim adds less conductance at IN. Lines copied from their own side alone made
@@ -228,14 +230,14 @@ XMtfold_n tsrc_fold tsrc_fold VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435
 XMtmir_n trim_pline tsrc_fold VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMtcross_n tsrc_xmid IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 10 nA at tt, narrow devices carry more than their W/L
 XMctcross_n trim_pline VCN tsrc_xmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest cascode
-XMtdio_p trim_pline trim_pline VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Mp at a fifth, source line at VBP's level
+XMtdio_p trim_pline trim_pline VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ Mp at a fifth, source line
 XMtrep_n tsnk_rmid IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mn at a fifth, 44 nA at tt
 XMctrep_n tsnk_fold VCN tsnk_rmid VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ Mcn at a fifth, holds Mn's VDS
 XMtfold_p tsnk_fold tsnk_fold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long pair, matched and with little DIBL
 XMtmir_p trim_nline tsnk_fold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtcross_p tsnk_xmid BPQ VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 8 nA at tt, W of 0.5 and 1 both gave 23 nA
 XMctcross_p trim_nline VCP tsnk_xmid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest cascode
-XMtdio_n trim_nline trim_nline VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mn at a fifth, sink line at vn_ref's level
+XMtdio_n trim_nline trim_nline VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Mn at a fifth, sink line
 
 * TRIM SOURCES AND SINKS
 * Each LSB is a stack of short devices, whose current against the unit's rises about 13% to 20%

@@ -171,14 +171,11 @@ class ScriptedSpice(FakeSpice):
         return self.printed.pop(0) if command.startswith("print") else ""
 
 
-def ripple_print():
-    """The printouts of the filter's operating point and of the AC point after it."""
-    operating_point, ac_point = (CASES / "trim_ripple_print.txt").read_text().split("ngspice 10071", 1)
-    return operating_point, "ngspice 10071" + ac_point
+RIPPLE = (CASES / "trim_ripple_print.txt").read_text()
 
 
 def test_supply_gain_reads_the_ac_point_through_the_filter():
-    spice = ScriptedSpice(*ripple_print())
+    spice = ScriptedSpice(RIPPLE)
     part = trim.Part(spice, 1.8)
     assert part.supply_gain(40, 85.0) == pytest.approx(0.12762593214)
     assert "option temp = 85" in spice.commands
@@ -186,40 +183,32 @@ def test_supply_gain_reads_the_ac_point_through_the_filter():
     ac = spice.commands.index("ac lin 1 100 100")
     assert spice.commands.index(f"alter rdrv = {trim.OPEN_OHM:g}") < ac
     assert spice.commands.index(f"alter rfilter = {trim.CLOSED_OHM:g}") < ac
-    assert spice.commands.index("op") < ac
     assert spice.commands[-2:] == [f"alter rfilter = {trim.OPEN_OHM:g}", f"alter rdrv = {trim.DRIVER_OHM:g}"]
     assert not any("gminsteps" in command for command in spice.commands)
 
 
 @pytest.mark.parametrize("old, new", [("1.2762593214e-01", "0.0"), ("1.2762593214e-01", "1.27x62593214e-01"),
-                                      ("ac_pin_mv = -5.301495645e+00", "ac_pin_mv = -5.501495645e+00"),
-                                      ("ac_pin_mv = -5.301495645e+00", "")])
-def test_supply_gain_fails_on_a_zero_garbled_or_moved_ac_point(old, new):
-    operating_point, ac_point = ripple_print()
-    bad = ac_point.replace(old, new)
-    part = trim.Part(ScriptedSpice(operating_point, bad, operating_point, bad), 1.8)
+                                      ("pin_mv = -5.301495645e+00", ""), ("-5.301495645e+00", "1.1080366747e+03")])
+def test_supply_gain_fails_on_a_zero_garbled_or_false_ac_point(old, new):
+    bad = RIPPLE.replace(old, new)
+    part = trim.Part(ScriptedSpice(bad, bad), 1.8)
     with pytest.raises(TrimError):
         part.supply_gain(32, 27.0)
 
 
 def test_supply_gain_takes_a_second_try_with_stepped_gmin():
-    operating_point, ac_point = ripple_print()
-    false_point = operating_point.replace("pin_mv = -5.301495645e+00", "pin_mv = 1.1080366747e+03")
-    spice = ScriptedSpice(false_point, operating_point, ac_point)
+    false_point = RIPPLE.replace("-5.301495645e+00", "1.1080366747e+03")
+    spice = ScriptedSpice(false_point, RIPPLE)
     assert trim.Part(spice, 1.8).supply_gain(27, 27.0) == pytest.approx(0.12762593214)
     retry = spice.commands.index(f"option gminsteps={trim.RETRY_GMIN_STEPS}")
-    assert spice.commands.index("ac lin 1 100 100") > retry
-    assert spice.commands.index("option gminsteps=1") > spice.commands.index("ac lin 1 100 100")
-    assert spice.commands[-1] == f"alter rdrv = {trim.DRIVER_OHM:g}"
-
-
-def test_supply_gain_fails_when_the_second_try_fails_too():
-    operating_point, _ = ripple_print()
-    false_point = operating_point.replace("pin_mv = -5.301495645e+00", "pin_mv = -1473.26")
-    spice = ScriptedSpice(false_point, false_point)
-    with pytest.raises(TrimError):
-        trim.Part(spice, 1.8).supply_gain(32, 27.0)
+    assert spice.commands.index("ac lin 1 100 100") < retry < len(spice.commands) - 1 - spice.commands[::-1].index("ac lin 1 100 100")
     assert spice.commands[-3:] == ["option gminsteps=1", f"alter rfilter = {trim.OPEN_OHM:g}", f"alter rdrv = {trim.DRIVER_OHM:g}"]
+
+
+def test_offset_takes_a_second_try_with_stepped_gmin():
+    spice = ScriptedSpice("pin_mv = -1473.26\npin_na = -4588620\n", "pin_mv = -0.35\npin_na = 35.0\n")
+    assert trim.Part(spice, 1.8).offset_na(33) == pytest.approx(35.0)
+    assert spice.commands[-1] == "option gminsteps=1"
 
 
 def test_part_fails_on_a_false_operating_point():

@@ -67,3 +67,82 @@ The wake bench at ss_cold moved with attempt 4 (t_wake 42.03 us to 44.27 us, IN 
     signoff sim signoff/cmult.toml wake --corner ss_cold --samples 0 -j 1 --out build/checks_wake
 
 The sink gates now reach vn_ref through a switch that is on only while TRIM5 is low. The steps are unchanged.
+
+## Supply ripple through the trimmed filter
+
+The trim stacks of attempt 5 hang on VBP and vn_ref, which hold still under supply ripple while every unit current moves, so the trim nulls the pin offset at DC only.
+The figure is the gain from VDD and VDDO to the output of the datasheet filter at 100 Hz, at the filter's own operating point, for each sample with its code found at 27 C.
+From here on the trim bench prints it at 27 C, at -40 C and 85 C with the same code, and at code 100000, and every figure is from one of these two commands:
+
+    signoff sim signoff/cmult.toml trim --corner tt -j 3 --samples 40
+    signoff sim <configuration> zs --corner tt,ss_hot,ff_cold,ff_hot,ss_cold --at code=2,61 -j 3 --samples 0
+
+The second runs the zs deck with its TRIM pins set from a parameter `code`, in a scratch copy of the configuration that adds an ff_cold corner (ff, 1.98 V, -40 C, passives low).
+Its figures are those of a matched part at the end codes that trim_margin allows, where the trim alone sets up to about 1.2 uA at the pin.
+The tracking figure is the pin's ripple current at 100 Hz over its DC step between code 100000 and the code named, divided by the same ratio of the array's own current (1.0 is exact tracking), from a nominal run at tt.
+Gains are mean plus 3 sigma over 40 samples.
+
+| Trim | Supply gain, trimmed, 27 C | -40 C | 85 C | Untrimmed, 27 C |
+|---|---|---|---|---|
+| attempt 5 (stacks on VBP and vn_ref) | 3.06 V/V | 4.62 V/V | 2.35 V/V | 3.01 V/V |
+
+In the same run trim_offset was 9.77 nA, trim_offset_cold 18.59 nA and trim_offset_hot 17.61 nA.
+
+## Attempt 6: crossed lines
+
+Each stack hangs on a line, a diode of a fifth of a unit with its cascode, fed by a copy of the other half: the sources by a copy of Mn on IN, the sinks by a copy of Mp on BPQ, each a fifth of a unit with its cascode.
+The gates on BPQ and IN are 4 um2 and 1.6 um2, against 155 um2 and 290 um2 for the stacks themselves.
+Tracking at tt was 0.92 to 0.96 on both sides at 27 C, -40 C and 85 C, and the steps kept their temperature ratios (source 1.183 and 0.901, sink 1.130 and 0.933).
+Six of 40 samples ended in transient operating points at -40 C, two with the 10 kOhm driver and four with the filter.
+With the copies' cascodes taken out, sample 11 found an operating point at -40 C with IN near VDD and 77.9 uA at the pin: a source that follows IN closes a positive loop through IN.
+
+## Attempt 7: straight lines
+
+Each line copies the half on its own side: the sources a copy of Mp on BPQ, folded through a long NMOS 1:1 mirror, the sinks a copy of Mn on IN, folded through a long PMOS mirror, so both loops through IN are negative.
+All 40 samples ran. trim_offset 11.33 nA, trim_offset_cold 21.00 nA, trim_offset_hot 19.72 nA, codes 14 to 46.
+
+| Supply gain, trimmed, 27 C | -40 C | 85 C | Untrimmed, 27 C |
+|---|---|---|---|
+| 0.210 V/V | 0.462 V/V | 0.192 V/V | 3.39 V/V |
+
+The trim now acts as part of the input unit for the signal too, which lowers m by its share of gmIN.
+At code 000010, k_2k was 18.90 at ff_cold (19.70 tt, 19.67 ff_hot), a miss of the specification's 19, while least Q at ss_hot was 11.88.
+The stacks of attempt 5 with the same code give 21.74 at ff_cold and a least Q of 10.33 at ss_hot, so the conductance that the trim adds at IN trades k against Q at the end codes.
+
+## Attempt 8: lines mixed from both halves, narrow copies
+
+A part of each line's current is copied from the other half, whose copy moves the other way for a signal on IN, so that the trim adds less conductance.
+Sized for an eighth, the narrow copies (PMOS 1 um by 0.5 um, NMOS 0.42 um by 1.35 um) carried a third and a sixth of the line, because narrow devices carry more than their W/L (a PMOS of 0.5 um carried as much as one of 1 um).
+At code 000010, k_2k was 20.78 at ff_cold, and least Q at ss_hot 10.48, a miss of the project's 10.5. With a quarter planned, least Q was 10.28.
+
+## Attempt 9: the other half's copy at 15%
+
+The PMOS copy for the sink line became 3.5 um by 1 um, which carries 8 nA of 53 nA at tt. Tracking 0.91 to 0.95.
+At the end codes k_2k was 19.38 to 21.10 and least Q at ss_hot 11.28 and 13.70.
+One of 40 samples (37) found no operating point at -40 C with the 10 kOhm driver, with or without the filter in the deck.
+Without the diodes' cascodes, or without the copies' cascodes, or without the other half's copies, sample 37 converged.
+
+## Attempt 10: plain line diodes
+
+Attempt 9 with the two line diodes uncascoded. Nominal steps at tt: source 36.0 nA, ratios 1.128 at -40 C and 0.929 at 85 C; sink 37.5 nA, ratios 1.116 and 0.941. Tracking 0.89 to 0.94. Range +1156 nA and -1009 nA at tt.
+
+| Corner | k_2k at 000010 | at 111101 | least Q at 000010 | at 111101 |
+|---|---|---|---|---|
+| tt | 20.20 | 20.94 | 13.53 | 16.48 |
+| ss_hot | 20.57 | 20.76 | 11.26 | 13.51 |
+| ff_cold | 19.62 | 21.16 | 16.73 | 21.04 |
+| ff_hot | 20.12 | 21.05 | 13.87 | 16.42 |
+| ss_cold | 20.70 | 20.76 | 6.88 | 17.79 |
+
+At ss_cold and 000010 the array gate in the switch block (CONN) carries the trim's 0.86 uA with a few hundred millivolts across it, where the pin sits near VDD/2 at 1.62 V, and Rp falls to 3.1 MOhm.
+The stacks of attempt 5 give 10.30 there, with 5.7 MOhm. A trimmed part does not carry that current through the gate, since its code cancels the offset.
+One of 40 samples (23) found a false operating point of the filter string at 27 C, with its inner nodes at 69.8 kV.
+
+## Attempt 11: the bench's operating points retried
+
+The netlist of attempt 10. An operating point that fails its checks is solved once more with stepped gmin, and a probe gate on the pin compares the operating point under each AC analysis with the one checked before it.
+All 40 samples ran. trim_offset 11.23 nA, trim_offset_cold 20.24 nA, trim_offset_hot 16.66 nA, trim_margin 21 (codes 25 to 42).
+
+| Supply gain, trimmed, 27 C | -40 C | 85 C | Untrimmed, 27 C |
+|---|---|---|---|
+| 0.262 V/V | 0.544 V/V | 0.179 V/V | 2.50 V/V |
