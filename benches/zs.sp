@@ -13,7 +13,17 @@ Xiref irefm 0 bench_iref
 Viref iref irefm 0
 
 * DEVICE, RUN STATE
-Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 vdd 0 0 0 0 0 cmult
+Xdut vdd 0 vddo vsso pin iref 0 vdd 0 vdd 0 vdd 0 vdd vdd 0 t5 t4 t3 t2 t1 t0 cmult
+
+* TRIM CODE
+* code moves the trimmed input unit to the ends of the range for the rows at the end codes.
+.param code=32
+Vt5 t5 0 {vdd * (floor(code / 32) - 2 * floor(code / 64))}
+Vt4 t4 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+Vt3 t3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+Vt2 t2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+Vt1 t1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+Vt0 t0 0 {vdd * (code - 2 * floor(code / 2))}
 
 * PIN DRIVER
 Vsrc src 0 dc {vdd/2} ac 1
@@ -28,7 +38,7 @@ Xrep 0 rep 0 cmult_cbase
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.bpq) v(xdut.vbp) v(xdut.cpq) v(xdut.vcp) v(xdut.cnq) v(xdut.vcn) v(xdut.in) v(pin) v(src) v(rep) i(vrep) i(vvddo) i(vvsso) i(viref)
+save v(vdd) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.bpq) v(xdut.vbp) v(xdut.cpq) v(xdut.vcp) v(xdut.cnq) v(xdut.vcn) v(xdut.in) v(pin) v(src) v(rep) i(vrep) i(vvddo) i(vvsso) i(viref)
 op
 let bpq = v(xdut.bpq)
 let vbp = v(xdut.vbp)
@@ -41,6 +51,8 @@ let ip = -i(vvddo)
 let in = i(vvsso)
 let ioffset = (v(src) - v(pin)) / 10k
 let iref = i(viref)
+let code_read = (v(t5) * 32 + v(t4) * 16 + v(t3) * 8 + v(t2) * 4 + v(t1) * 2 + v(t0)) / v(vdd)
+print code_read
 wrdata zs_op.dat bpq vbp cpq vcp cnq vcn vin ip in ioffset iref
 
 ac dec 50 1 100meg
