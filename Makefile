@@ -85,7 +85,7 @@ gmin: | $(VENV)/stamp
 	$(PYTHON) tools/zs_gmin.py --corner tt --corner ss_cold --gmin 1e-15 --gmin 1e-16
 
 # TESTS AND SIGN-OFF
-unit: | $(VENV)/stamp
+unit: views | $(VENV)/stamp
 	$(PYTHON) -m pytest -q tests
 
 signoff: flow seq gmid | $(VENV)/stamp
