@@ -98,11 +98,13 @@ test: unit signoff
 
 # LONG RUNS
 # Outside CI. Each target writes its record under runs/, failures too, and runs at most two
-# simulations at a time, on the extracted core that the layout target draws.
+# simulations at a time (LONG_JOBS=N for more), on the extracted core that the layout target draws.
+LONG_JOBS ?= 2
+
 .PHONY: drift crossings mc trim_mc compliance filter_mc
 
 drift crossings mc trim_mc compliance filter_mc: seq layout | $(VENV)/stamp
-	$(PYTHON) tools/long_runs.py $@ --command "make $@"
+	$(PYTHON) tools/long_runs.py $@ --jobs $(LONG_JOBS) --command "make $@ LONG_JOBS=$(LONG_JOBS)"
 
 clean:
 	rm -rf build

@@ -22,7 +22,7 @@ from cmult import measure  # noqa: E402
 
 CONFIG = "benches/long.toml"
 WORK = Path("build/work/runs")
-JOBS = 2
+JOBS = 2  # --jobs changes it
 
 FREQUENCY = 5e3
 DRIFT_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
@@ -692,14 +692,17 @@ def write_record(name, title, command, started, body):
 
 
 def main():
+    global JOBS
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("target", choices=("drift", "crossings", "mc", "trim_mc", "compliance", "filter_mc", "drift-figures"))
     parser.add_argument("--command", default=None, help="the command to name in the record")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--jobs", type=int, default=JOBS, help="simulations at a time, one thread each")
     parser.add_argument("--samples", type=int, default=None,
                         help="mismatch samples: mc and trim_mc at each corner, filter_mc at tt (at least 2)")
     args = parser.parse_args()
     command = args.command or f"python3 tools/long_runs.py {args.target}"
+    JOBS = args.jobs
 
     if args.target == "drift-figures":
         try:
