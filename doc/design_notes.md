@@ -155,6 +155,12 @@ A pulse source whose edges were breakpoints 48 ns apart was meant to hold the st
 A 3 MHz sine on an unconnected RC holds the step at 18 ns through truncation error instead, and it stops at 200 us, after the clock has stopped.
 The run takes about a minute.
 
+### Trim benches outside the kit's simulator mode
+The trim benches started ngspice with -n, which skips the sign-off's initialisation file and with it ngbehavior=hsa, the kit's recommended mode.
+Mismatch draws depend on that mode, so the trim rows and filter_settle_trimmed judged other parts than the zs and psrr rows with the same seeds (sample 6 of the psrr deck read -380 mV of filter offset in the kit's mode and +148 mV without it).
+The command benches now start ngspice without -n, so it reads the file that signoff points SPICE_USERINIT_DIR at.
+tests/test_trim_draw.py runs zs and trim over two samples at tt and holds each sample's untrimmed pin offset equal in both, within 0.5 nA. On the schematic blocks around the extracted core, both benches read -297.54 nA and +113.05 nA (`signoff sim signoff/cmult.toml zs trim --corner tt --samples 2`, commit 425494d).
+
 ## Input unit
 
 ### Stacked devices carry more than a unit
