@@ -232,7 +232,8 @@ class Part:
         output = self.spice.run("print pin_mv pin_na")
         offset = printed_value(output, "pin_mv")
         if abs(offset) > 500 * self.vdd:
-            raise TrimError(f"code {self.code} at {self.temperature:g} C: the pin sits {offset:.4g} mV off its driver")
+            where = "the deck's temperature" if self.temperature is None else f"{self.temperature:g} C"
+            raise TrimError(f"code {self.code} at {where}: the pin sits {offset:.4g} mV off its driver")
         return offset, printed_value(output, "pin_na")
 
     def offset_na(self, code, temperature=TRIM_TEMPERATURE):

@@ -157,8 +157,13 @@ class AwakePart(Part):
         """Filter current into the pin in nA and the pin voltage, at the run-state operating point."""
         self.run_state(True)
         self.set(code, None)
-        _, current = self.operating_point("i(vfilter)")
-        self.worst_hold = max(self.worst_hold, self.check_controls())
+
+        def checked():
+            _, current = self.operating_point("i(vfilter)")
+            return current, self.check_controls()
+
+        current, worst = self.retried(checked)
+        self.worst_hold = max(self.worst_hold, worst)
         pin = printed_value(self.spice.run("print v(pin)"), "v(pin)")
         return current, pin
 

@@ -215,3 +215,10 @@ def test_part_fails_on_a_false_operating_point():
     part = trim.Part(FakeSpice("pin_mv = -1473.26\npin_na = -4588620\n"), 1.8)
     with pytest.raises(TrimError):
         part.offset_na(48)
+
+
+def test_false_operating_point_at_the_decks_own_temperature_is_a_trim_error():
+    part = trim.Part(FakeSpice("pin_mv = -1473.26\npin_na = -4588620\n"), 1.8)
+    part.set(32, None)
+    with pytest.raises(TrimError, match="deck's temperature"):
+        part.operating_point("i(vfilter)")
