@@ -146,3 +146,20 @@ All 40 samples ran. trim_offset 11.23 nA, trim_offset_cold 20.24 nA, trim_offset
 | Supply gain, trimmed, 27 C | -40 C | 85 C | Untrimmed, 27 C |
 |---|---|---|---|
 | 0.262 V/V | 0.544 V/V | 0.179 V/V | 2.50 V/V |
+
+## Checks of attempt 11
+
+Every row below ran on the netlist of attempt 11 (commit cfbb101 for the benches), the core extracted, the bias block, the switches and the sequencer from their netlists.
+
+| Command | Figures |
+|---|---|
+| `signoff sim signoff/cmult.toml trim --corner tt -j 3 --samples 40` | trim_offset 11.23 nA, trim_offset_cold 20.24 nA, trim_offset_hot 16.66 nA, trim_margin 21, trim_supply_gain 0.262 V/V (mean plus 3 sigma; 0.544 at -40 C, 0.179 at 85 C, 2.50 untrimmed); 11.4 CPU-min at -j 3, against 6.3 for the bench and netlist of attempt 5 |
+| `signoff sim signoff/cmult.toml zs model --corner tt,ss_hot,ss_cold,ff_hot -j 3` | k_2k 21.68 to 21.76, q_band 11.34 (ss_hot), q_band_hot 11.34, k_sigma 0.0224 at most, model_zs 1.17% at most, model_q_band 4.78% at most |
+| zs at codes 000010 and 111101, five corners (table of attempt 10) | k_2k 19.62 to 21.16; least Q at least 11.26 except 6.88 at ss_cold and 000010 |
+| `signoff sim signoff/cmult.toml trim_step --corner tt,ss_cold,ff_hot,ss_hot -j 3` | step_rise_mv 2.35 to 3.96, step_fall_mv 0.46 to 1.03 (attempt 5: 2.52 and 0.20 at tt, 1.99 and 0.22 at ss_hot) |
+| `signoff sim signoff/cmult.toml power pd wake --corner tt,ff_hot,ss_cold -j 3 --samples 0` | p_quiescent 10.61 uW at tt, i_pd 42.96 nA at ff_hot, t_wake 93.69 us and pre_release_error 0.387 mV at ss_cold |
+| `signoff sim signoff/cmult.toml trim_wake --corner tt -j 3 --samples 10` | filter_settle_trimmed 915 us at most; sample 3 needed the second try |
+| `signoff sim signoff/cmult.toml filter_wake psrr --corner ss_hot,ss_cold,tt,ff_hot -j 3 --samples 0` | filter_wake_excursion 18.61 mV (ss_hot), filter_off_excursion 8.07 mV, filter_settle 1572 us (ss_cold), supply_gain 0.34 to 0.39 V/V |
+| trim with tests/faults/trim_bits_reversed.patch, 10 samples | trim_offset 182 nA, so the planted fault is still caught |
+
+Untrimmed offsets of samples 1 to 3 read the same in the zs and trim benches to 0.0003 nA.
