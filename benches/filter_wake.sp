@@ -57,7 +57,7 @@ Bhold drv pin i = (time <= 0) ? (v(drv) - v(pin)) * 1m : 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(en) v(pin) v(drv) v(pin2) v(drv2)
+save v(en) v(pin) v(drv) v(pin2) v(drv2) v(xtop.pd) v(xtop.pre) v(xtop.conn) v(xtop.xanalog.plate) v(xtop.xanalog.in)
 op
 let vpin = v(pin2)
 let vdrv = v(drv2)
@@ -66,6 +66,11 @@ wrdata filter_wake_ref.dat vpin vdrv
 tran 0.1u 2.84m 0 5u
 let ven = v(en)
 let vpin = v(pin)
-wrdata filter_wake_tran.dat ven vpin
+let vpd = v(xtop.pd)
+let vpre = v(xtop.pre)
+let vconn = v(xtop.conn)
+let vplate = v(xtop.xanalog.plate)
+let vin = v(xtop.xanalog.in)
+wrdata filter_wake_tran.dat ven vpin vpd vpre vconn vplate vin
 .endc
 .end

@@ -32,6 +32,8 @@ FLOP = re.compile(r"^(X\S+)\s.*\s(\S+)\s+sky130_fd_sc_hd__dfrt[pn]_1\s*$", re.M 
 
 # Node levels of a kit flop holding a one with a one at D. Both flop types share the node names.
 FLOP_ONE = {"a_448_47#": 0, "a_543_47#": 0, "a_761_289#": 1, "a_1108_47#": 1, "a_1283_21#": 0}
+WAKE_NODES = {"ven": "en", "vpin": "pin", "vpd": "xtop.pd", "vpre": "xtop.pre", "vconn": "xtop.conn",
+              "vplate": "xtop.xanalog.plate", "vin": "xtop.xanalog.in"}
 RUN_LOW = ("pd", "pre", "boost", "boostl", "conn_n")
 RUN_HIGH = ("pd_n", "pre_n", "boost_n", "boostl_n", "conn")
 
@@ -167,11 +169,11 @@ class AwakePart(Part):
         # No reset here: it reloads the deck, which puts the code back to its middle value.
         self.run_state(False)
         self.set(code, None)
-        self.spice.run("save v(en) v(pin)")
+        self.spice.run("save " + " ".join(f"v({node})" for node in WAKE_NODES.values()))
         self.spice.run(f"tran 0.1u {stop:g} 0 5u")
-        self.spice.run("let ven = v(en)")
-        self.spice.run("let vpin = v(pin)")
-        self.spice.run("wrdata trim_wake_tran.dat ven vpin")
+        for name, node in WAKE_NODES.items():
+            self.spice.run(f"let {name} = v({node})")
+        self.spice.run("wrdata trim_wake_tran.dat " + " ".join(WAKE_NODES))
         # The save list would otherwise hold for the operating points that follow.
         self.spice.run("delete all")
         return measure.read_wrdata(self.spice.folder / "trim_wake_tran.dat")

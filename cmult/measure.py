@@ -436,6 +436,9 @@ FILTER_END_WINDOW = 1e-3
 FILTER_DRIFT_SPAN = 10e-3
 FILTER_DRIFT_LIMIT = 0.1
 FILTER_POWER_DOWN_LIMIT = 0.05
+CONTROL_SWING = 0.5
+PD_START = 0.9
+CONN_START = 0.1
 STOPBAND = (100e3, 1e6)
 # A false operating point of res_xhigh_po puts its inner nodes at hundreds of volts or more.
 STRING_LIMIT = 2.0
@@ -600,13 +603,49 @@ def enable_edge(time, enable):
     return crossing(time, enable, level, rising=True)
 
 
+def control_edge(time, control, rising, after=0.0, fraction=0.5):
+    """Time at which a control crosses `fraction` of its own swing in the given direction."""
+    low, high = float(np.min(control)), float(np.max(control))
+    if high - low < CONTROL_SWING:
+        raise MeasureError(f"a control stays between {low:.3f} V and {high:.3f} V")
+    return crossing(time, control, low + fraction * (high - low), rising, after)
+
+
+def glitch(vpin, start_level, settled):
+    """Largest distance of vpin outside the band between start_level and settled, zero inside it."""
+    low, high = min(start_level, settled), max(start_level, settled)
+    return max(0.0, float(np.max(vpin - high)), float(np.max(low - vpin)))
+
+
+def plate_figures(tran, start):
+    """The open plate of the base capacitor through the wake-up.
+
+    plate_move is the largest move of the plate, signed, from PD falling to PRE release, while the
+    plate floats. plate_at_conn is the plate against IN as CONN starts to rise, before its gate conducts.
+    """
+    time = tran["scale"]
+    pd, pre, conn, plate, vin = need(tran, "vpd", "vpre", "vconn", "vplate", "vin")
+    bias_on = control_edge(time, pd, rising=False, after=start, fraction=PD_START)
+    release = control_edge(time, pre, rising=False, after=bias_on)
+    closing = control_edge(time, conn, rising=True, after=release, fraction=CONN_START)
+    window = (time > bias_on) & (time < release)
+    start_level = float(np.interp(bias_on, time, plate))
+    moves = np.concatenate(([start_level], plate[window])) - start_level
+    return {
+        "plate_move_mv": 1e3 * float(moves[int(np.argmax(np.abs(moves)))]),
+        "plate_at_conn_mv": 1e3 * float(np.interp(closing, time, plate - vin)),
+    }
+
+
 def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND):
     """Moves of the filter output after EN rises and after it falls, and the time until it stays within `band`
     of the reference macro's output.
 
     The wake-up runs from EN rising to EN falling, or to the end of the record. Each excursion is the
     largest distance from the output's value when EN changed. The power-down figure is only given
-    when EN falls inside the record.
+    when EN falls inside the record. The glitch counts only what lies outside the band between the
+    power-down level and the settled level, over the whole record after EN rises, so that a part's
+    own offset is not counted as a glitch.
     """
     time = tran["scale"]
     enable, vpin = need(tran, "ven", "vpin")
@@ -629,7 +668,9 @@ def filter_wake_figures(tran, reference, band=FILTER_WAKE_BAND):
     figures = {
         "pin_excursion_mv": 1e3 * excursion,
         "wake_excursion_mv": 1e3 * float(np.max(np.abs(vpin[awake] - at_start))),
+        "glitch_mv": 1e3 * glitch(vpin[time >= start], at_start, settled),
         "t_settle_us": 1e6 * settle,
+        **plate_figures(tran, start),
     }
     if stop is not None:
         after = time >= stop

@@ -462,6 +462,73 @@ def test_filter_wake_unsettled_fails(tmp_path):
         measure.run("filter_wake", folder, args())
 
 
+def kicked_offset_rc(kick, offset, resistance=1e6, tau=318.31e-6):
+    """Output of the kicked network with an offset current from EN rising at 50 us, on a fine grid to 3 ms."""
+    t = np.linspace(50e-6, 3e-3, 300001)
+    settling = offset * resistance * (1 - np.exp(-(t - 50e-6) / tau))
+    during = (t > 60e-6) & (t <= 70e-6)
+    after = t > 70e-6
+    pulse = np.zeros_like(t)
+    pulse[during] = kick * resistance * (1 - np.exp(-(t[during] - 60e-6) / tau))
+    pulse[after] = kick * resistance * (1 - math.exp(-10e-6 / tau)) * np.exp(-(t[after] - 70e-6) / tau)
+    return 0.9 + settling + pulse
+
+
+@pytest.mark.parametrize("kick, offset", [("3u", "5n"), ("3u", "-5n"), ("-1.5u", "5n"), ("-1.5u", "-5n")])
+def test_filter_wake_glitch_counts_only_what_leaves_the_band(tmp_path, kick, offset):
+    folder = simulate(tmp_path, "filter_wake_network.sp", kick=kick, offset=offset, off="10m")
+    figures = measure.run("filter_wake", folder, args())
+    vpin = kicked_offset_rc(float(kick[:-1]) * 1e-6, float(offset[:-1]) * 1e-9)
+    settled = 0.9 + float(offset[:-1]) * 1e-3
+    expected = max(np.max(vpin) - max(0.9, settled), min(0.9, settled) - np.min(vpin))
+    assert figures["glitch_mv"] == pytest.approx(1e3 * expected, rel=1e-2)
+    assert figures["wake_excursion_mv"] >= figures["glitch_mv"]
+
+
+def test_filter_wake_glitch_inside_the_band_is_zero(tmp_path):
+    # 50 mV of offset and a kick of about 15 mV that stays below the settled level
+    folder = simulate(tmp_path, "filter_wake_network.sp", kick="0.5u", offset="50n", off="10m")
+    figures = measure.run("filter_wake", folder, args())
+    assert figures["glitch_mv"] == 0
+    assert figures["wake_excursion_mv"] == pytest.approx(50, rel=1e-2)
+
+
+def test_filter_wake_glitch_after_power_down(tmp_path):
+    # no offset, so the band is one level, and the pulse after EN falls is the larger
+    folder = simulate(tmp_path, "filter_wake_network.sp", kick="0.5u", offkick="-2u")
+    off_peak, _ = kicked_rc(-2e-6)
+    assert measure.run("filter_wake", folder, args())["glitch_mv"] == pytest.approx(1e3 * abs(off_peak), rel=1e-2)
+
+
+@pytest.mark.parametrize("dip, gap", [("22m", "3m"), ("-4m", "-1.5m")])
+def test_filter_wake_plate_figures(tmp_path, dip, gap):
+    figures = measure.run("filter_wake", simulate(tmp_path, "filter_wake_network.sp", dip=dip, gap=gap), args())
+    assert figures["plate_move_mv"] == pytest.approx(-float(dip[:-1]), abs=1e-3)
+    assert figures["plate_at_conn_mv"] == pytest.approx(float(gap[:-1]), abs=1e-3)
+
+
+def test_filter_wake_without_plate_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_network.sp")
+    data = folder / "filter_wake_tran.dat"
+    rows = [line.split() for line in data.read_text().splitlines()]
+    column = rows[0].index("vplate")
+    data.write_text("\n".join(" ".join(row[:column] + row[column + 1:]) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError, match="missing vector vplate"):
+        measure.run("filter_wake", folder, args())
+
+
+def test_filter_wake_gates_never_closing_fails(tmp_path):
+    folder = simulate(tmp_path, "filter_wake_network.sp")
+    data = folder / "filter_wake_tran.dat"
+    rows = [line.split() for line in data.read_text().splitlines()]
+    column = rows[0].index("vconn")
+    for row in rows[1:]:
+        row[column] = "0"
+    data.write_text("\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError, match="a control stays"):
+        measure.run("filter_wake", folder, args())
+
+
 def test_filter_wake_end_false_operating_point_fails(tmp_path):
     folder = simulate(tmp_path, "filter_wake_end_network.sp")
     data = folder / "filter_wake_tran.dat"

@@ -44,6 +44,15 @@ TRIM_FIGURES = (
     ("filter_offset_trim_mv", "filter output offset, trimmed, 27 C", "mV"),
 )
 FILTER_WAKE_SAMPLES = 40
+TRIM_WAKE_CORNERS = ("ss_hot", "ss_cold")
+TRIM_WAKE_SAMPLES = 10
+TRIM_WAKE_FIGURES = (
+    ("glitch_mv", "glitch outside the band between the power-down and the settled level", "mV"),
+    ("wake_excursion_mv", "largest move after EN", "mV"),
+    ("t_settle_us", "enable to within 1 mV of the run-state level", "us"),
+    ("plate_at_conn_mv", "open plate against IN as CONN rises", "mV"),
+    ("plate_move_mv", "plate move from PD falling to PRE release", "mV"),
+)
 
 COMPLIANCE_CORNERS = ("ss_cold", "ss_hot", "ff_hot_1v62")
 COMPLIANCE_OFFSETS = (-0.4, -0.35, -0.3, -0.25, -0.2, -0.1, 0.0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4)
@@ -533,9 +542,43 @@ def filter_mc(command, samples=FILTER_WAKE_SAMPLES):
         ]
     else:
         body.append("| filter_wake_long | no sample gave its figures |")
-    body += ["", "## Failures and errors", ""] + ((failure_lines(run) + errors) or ["None."]) + [""]
-    body += commands_section([run])
+    trim_lines, trim_runs, trim_errors = trim_wake_section()
+    body += [""] + trim_lines
+    failures = failure_lines(run) + errors
+    for corner, trim_run in zip(TRIM_WAKE_CORNERS, trim_runs):
+        failures += failure_lines(trim_run, corner)
+    body += ["## Failures and errors", ""] + ((failures + trim_errors) or ["None."]) + [""]
+    body += commands_section([run, *trim_runs])
     write_record("filter_mc.md", "Wake-up of the datasheet filter over mismatch samples", command, started, body)
+
+
+def trim_wake_section(count=TRIM_WAKE_SAMPLES):
+    """The trim_wake bench at the slow corners, whose rows in CI run at tt only."""
+    lines = ["## Trimmed parts at the slow corners", "",
+             f"The trim_wake bench at {' and '.join(TRIM_WAKE_CORNERS)} over fixed-seed mismatch samples (seeds 1 to "
+             f"{count}). Each sample's code is found in the run state at the corner's own temperature, and its wake-up "
+             "behind the datasheet filter is judged against the same part's run-state level.", ""]
+    runs, errors = [], []
+    for corner in TRIM_WAKE_CORNERS:
+        run = Run(["trim_wake"], [corner], f"filter_mc_trim_{corner}", samples=count)
+        runs.append(run)
+        names = [name for name, _, _ in TRIM_WAKE_FIGURES]
+        figures, missing = sample_figures(run, "trim_wake", count, names, corner=corner, log_name="command.log")
+        errors += [f"{line} at {corner}" for line in missing]
+        lines += [f"### {corner}", ""]
+        if not figures:
+            lines += ["No sample gave its figures.", ""]
+            continue
+        lines += ["| Figure | Least | Greatest | Worst sample |", "|---|---|---|---|"]
+        for name, label, unit in TRIM_WAKE_FIGURES:
+            values = np.array([sample[name] for sample in figures.values()])
+            worst = list(figures)[int(np.argmax(np.abs(values)))]
+            lines.append(f"| {label} | {values.min():.2f} {unit} | {values.max():.2f} {unit} | seed {worst} |")
+        glitch_limit = next(row["max"] for row in load_toml(CONFIG)["spec"] if row["name"] == "filter_wake_glitch_trimmed")
+        over = sum(1 for sample in figures.values() if sample["glitch_mv"] > glitch_limit)
+        lines += ["", f"Samples with figures: {len(figures)} of {count}. Samples over the {glitch_limit:g} mV glitch bound: "
+                  f"{over}.", ""]
+    return lines, runs, errors
 
 
 def sample_figures(run, bench, count, names, corner="tt", log_name="post.log"):
