@@ -31,15 +31,31 @@ XSdrain_n DRAIN CONN PIN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 p
 XSdrain_p DRAIN CONN_N PIN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ takes PIN above VDD/2
 XPdrain DRAIN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long for low leakage from PIN when enabled
 
+* DRAIN PARK
+* From PRE release until CONN a divider holds DRAIN at half the supply, where the driver holds PIN,
+* so that closing the gate moves no charge onto the pin. Parked at a rail, DRAIN moved the filter
+* output by 4 mV at CONN, and by 12 to 13 mV in two trimmed samples. The divider draws 3 uA in
+* that period alone, and its 150 kOhm holds DRAIN within 40 mV against 250 nA between the halves.
+XSpark_p1 park_top PRE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on after PRE release
+XSpark_p2 park_hi CONN park_top VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on until CONN
+XRpark_hi park_hi DRAIN VSS sky130_fd_pr__res_high_po w=0.35 l=300   $ 0.3 MOhm
+XRpark_lo DRAIN park_lo VSS sky130_fd_pr__res_high_po w=0.35 l=300   $ 0.3 MOhm
+XSpark_n2 park_lo CONN_N park_bottom VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on until CONN
+XSpark_n1 park_bottom PRE_N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ on after PRE release
+
 * BASE CAPACITOR GATE
 XSplate PLATE CONN IN VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ under 1 kOhm at ss_hot, so Q loses under 1%
 XDplate PLATE CONN_N PLATE VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ half of XSplate, takes back its channel charge on the plate side
 
 * OPEN PLATE LEVEL
 * While the gate is open the plate must stay at IN's run level, so that closing it moves nothing
-* at the pin. In power-down a diode at Mn's current density holds it, fed by a long PMOS stack
-* that needs no reference. From the bias edge until the gate closes, a weak keeper to IN itself
-* takes out the diode's error (up to about 25 mV) slowly enough that the pin stays quiet.
+* at the pin. In power-down a diode at Mn's current density holds it. No reference runs in
+* power-down, so the diode sits in a beta multiplier whose resistor is a long NMOS stack in triode:
+* its current, 3.9 to 5.2 nA a branch over the corners, rises with temperature about as Mn's gate
+* voltage at 250 nA asks, and LEVEL stays within 3 mV of IN's run level at every corner. A plain
+* PMOS stack from VSS drew 10.5 to 29 nA and left LEVEL 27 mV low at ss_hot.
+* From the bias edge until the gate closes, a weak keeper to IN itself takes out what error is
+* left slowly enough that the pin stays quiet.
 * It waits for PRE to be released. Switched on at the bias edge, it passed IN's first swings to
 * the plate and the pin, and switched on when BOOSTL ends, its current moved IN by 0.2 mV at PRE
 * release (ss_cold).
@@ -47,39 +63,86 @@ XDplate PLATE CONN_N PLATE VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87
 * carries 0.85 pF of channel, whose charge moved the pin by 60 mV at the bias edge and at
 * power-down. Between the gate closing and power-down the resistor floats, and its 0.1 pF
 * then moves the plate by under 3 mV however far it has drifted.
-XMlevel1 level_1 VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 32 x L 20 sets 9 to 30 nA over the corners from (VDD - |VTp|)^2; W 0.5, as the kit's ss model fails at 0.42
-XMlevel2 level_2 VSS level_1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel3 level_3 VSS level_2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel4 level_4 VSS level_3 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel5 level_5 VSS level_4 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel6 level_6 VSS level_5 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel7 level_7 VSS level_6 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel8 level_8 VSS level_7 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel9 level_9 VSS level_8 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel10 level_10 VSS level_9 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel11 level_11 VSS level_10 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel12 level_12 VSS level_11 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel13 level_13 VSS level_12 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel14 level_14 VSS level_13 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel15 level_15 VSS level_14 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel16 level_16 VSS level_15 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel17 level_17 VSS level_16 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel18 level_18 VSS level_17 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel19 level_19 VSS level_18 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel20 level_20 VSS level_19 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel21 level_21 VSS level_20 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel22 level_22 VSS level_21 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel23 level_23 VSS level_22 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel24 level_24 VSS level_23 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel25 level_25 VSS level_24 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel26 level_26 VSS level_25 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel27 level_27 VSS level_26 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel28 level_28 VSS level_27 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel29 level_29 VSS level_28 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel30 level_30 VSS level_29 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel31 level_31 VSS level_30 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel32 LEVEL VSS level_31 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMlevel_diode LEVEL LEVEL VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=2 ad=0.348 as=0.348 pd=2.78 ps=2.78   $ W/L 0.6 at about 15 nA, the density of Mn at 250 nA
+XMlevel_p level_pg level_pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long for mirror matching at 5 nA
+XMlevel_mirror LEVEL level_pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlevel_diode LEVEL LEVEL VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=5.6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ W/L 0.09 at about 4.9 nA; this L gives LEVEL the run level's own spread over the corners
+XMlevel_k level_pg LEVEL level_r0 VSS sky130_fd_pr__nfet_01v8 W=2.25 L=5.6 ad=0.6525 as=0.6525 pd=5.08 ps=5.08   $ 4.5 times the diode, so 53 mV sits across the stack below
+XRlevel1 level_r0 VDD level_r1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 64 x L 20 in triode, about 11 MOhm; W 0.5, as the kit's ss model fails at 0.42
+XRlevel2 level_r1 VDD level_r2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel3 level_r2 VDD level_r3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel4 level_r3 VDD level_r4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel5 level_r4 VDD level_r5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel6 level_r5 VDD level_r6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel7 level_r6 VDD level_r7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel8 level_r7 VDD level_r8 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel9 level_r8 VDD level_r9 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel10 level_r9 VDD level_r10 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel11 level_r10 VDD level_r11 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel12 level_r11 VDD level_r12 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel13 level_r12 VDD level_r13 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel14 level_r13 VDD level_r14 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel15 level_r14 VDD level_r15 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel16 level_r15 VDD level_r16 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel17 level_r16 VDD level_r17 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel18 level_r17 VDD level_r18 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel19 level_r18 VDD level_r19 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel20 level_r19 VDD level_r20 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel21 level_r20 VDD level_r21 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel22 level_r21 VDD level_r22 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel23 level_r22 VDD level_r23 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel24 level_r23 VDD level_r24 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel25 level_r24 VDD level_r25 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel26 level_r25 VDD level_r26 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel27 level_r26 VDD level_r27 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel28 level_r27 VDD level_r28 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel29 level_r28 VDD level_r29 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel30 level_r29 VDD level_r30 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel31 level_r30 VDD level_r31 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel32 level_r31 VDD level_r32 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel33 level_r32 VDD level_r33 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel34 level_r33 VDD level_r34 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel35 level_r34 VDD level_r35 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel36 level_r35 VDD level_r36 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel37 level_r36 VDD level_r37 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel38 level_r37 VDD level_r38 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel39 level_r38 VDD level_r39 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel40 level_r39 VDD level_r40 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel41 level_r40 VDD level_r41 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel42 level_r41 VDD level_r42 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel43 level_r42 VDD level_r43 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel44 level_r43 VDD level_r44 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel45 level_r44 VDD level_r45 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel46 level_r45 VDD level_r46 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel47 level_r46 VDD level_r47 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel48 level_r47 VDD level_r48 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel49 level_r48 VDD level_r49 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel50 level_r49 VDD level_r50 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel51 level_r50 VDD level_r51 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel52 level_r51 VDD level_r52 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel53 level_r52 VDD level_r53 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel54 level_r53 VDD level_r54 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel55 level_r54 VDD level_r55 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel56 level_r55 VDD level_r56 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel57 level_r56 VDD level_r57 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel58 level_r57 VDD level_r58 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel59 level_r58 VDD level_r59 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel60 level_r59 VDD level_r60 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel61 level_r60 VDD level_r61 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel62 level_r61 VDD level_r62 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel63 level_r62 VDD level_r63 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRlevel64 level_r63 VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMlevel_start1 level_pg level_pg level_start1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ start-up, three diodes that conduct only while LEVEL is near VSS
+XMlevel_start2 level_start1 level_start1 level_start2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlevel_start3 level_start2 level_start2 LEVEL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* IN CATCHER
+* At the bias edge BPQ falls by about 0.7 V within a microsecond and C2 dragged IN to -0.41 V (tt),
+* where the open plate gate and the soft keeper's switch conducted and moved the plate by 22 mV.
+* The catcher's gate sits at LEVEL, about a threshold above VSS, so it sources current into IN only
+* while IN is below VSS, and it is off by about LEVEL - IN, near zero, in the run state. Its drain
+* switch keeps it from fighting the IN clamp in power-down.
+XMcatch catch_mid LEVEL IN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 30 uA with IN at -0.1 V, which C2's 14 uA cannot pull lower
+XScatch VDD PD_N catch_mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ no current in power-down
 XKplate PLATE PD LEVEL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on in power-down only
 XSsoft_plate PLATE CONN_N soft_plate VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on until the gate closes
 XRsoft soft_plate soft_in VSS sky130_fd_pr__res_high_po w=0.35 l=800   $ 0.8 MOhm, tau about 30 us with the filter's resistor
