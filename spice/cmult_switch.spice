@@ -23,9 +23,9 @@ XMpre_cn CPQ PRE VCP VCP sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMpre_n CNQ PRE VCN VCN sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ VCN at most 0.65 V, isolated p-well
 
 * ARRAY GATE
-* A transmission gate, because PIN spans VDD/2 plus or minus 0.45 V. While the gate is open during
-* the wake-up the array's halves run into each other and park the drains near a rail. The park
-* device holds them at VSS in power-down only, because one gated by CONN_N drew current from PIN
+* A transmission gate, because PIN spans VDD/2 plus or minus 0.45 V. While the gate is open before
+* PRE release the array's halves run into each other and take the drains to a rail. The clamp
+* holds them at VSS in power-down only, because one gated by CONN_N drew current from PIN
 * through the closing transmission gate.
 XSdrain_n DRAIN CONN PIN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 2 kOhm at ss_cold with PIN at VDD/2; L 0.5 for its leakage when open
 XSdrain_p DRAIN CONN_N PIN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ takes PIN above VDD/2
@@ -141,7 +141,7 @@ XMlevel_start3 level_start2 level_start2 LEVEL VSS sky130_fd_pr__nfet_01v8 W=0.4
 * The catcher's gate sits at LEVEL, about a threshold above VSS, so it sources current into IN only
 * while IN is below VSS, and it is off by about LEVEL - IN, near zero, in the run state. Its drain
 * switch keeps it from fighting the IN clamp in power-down.
-XMcatch catch_mid LEVEL IN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 30 uA with IN at -0.1 V, which C2's 14 uA cannot pull lower
+XMcatch catch_mid LEVEL IN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ IN then stops at -0.19 V (tt), where the plate gate carries picoamperes
 XScatch VDD PD_N catch_mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ no current in power-down
 XKplate PLATE PD LEVEL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on in power-down only
 XSsoft_plate PLATE CONN_N soft_plate VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ on until the gate closes

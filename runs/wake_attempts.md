@@ -1,0 +1,59 @@
+# Quiet wake-up: attempts
+
+The figures come from `signoff sim` of the filter_wake and pd benches, with the core extracted and the bias block, the switches and the sequencer from their netlists, one corner a run.
+The glitch is the largest distance of the datasheet filter's output outside the band between its power-down level and its settled level.
+The plate figures are the open plate of the base capacitor: its largest move from PD falling to PRE release, and its level against IN as CONN starts to rise.
+Design steps were first tried on scratch copies of the filter_wake deck as the sign-off writes it, cut at 160 us with more nodes saved, and on small decks of the plate-level circuit alone at the four corners, run with the sign-off's own ngspice settings (not committed).
+
+## Starting point
+
+Commit 129e319 with the measurement of commit 58215dd.
+
+    signoff sim signoff/cmult.toml filter_wake --corner tt -j 1
+    signoff sim signoff/cmult.toml filter_wake --corner ss_hot -j 1
+    signoff sim signoff/cmult.toml pd --corner ff_hot -j 1
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| glitch | 7.99 mV | 18.63 mV |
+| plate move, PD falling to PRE release | -22.08 mV | -3.58 mV |
+| plate against IN at CONN | -2.33 mV | -6.06 mV |
+| largest move after EN | 15.37 mV | 18.63 mV |
+
+The power-down current was 42.9 nA at ff_hot, 13.3 nA of it the sequencer's.
+The operating points in power-down put LEVEL at 19.0 nA and 3.5 mV under IN's run level at tt, 11.2 nA and 26.7 mV under at ss_hot, 10.5 nA and 18.4 mV under at ss_cold, and 29.2 nA and 11.4 mV over at ff_hot.
+
+## IN below VSS at the bias edge
+
+Attempt 1. The IN clamp's gate was set in power-down and discharged after PD fell by a copy of the VCN diode into 0.35 pF, to hold IN for about 3 us.
+VCN overshoots to 1.0 V at the bias edge, so the copy discharged the gate within about 0.3 us.
+IN still fell to -0.45 V, and for longer, and the plate fell by 67 mV at tt (scratch deck, 160 us).
+This was dropped.
+
+Attempt 2 (kept). A catcher NMOS (W 4, L 0.5) with its gate on LEVEL and its source on IN, fed from VDD through a switch on PD_N.
+It conducts only while IN is below LEVEL by about a threshold, so it is off in the run state and draws nothing in power-down.
+IN now stops at -0.19 V at tt and -0.11 V at ss_hot, where the plate gate carries picoamperes.
+The plate no longer moves by itself. What remains of the plate move follows PIN through the base capacitor while the plate floats.
+
+## Plate level in power-down
+
+Attempt 1 (small decks only). The 32-device PMOS stack lengthened to 85 devices meets the current (4.0 to 11.0 nA over the corners) but keeps the 2.8 times spread, and LEVEL was 12 mV to 33 mV under IN's run level at tt, ss_hot and ss_cold.
+
+Attempt 2 (kept). The level diode in a beta multiplier whose resistor is 64 NMOS of W 0.5 and L 20 in triode with their gates on VDD.
+Sizes were found on the small decks at the four corners.
+
+| Diode and ratio | Current a branch, over the corners | LEVEL against IN's run level |
+|---|---|---|
+| W 0.5, L 3.5, K 20 | 7.2 to 10.2 nA | +13.7 to +14.9 mV |
+| W 0.5, L 3.5, K 4.5 | 3.8 to 5.1 nA | -11.5 to -4.3 mV |
+| W 0.5, L 5.6, K 4.5 | 3.95 to 5.20 nA | -0.9 to +2.8 mV |
+| W 0.5, L 6.5, K 4.5 | 4.0 to 5.3 nA | +6.1 to +10.4 mV |
+
+With the sign-off's ngspice settings the pd bench found the loop's zero-current state at ff_hot (LEVEL at 8.7 mV), where a PMOS held off had been meant to start it.
+Three stacked NMOS diodes from the mirror's gate to LEVEL now start it. They conduct only while LEVEL is near VSS.
+
+## DRAIN at CONN
+
+A divider of two 0.3 MOhm res_high_po between switches holds DRAIN at half the supply from PRE release until CONN, drawing about 3 uA in that period only.
+
+## Results
