@@ -51,8 +51,8 @@ XDplate PLATE CONN_N PLATE VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87
 * While the gate is open the plate must stay at IN's run level, so that closing it moves nothing
 * at the pin. In power-down a diode at Mn's current density holds it. No reference runs in
 * power-down, so the diode sits in a beta multiplier whose resistor is a long NMOS stack in triode:
-* its current, 3.9 to 5.2 nA a branch over the corners, rises with temperature about as Mn's gate
-* voltage at 250 nA asks, and LEVEL stays within 3 mV of IN's run level at every corner. A plain
+* its current, 3.7 to 4.8 nA a branch over the corners, rises with temperature about as Mn's gate
+* voltage at 250 nA asks, and LEVEL stays within 2.1 mV of IN's run level at every corner. A plain
 * PMOS stack from VSS drew 10.5 to 29 nA and left LEVEL 27 mV low at ss_hot.
 * From the bias edge until the gate closes, a weak keeper to IN itself takes out what error is
 * left slowly enough that the pin stays quiet.
@@ -65,9 +65,9 @@ XDplate PLATE CONN_N PLATE VSS sky130_fd_pr__nfet_01v8 W=3 L=0.5 ad=0.87 as=0.87
 * then moves the plate by under 3 mV however far it has drifted.
 XMlevel_p level_pg level_pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long for mirror matching at 5 nA
 XMlevel_mirror LEVEL level_pg VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlevel_diode LEVEL LEVEL VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=5.6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ W/L 0.09 at about 4.9 nA; this L gives LEVEL the run level's own spread over the corners
-XMlevel_k level_pg LEVEL level_r0 VSS sky130_fd_pr__nfet_01v8 W=2.25 L=5.6 ad=0.6525 as=0.6525 pd=5.08 ps=5.08   $ 4.5 times the diode, so 53 mV sits across the stack below
-XRlevel1 level_r0 VDD level_r1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 64 x L 20 in triode, about 11 MOhm; W 0.5, as the kit's ss model fails at 0.42
+XMlevel_diode LEVEL LEVEL VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=6 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ W/L 0.083 at about 4.5 nA; this L gives LEVEL the run level's own spread over the corners
+XMlevel_k level_pg LEVEL level_r0 VSS sky130_fd_pr__nfet_01v8 W=2 L=6 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 4 times the diode, so 50 mV sits across the stack below (tt)
+XRlevel1 level_r0 VDD level_r1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 64 x L 20 in triode, about 11 MOhm at tt; W 0.5, as the kit's ss model fails at 0.42
 XRlevel2 level_r1 VDD level_r2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRlevel3 level_r2 VDD level_r3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRlevel4 level_r3 VDD level_r4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

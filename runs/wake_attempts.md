@@ -57,3 +57,41 @@ Three stacked NMOS diodes from the mirror's gate to LEVEL now start it. They con
 A divider of two 0.3 MOhm res_high_po between switches holds DRAIN at half the supply from PRE release until CONN, drawing about 3 uA in that period only.
 
 ## Results
+Catcher, beta-multiplier level with its diode start-up, and DRAIN park: commit 6792de7, whose comments alone changed after.
+
+    signoff sim signoff/cmult.toml filter_wake --corner tt -j 1
+    signoff sim signoff/cmult.toml filter_wake --corner ss_cold -j 1
+    signoff sim signoff/cmult.toml filter_wake --corner ff_hot -j 1
+    signoff sim signoff/cmult.toml filter_wake --corner ss_hot -j 1
+    signoff sim signoff/cmult.toml pd --corner tt,ss_cold,ff_hot,ss_hot -j 2
+    signoff sim signoff/cmult.toml wake --corner tt,ss_cold,ff_hot,ss_hot -j 2
+    signoff sim signoff/cmult.toml wake_live --corner tt,ss_cold,ff_hot,ss_hot -j 2
+    signoff sim signoff/cmult.toml zs --corner tt,ss_cold,ff_hot,ss_hot -j 2
+    signoff sim signoff/cmult.toml trim_wake --corner tt --samples 10 -j 1
+
+| Figure | tt | ss_cold | ff_hot | ss_hot | Limit |
+|---|---|---|---|---|---|
+| glitch (filter_wake_glitch) | 4.26 mV | 3.05 mV | 5.55 mV | 3.43 mV | at most 10 mV |
+| plate against IN at CONN (plate_at_conn) | -0.70 mV | -0.14 mV | -1.01 mV | -0.03 mV | within 2 mV |
+| plate move, PD falling to PRE release (plate_move) | 4.43 mV | -3.27 mV | 5.74 mV | 3.57 mV | printed |
+| largest move after EN (filter_wake_excursion) | 7.44 mV | 7.89 mV | 7.94 mV | 5.63 mV | at most 20 mV |
+| largest move after EN falls (filter_off_excursion) | 7.24 mV | 7.64 mV | 7.50 mV | 5.55 mV | at most 20 mV |
+| settling within 1 mV (filter_settle) | 758 us | 1041 us | 543 us | 633 us | at most 2500 us |
+| power-down current (i_pd, i_pd_budget) | 14.77 nA | 13.25 nA | 24.17 nA | 12.12 nA | at most 25 nA |
+| t_wake | 36.5 us | 39.1 us | 34.8 us | 37.6 us | at most 150 us |
+| IN error at PRE release (pre_release_error) | 0.051 mV | 0.273 mV | 0.049 mV | 0.065 mV | at most 0.5 mV |
+| live_wake | 0.089% | 0.488% | 0.027% | 0.035% | at most 5% |
+| pin_offset_abs | 10.07 nA | 7.98 nA | 12.53 nA | 7.74 nA | at most 20 nA |
+
+The zs rows k_2k, q_band, q_band_hot, qfg_offset, k_sigma and bench_iref stayed met, with least Q at ss_hot 11.35 and k_2k from 21.68 to 21.76.
+The glitch that is left comes at PD falling, where the output rises by 3 to 6 mV above its power-down level while the plate floats with the pin, and then stays inside the band.
+The wake-up is faster (t_wake was 93.9 us at ss_cold in the last whole run), because the halves run into the divider from PRE release instead of waiting for CONN.
+
+Trimmed samples at tt (trim_wake, 10 samples): glitch 3.22 mV to 4.56 mV (filter_wake_glitch_trimmed met), plate against IN at CONN -2.55 mV to +0.39 mV.
+Of the same ten samples, sample 8 settles in 3269 us against the filter_settle_trimmed row's 2500 us (end of record still 0.67 mV from its run-state level).
+The circuit before this work misses it on the same sample, by its own figures:
+
+    signoff sim signoff/cmult.toml trim_wake --corner tt --samples 8 -j 2
+
+with spice/cmult_switch.spice of commit 58215dd gave glitches of 4.3 mV to 18.8 mV (6 of 8 samples over 10 mV), plates 1.6 mV to 3.9 mV under IN at CONN, plate moves of -9.9 mV to -27.5 mV, and sample 8 settled in 3197 us.
+Sample 8 (untrimmed offset -358 nA, code 43) ends on a slow tail of the gate error frozen at PRE release, which the wake-up glitch does not set.
