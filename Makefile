@@ -85,7 +85,7 @@ gmin: | $(VENV)/stamp
 	$(PYTHON) tools/zs_gmin.py --corner tt --corner ss_cold --gmin 1e-15 --gmin 1e-16
 
 # TESTS AND SIGN-OFF
-unit: | $(VENV)/stamp
+unit: views | $(VENV)/stamp
 	$(PYTHON) -m pytest -q tests
 
 signoff: flow seq gmid | $(VENV)/stamp
@@ -98,11 +98,13 @@ test: unit signoff
 
 # LONG RUNS
 # Outside CI. Each target writes its record under runs/, failures too, and runs at most two
-# simulations at a time, on the extracted core that the layout target draws.
+# simulations at a time (LONG_JOBS=N for more), on the extracted core that the layout target draws.
+LONG_JOBS ?= 2
+
 .PHONY: drift crossings mc trim_mc compliance filter_mc
 
 drift crossings mc trim_mc compliance filter_mc: seq layout | $(VENV)/stamp
-	$(PYTHON) tools/long_runs.py $@ --command "make $@"
+	$(PYTHON) tools/long_runs.py $@ --jobs $(LONG_JOBS) --command "make $@ LONG_JOBS=$(LONG_JOBS)"
 
 clean:
 	rm -rf build
