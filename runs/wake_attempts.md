@@ -3,7 +3,7 @@
 The figures come from `signoff sim` of the filter_wake and pd benches, with the core extracted and the bias block, the switches and the sequencer from their netlists, one corner a run.
 The glitch is the largest distance of the datasheet filter's output outside the band between its power-down level and its settled level.
 The plate figures are the open plate of the base capacitor: its largest move from PD falling to PRE release, and its level against IN as CONN starts to rise.
-Design steps were first tried on scratch copies of the filter_wake deck as the sign-off writes it, cut at 160 us with more nodes saved, and on small decks of the plate-level circuit alone at the four corners, run with the sign-off's own ngspice settings (not committed).
+Design steps were first tried on scratch copies of the filter_wake deck as the sign-off writes it, cut at 160 us with more nodes saved, and on small decks of the plate-level circuit alone at the four corners (not committed). The scratch runs before the start-up finding below lacked the sign-off's ngspice initialisation, and those after it used it.
 
 ## Starting point
 
@@ -56,7 +56,7 @@ Three stacked NMOS diodes from the mirror's gate to LEVEL now start it. They con
 
 A divider of two 0.3 MOhm res_high_po between switches holds DRAIN at half the supply from PRE release until CONN, drawing about 3 uA in that period only.
 
-## Results
+## Results with the three changes
 Catcher, beta-multiplier level with its diode start-up, and DRAIN park: commit 6792de7, whose comments alone changed after.
 
     signoff sim signoff/cmult.toml filter_wake --corner tt -j 1
@@ -95,3 +95,35 @@ The circuit before this work misses it on the same sample, by its own figures:
 
 with spice/cmult_switch.spice of commit 58215dd gave glitches of 4.3 mV to 18.8 mV (6 of 8 samples over 10 mV), plates 1.6 mV to 3.9 mV under IN at CONN, plate moves of -9.9 mV to -27.5 mV, and sample 8 settled in 3197 us.
 Sample 8 (untrimmed offset -358 nA, code 43) ends on a slow tail of the gate error frozen at PRE release, which the wake-up glitch does not set.
+
+## Plate level at a loop ratio of 4
+
+To widen the power-down margin at ff_hot the loop's ratio fell from 4.5 to 4 and its diode lengthened from L 5.6 to L 6 (commit c3917a7).
+On the small decks each branch draws 3.68 nA to 4.83 nA over the corners, and LEVEL sits -1.6 mV to +2.1 mV from IN's run level.
+A ratio of 4.5 with 72 resistor devices and L 6.2 gave about the same levels with 9% less current, at the cost of eight more devices.
+
+    signoff sim signoff/cmult.toml pd --corner tt,ss_cold,ff_hot,ss_hot -j 2
+    signoff sim signoff/cmult.toml filter_wake --corner tt,ss_cold,ff_hot,ss_hot -j 3
+
+| Figure | tt | ss_cold | ff_hot | ss_hot | Limit |
+|---|---|---|---|---|---|
+| glitch (filter_wake_glitch) | 4.26 mV | 3.05 mV | 5.55 mV | 3.43 mV | at most 10 mV |
+| plate against IN at CONN (plate_at_conn) | -0.87 mV | -0.31 mV | -1.16 mV | -0.19 mV | within 2 mV |
+| plate move, PD falling to PRE release (plate_move) | 4.43 mV | -3.28 mV | 5.74 mV | 3.57 mV | printed |
+| largest move after EN (filter_wake_excursion) | 7.44 mV | 7.89 mV | 7.94 mV | 5.63 mV | at most 20 mV |
+| largest move after EN falls (filter_off_excursion) | 7.22 mV | 7.61 mV | 7.49 mV | 5.54 mV | at most 20 mV |
+| settling within 1 mV (filter_settle) | 775 us | 1074 us | 553 us | 660 us | at most 2500 us |
+| power-down current (i_pd, i_pd_budget) | 14.05 nA | 12.60 nA | 23.38 nA | 11.56 nA | at most 25 nA |
+
+    signoff sim signoff/cmult.toml wake --corner tt,ss_cold,ff_hot,ss_hot -j 1
+    signoff sim signoff/cmult.toml trim_wake --corner tt --samples 10 -j 2
+
+t_wake is 34.8 us to 39.1 us and the IN error at PRE release 0.049 mV to 0.273 mV over the four corners.
+Over the ten trimmed samples at tt the glitch is 3.22 mV to 4.56 mV (filter_wake_glitch_trimmed met) and the plate sits -2.76 mV to +0.23 mV from IN at CONN.
+Sample 8 still settles in 3263 us against filter_settle_trimmed's 2500 us, as on the earlier switch above.
+
+## What is left
+
+The glitch that remains is the output's rise at PD falling.
+VCN jumps to about 1.79 V for a microsecond there (tt), because the reference pulls IREFI down fast while BOOSTL parts it from VBP and the VCN source mirrors it.
+CNQ follows through the PRE switch, and the core's coupling from CNQ to PIN lifts the floating pin and plate by about 4 mV.
