@@ -126,4 +126,4 @@ Sample 8 still settles in 3263 us against filter_settle_trimmed's 2500 us, as on
 
 The glitch that remains is the output's rise at PD falling.
 VCN jumps to about 1.79 V for a microsecond there (tt), because the reference pulls IREFI down fast while BOOSTL parts it from VBP and the VCN source mirrors it.
-CNQ follows through the PRE switch, and the core's coupling from CNQ to PIN lifts the floating pin and plate by about 4 mV.
+CNQ follows through the PRE switch and C1 lifts IN by 0.3 V, and in the same microsecond the floating pin and plate rise by about 4 mV, most likely through the core's coupling to PIN. This was not traced further.
