@@ -27,8 +27,14 @@ XMpre_n CNQ PRE VCN VCN sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 * PRE release the array's halves run into each other and take the drains to a rail. The clamp
 * holds them at VSS in power-down only, because one gated by CONN_N drew current from PIN
 * through the closing transmission gate.
-XSdrain_n DRAIN CONN PIN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ about 2 kOhm at ss_cold with PIN at VDD/2; L 0.5 for its leakage when open
-XSdrain_p DRAIN CONN_N PIN VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ takes PIN above VDD/2
+* The trimmed input unit passes up to 0.86 uA through the gate at an end code. At ss_cold and
+* 1.62 V both devices are near weak inversion at VDD/2 with their body effect: at W 4 and 8 the
+* gate took 275 mV, an array half left saturation and least Q fell to 6.9. Three times wider it
+* takes a few mV (least Q 13.8). Low-threshold devices took less still, but their larger gate
+* swing and leakage moved the plate at ff_hot (glitch 11 mV) and lost operating points in trimmed
+* wake-ups.
+XSdrain_n DRAIN CONN PIN VSS sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ carries PIN below VDD/2; L 0.5 for its leakage when open
+XSdrain_p DRAIN CONN_N PIN VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58   $ takes PIN above VDD/2; twice the NMOS for hole mobility
 XPdrain DRAIN PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ long for low leakage from PIN when enabled
 
 * DRAIN PARK

@@ -455,6 +455,30 @@ Three things then moved the filter output by 45 to 70 mV at ss_hot, each from fe
 
 With 10 pF of MIM from PIN to VSS in the switch block, the remaining coupling at the bias edge and at the gates' closing is divided by twenty. It raises k by 0.5.
 
+### IN below VSS at the bias edge
+At PD falling C2 dragged IN to -0.41 V at tt, and the open plate gate conducted, moving the plate by 22 mV and the filter output with it (filter_wake at tt, commit 129e319; runs/wake_attempts.md).
+Holding IN with the clamp for a few microseconds after PD fell did not work, because VCN overshoots to 1.0 V at the bias edge and discharged the clamp's gate within 0.3 us.
+A catcher NMOS with its gate on the plate level and its source on IN, fed through a switch on PD_N, now stops IN at -0.19 V (tt); it is off in the run state and draws nothing in power-down.
+
+### Keeper current spread over the corners
+The 32-device PMOS stack that set the plate level in power-down drew 10.5 nA to 29.6 nA over the corners and left the level 27 mV under IN's run level at ss_hot; at ff_hot it was 29.6 nA of the 42.9 nA power-down current.
+A longer stack kept the 2.8 times spread. The level diode now sits in a beta multiplier whose resistor is 64 long NMOS in triode: 3.7 nA to 4.8 nA a branch, LEVEL within 2.1 mV of IN's run level at every corner (small decks of the level circuit, not committed), and i_pd at ff_hot 23.4 nA.
+
+### Level loop at zero current
+Under the sign-off's ngspice settings the pd bench at ff_hot found the beta multiplier's zero-current state, with LEVEL at 8.7 mV, where a PMOS held off had been meant to start it.
+Three stacked NMOS diodes from the mirror's gate to LEVEL now start it; they conduct only while LEVEL is near VSS.
+
+### DRAIN parked at a rail
+With the array's halves running into each other before CONN, DRAIN sat near a rail and gave its charge to the pin when the gate closed: 4 mV at the filter output nominally and 12 mV to 13 mV in two trimmed samples (trim_wake at tt).
+A divider of two 0.3 MOhm resistors, switched on from PRE release to CONN, now parks DRAIN at half the supply, where the driver holds the pin.
+
+### Array gate at the trim's end codes
+At ss_cold and 1.62 V the array gate's standard devices at W 4 and W 8 sit near weak inversion at VDD/2, and the 0.86 uA that the trim sets at code 2 on a matched part took 275 mV across them. An array half left saturation and least |Q| fell to 6.88 (zs at code 2, row q_band_trim_ends).
+Low-threshold devices took 3 mV but raised the glitch at ff_hot to 11.1 mV and lost operating points in trimmed wake-ups. The devices are now standard and three times wider: least |Q| 13.79 there, and the glitch at most 5.55 mV (runs/wake_attempts.md, section Array gate at the end codes).
+
+### Glitch left at PD falling
+The 3 mV to 6 mV of glitch that remains rise at PD falling. VCN jumps to about 1.79 V for a microsecond (tt), CNQ follows through its PRE switch and C1 lifts IN by 0.3 V, and in the same microsecond the floating pin and plate rise by about 4 mV. The path from there to the pin was not traced.
+
 ## Offset trim
 
 ### Trim steps larger than W/L predicts
@@ -486,6 +510,28 @@ The sink gates now join vn_ref through a switch only while TRIM5 is low, and are
 In the first 200-sample `make trim_mc`, the datasheet filter sat beside the 10 kOhm driver through the whole search. In 2 of 200 samples at tt, res_xhigh_po gave a false operating point (the pin 1.47 V off its driver, -4.6 mA): sample 87 at code 110000 during the search, so its search went wrong and left 362 nA, and sample 166 at 85 C.
 The bench now switches the filter in only for its own operating point, with the driver opened, so the search and the temperature points see exactly the CI circuit. Any operating point whose pin sits more than half the supply off its driver now fails the run instead of giving figures.
 
+### Trimmed part passed the supply ripple
+With the trim stacks on VBP and vn_ref, which hold still under supply ripple while every unit's current moves, a trimmed part passed as much ripple as an untrimmed one: 3.06 V/V at 100 Hz through the datasheet filter at mean plus 3 sigma over 40 samples, against 3.01 V/V untrimmed (trim at tt, runs/trim_attempts.md).
+The stacks now hang on lines copied from Mp on BPQ and Mn on IN, with only their drains switched, and the same figure is 0.262 V/V trimmed (row trim_supply_gain).
+
+### Crossed trim lines latched
+Fed from the other half (sources from a copy of Mn on IN), the lines tracked well, but one sample at -40 C settled with IN near VDD and 77.9 uA at the pin: a source that follows IN closes a positive loop through IN.
+Each line now copies the half on its own side, so both loops through IN are negative.
+
+### Own-side lines cut k at an end code
+Lines copied from their own half act as part of the input unit for the signal, lowering m by their share of gmIN, and k at code 2 fell to 18.90 at ff, 1.98 V and -40 C.
+About 15% of each line is now copied from the other half, whose copy moves the other way for a signal on IN: k_2k 19.38 to 21.10 at the end codes.
+
+### Narrow copies carried more than their W/L
+Sized for an eighth of the line, copies of 1 um by 0.5 um (PMOS) and 0.42 um by 1.35 um (NMOS) carried a third and a sixth, and least |Q| at ss_hot fell to 10.48. The PMOS copy is now 3.5 um by 1 um, which carries 8 nA of 53 nA.
+
+### Cascoded line diodes at -40 C
+With the line diodes and the copies cascoded, one sample of 40 found no operating point at -40 C. Without the diodes' cascodes every sample converged, and the tracking is 0.89 to 0.94.
+
+### False operating points of the filter string in the AC analyses
+Once the trim bench added the supply gain through the datasheet filter, about one run in 160 found the res_xhigh_po string's false operating point (inner nodes at 69.8 kV in one sample).
+The bench now compares each AC analysis's operating point with the checked one through a probe gate on the pin, and solves a failed point once more with stepped gmin; trim_wake does the same.
+
 ## Model and build
 
 ### Model without the pin's hold capacitor
@@ -502,7 +548,7 @@ ngspice refused the deck, so the model rows gave no value at any corner (fresh-c
 
 ## Trimmed wake-up behind the filter
 
-The trim_wake bench (tools/trim_wake.py) finds each sample's code and then wakes the same cmult_top up behind the datasheet filter, in one ngspice run.
+The trim_wake bench (benches/trim_wake.py) finds each sample's code and then wakes the same cmult_top up behind the datasheet filter, in one ngspice run.
 The code is bisected on the sign of the filter's DC current into the pin at operating points with EN and RST_N high and CLK low, and the pin voltage at the chosen code is the sample's final value.
 The transient then starts from the power-down operating point at that code, with EN rising at 36 us, and runs to 5 ms.
 Each run-state point is refused unless PD, PRE, BOOST, BOOSTL and CONN_N are low and their complements high, and the run ends with the same point repeated.

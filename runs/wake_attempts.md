@@ -127,3 +127,44 @@ Sample 8 still settles in 3263 us against filter_settle_trimmed's 2500 us, as on
 The glitch that remains is the output's rise at PD falling.
 VCN jumps to about 1.79 V for a microsecond there (tt), because the reference pulls IREFI down fast while BOOSTL parts it from VBP and the VCN source mirrors it.
 CNQ follows through the PRE switch and C1 lifts IN by 0.3 V, and in the same microsecond the floating pin and plate rise by about 4 mV, most likely through the core's coupling to PIN. This was not traced further.
+
+## Array gate at the end codes
+
+The rows k_2k_trim_ends and q_band_trim_ends run the zs bench at codes 2 and 61 on a matched part, where the trim alone sets up to about 1.2 uA at the pin.
+At ss_cold and code 2 the array gate (XSdrain_n W 4, XSdrain_p W 8, both L 0.5) carried 0.86 uA with 275 mV across it (DRAIN 1.094 V, PIN 0.819 V): at 1.62 V and -40 C both devices sit near weak inversion at VDD/2 with their body effect.
+An array half then left saturation, Rp fell to 3.1 MOhm and least |Q| to 6.88 (row missed).
+Each attempt below changed the gate alone, on commit bd10809, in a scratch worktree.
+
+    signoff sim signoff/cmult.toml zs --at code=2,61 -j 2
+    signoff sim signoff/cmult.toml filter_wake --corner tt,ff_hot -j 2
+    signoff sim signoff/cmult.toml trim_wake --corner tt --samples 10 -j 3
+
+| Attempt | Gate | ss_cold, code 2 | filter_wake, tt and ff_hot | trim_wake, 10 samples |
+|---|---|---|---|---|
+| A | both low-threshold (nfet_01v8_lvt W 4, pfet_01v8_lvt W 8) | 3 mV across, least Q 14.00; end codes met at every corner | glitch 11.1 mV at ff_hot (plate move 11.0 mV), missed | 4 of 10 samples failed: a false power-down operating point with the pin at -1.03 V |
+| B | low-threshold NMOS, standard PMOS | end codes met | glitch 5.57 mV, but filter_settle 2600 us at ff_hot, missed | not run |
+| C | standard NMOS, low-threshold PMOS | not run | glitch 11.09 mV at ff_hot, missed | not run |
+| D (kept) | standard devices three times wider (W 12 and W 24) | least Q 13.79, k 20.40 | met, see below | met, see below |
+
+The low-threshold devices leak more when open and swing their gates over a larger part of their channel charge, which moved the open plate at ff_hot.
+Attempt D on main, in the commit that follows bd10809, with its checks:
+
+    signoff sim signoff/cmult.toml zs --at code=2,61 -j 2
+    signoff sim signoff/cmult.toml filter_wake -j 2
+    signoff sim signoff/cmult.toml pd --corner tt,ss_cold,ff_hot,ss_hot --samples 0 -j 2
+    signoff sim signoff/cmult.toml trim_wake --corner tt --samples 10 -j 3
+
+| Figure | tt | ss_cold | ff_hot | ss_hot | Limit |
+|---|---|---|---|---|---|
+| k_2k at code 2 and 61 (k_2k_trim_ends) | 20.20, 20.95 | 20.40, 20.78 | 20.12, 21.05 | 20.57, 20.77 | 19 to 23 |
+| least Q at code 2 and 61 (q_band_trim_ends) | 13.57, 16.49 | 13.79, 17.70 | 13.89, 16.43 | 11.32, 13.53 | at least 10.5 |
+| glitch (filter_wake_glitch) | 4.28 mV | 3.31 mV | 5.55 mV | 3.43 mV | at most 10 mV |
+| plate against IN at CONN (plate_at_conn) | -0.72 mV | -0.24 mV | -1.00 mV | -0.07 mV | within 2 mV |
+| plate move (plate_move) | 4.44 mV | -3.28 mV | 5.74 mV | 3.58 mV | printed |
+| largest move after EN (filter_wake_excursion) | 7.44 mV | 7.89 mV | 6.90 mV | 5.61 mV | at most 20 mV |
+| largest move after EN falls (filter_off_excursion) | 7.22 mV | 7.61 mV | 6.75 mV | 5.53 mV | at most 20 mV |
+| settling within 1 mV (filter_settle) | 774 us | 1075 us | 551 us | 661 us | at most 2500 us |
+| power-down current (i_pd_budget) | 14.05 nA | 12.60 nA | 23.41 nA | 11.58 nA | at most 25 nA |
+
+Over the ten trimmed samples at tt (codes 25 to 38) the glitch is 3.49 mV to 4.39 mV (filter_wake_glitch_trimmed met), settling 91 us to 903 us (filter_settle_trimmed met) and the plate sits -1.83 mV to +1.12 mV from IN at CONN.
+The same zs run read q_wide, a goal at tt, as 9.90 at code 2 against 10, and 11.81 at code 61.
