@@ -57,11 +57,23 @@ Bhold drv pin i = (time <= 0) ? (v(drv) - v(pin)) * 1m : 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(en) v(pin) v(drv) v(pin2) v(drv2) v(xtop.pd) v(xtop.pre) v(xtop.conn) v(xtop.xanalog.plate) v(xtop.xanalog.in)
+save v(en) v(pin) v(drv) v(pin2) v(drv2) v(xtop.pd) v(xtop.pre) v(xtop.conn) v(xtop.xanalog.plate) v(xtop.xanalog.in) v(vdd2)
+* As in the wake bench, where the two macros solved together failed every operating-point method
+* at two cold crossings and the transient operating point gave a wrong reference, each is solved
+* alone: the reference with the woken macro's supplies at zero, and the transient with the
+* reference's supplies and driver at zero, since its figure comes from the operating point only.
+alter vvdd dc = 0
+alter vvddo dc = 0
 op
 let vpin = v(pin2)
 let vdrv = v(drv2)
 wrdata filter_wake_ref.dat vpin vdrv
+let vsupply = v(vdd2)
+alter vvdd dc = $&vsupply
+alter vvddo dc = $&vsupply
+alter vvdd2 dc = 0
+alter vvddo2 dc = 0
+alter vdrv2 dc = 0
 
 tran 0.1u 2.84m 0 5u
 let ven = v(en)

@@ -40,12 +40,25 @@ Rdrv2 src2 pin2 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(en) v(xtop.pre) v(xtop.xanalog.in) i(vvddo) i(vvsso) v(xsettled.in) i(vvddo2) i(vvsso2)
+save v(en) v(xtop.pre) v(xtop.xanalog.in) i(vvddo) i(vvsso) v(xsettled.in) i(vvddo2) i(vvsso2) v(vdd2)
+* The two macros solved together failed every operating-point method at fs_cold and at ss_cold
+* with low passives, and the transient operating point that ngspice then falls back on gave the
+* reference 1.1 uA where its own operating point gives 4.8 uA. Each is solved alone: the reference
+* with the woken macro's supplies at zero, and the transient with the reference's supplies and
+* driver at zero, since its figures come from the operating point only.
+alter vvdd dc = 0
+alter vvddo dc = 0
 op
 let ip = -i(vvddo2)
 let in = i(vvsso2)
 let vin = v(xsettled.in)
 wrdata wake_ref.dat ip in vin
+let vsupply = v(vdd2)
+alter vvdd dc = $&vsupply
+alter vvddo dc = $&vsupply
+alter vvdd2 dc = 0
+alter vvddo2 dc = 0
+alter vsrc2 dc = 0
 
 * The kit's flops need a tight truncation error and steps of at most 50 ns: with looser settings ngspice
 * flipped a flop whose clock and data were steady, or let data race through on one edge.

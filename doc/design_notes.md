@@ -155,6 +155,10 @@ A pulse source whose edges were breakpoints 48 ns apart was meant to hold the st
 A 3 MHz sine on an unconnected RC holds the step at 18 ns through truncation error instead, and it stops at 200 us, after the clock has stopped.
 The run takes about a minute.
 
+### Two macros in one operating point at the cold crossings
+The wake, wake_live and filter_wake decks hold a second macro in the run state beside the one that wakes, for the settled figures. In `make crossings` on commit b91e90c the wake deck's operating point of the two together failed every method at fs_cold and at ss_cold with low passives, and the transient operating point that ngspice fell back on gave the reference 1.1 uA where its own operating point gives 4.8 uA, so t_wake was not measured there ("current ends +329.7% from its settled value"). Each macro alone converged.
+The decks now solve the reference with the woken macro's supplies at zero, and run the transient with the reference's supplies and driver at zero, since only its operating point is read. With that, `signoff sim benches/long.toml wake --corner ss_cold_rc_low,fs_cold,tt` gave t_wake 37.40 us, 38.92 us and 36.44 us, every operating point by gmin stepping, and each transient carries one macro in place of two.
+
 ### Trim benches outside the kit's simulator mode
 The trim benches started ngspice with -n, which skips the sign-off's initialisation file and with it ngbehavior=hsa, the kit's recommended mode.
 Mismatch draws depend on that mode, so the trim rows and filter_settle_trimmed judged other parts than the zs and psrr rows with the same seeds (sample 6 of the psrr deck read -380 mV of filter offset in the kit's mode and +148 mV without it).
