@@ -328,9 +328,9 @@ the sequencer's routed netlist around it.
      - ``make`` builds every view and characterises the capacitor at tt in a few minutes.
      - README.
    * - P4
-     - model_zs compared |Zs| at 2 kHz only, where k is close to 1 + m by construction.
+     - model_zs compared \|Zs\| at 2 kHz only, where k is close to 1 + m by construction.
      - weak check
-     - Row model_q_band compares the model's least |Q| from 1 kHz to 5 kHz with the
+     - Row model_q_band compares the model's least \|Q\| from 1 kHz to 5 kHz with the
        transistors' at every corner, within 10%.
      - model at every corner. 3.2% to 4.8% over the four corners (fresh-clone run).
    * - P5
@@ -339,3 +339,111 @@ the sequencer's routed netlist around it.
      - wrong reason
      - Reworded; drawing cmult_bias and cmult_switch is later work.
      - signoff/pending.
+
+The trim and the quiet wake-up in the application
+-------------------------------------------------
+
+A review of the trim, the quiet wake-up and the supply rejection as built (commit 4fb0c29) found
+F1 to F4, and a review of the plan's targets for the trim under ripple and the wake-up glitch
+found G1 to G5; "F note" is one of the first review's lesser notes. Figures name their run, with the core extracted and the bias block, the
+switches and the sequencer's routed netlist around it; "fresh-clone run" is ``.ci/run`` on a
+fresh clone of commit 36c6e87, and "the gate runs" are the ``signoff sim`` runs of commit
+b91e90c listed in runs/wake_attempts.md, section Array gate at the end codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1, G3
+     - A trimmed part passed as much supply ripple to the datasheet filter as an untrimmed one
+       (3.06 V/V against 3.01 V/V at 100 Hz, mean plus 3 sigma over 40 samples), because the
+       trim stacks hung on VBP and vn_ref, which hold still while every unit's current moves.
+       With the 27 C code the ripple cannot be nulled at the temperature ends, where each
+       part's offset drifts.
+     - application: the trimmed filter passes supply ripple
+     - The stacks hang on lines copied from Mp on BPQ and Mn on IN, about 15% of each line
+       from the other half, with only the drains switched. The stacks keep their shapes, so
+       the temperature tracking that chose them holds. The gain is bound at 27 C and printed
+       at -40 C and 85 C.
+     - row trim_supply_gain (at most 0.5 V/V at mean plus 3 sigma, 40 samples at tt) and
+       the printed trim_supply_gain_cold, _hot and _untrimmed; trim_offset_cold and
+       trim_offset_hot still bound the drift. Figures in the datasheet's Supply rejection
+       section (fresh-clone run); attempts 6 to 11 in runs/trim_attempts.md.
+   * - F2
+     - The excursion rows measure from the output's level when EN changes, so for a real part
+       they hold the step to its settled offset, and a trimmed part could miss 20 mV with no
+       glitch at all.
+     - the quiet wake-up figure cannot hold for a population
+     - The excursion rows stay, and the glitch alone is measured: the largest distance of the
+       output outside the band between its power-down level and its own settled level. The
+       settled offset is bounded by the trim rows.
+     - rows filter_wake_glitch at every corner and filter_wake_glitch_trimmed over 10 trimmed
+       samples, at most 10 mV. 3.31 mV to 5.55 mV over the corners and 3.49 mV to 4.39 mV
+       over the samples in the gate runs; the fresh-clone run's figures are in the datasheet.
+       ``make filter_mc`` on b91e90c (runs/filter_mc.md): 2.99 mV to 3.80 mV over 10 trimmed
+       samples at ss_hot, 3.02 mV to 5.24 mV over 8 of 10 at ss_cold, where 2 lost their
+       power-down operating point (open, in doc/design_notes.md).
+   * - F3
+     - The trim benches started ngspice with -n, which skips the sign-off's initialisation and
+       its ngbehavior=hsa, so they drew other mismatch than the zs and psrr rows with the same
+       seeds.
+     - the trim rows did not measure the parts they name
+     - Every command bench starts ngspice without -n. The trim and trim_wake benches sit in
+       benches/ with every other bench.
+     - tests/test_trim_draw.py: one sample's untrimmed pin offset read by the zs bench and by
+       the trim bench agree within 0.5 nA (both read -297.54 nA and +113.05 nA for the two
+       samples it runs); the trim rows re-run in the fresh-clone run.
+   * - F4, G2
+     - The plate keeper's level was 14 mV to 20 mV off IN's run level after a long power-down,
+       because its stack's current spread 2.8 times over the corners (10.6 nA to 29.6 nA), and
+       the 0.8 MOhm link left about a third of that on the plate when CONN closed. DRAIN,
+       parked near a rail, gave its charge to the pin at CONN (4 mV nominal, 12 mV to 13 mV in
+       two trimmed samples).
+     - takes the wake-up's margin; the glitch bound fails at ss_hot
+     - The level diode sits in a beta multiplier whose resistor is 64 long NMOS in triode
+       (3.7 nA to 4.8 nA a branch, LEVEL within 2.1 mV of IN's run level over the corners in
+       design runs of that circuit alone), and a switched divider parks DRAIN at half the
+       supply from PRE release until CONN.
+     - row plate_at_conn at every corner (within 2 mV): -1.00 mV to -0.07 mV in the gate runs.
+       Rows of the glitch as for F2. Attempts in runs/wake_attempts.md.
+   * - G1
+     - At PD low C2 dragged IN to -0.41 V (tt) and the open plate gate conducted, moving the
+       plate by 22 mV and the output by 15 mV; half of ten trimmed samples had a glitch of
+       14 mV to 18 mV.
+     - a 10 mV glitch bound fails on half the parts
+     - A catcher NMOS with its gate on LEVEL stops IN at -0.19 V (tt), where the plate gate
+       carries picoamperes. The plate still moves with the pin by 3 mV to 6 mV between PD low
+       and PRE release, against the plan's under 1 mV: at PD low VCN jumps for a microsecond,
+       and the floating pin and plate rise together by about 4 mV. That path was not traced,
+       and the move is printed.
+     - row plate_move at every corner (printed): -3.28 mV to +5.74 mV in the gate runs. Rows
+       of the glitch as for F2.
+   * - G4
+     - The trim's gate load on BPQ and IN cost Q, sink gates switched per code stepped the
+       output on a code change, and no row saw a trimmed input unit in the signal path.
+     - costs Q margin; rows that never see a trimmed part
+     - The stacks' gates stay on their own lines; only the lines' 7 um2 on BPQ and 2.2 um2 on
+       IN load the unit, and the model counts them in a and CparIN. The array gate is three
+       times wider than first drawn, because at ss_cold the end code's 0.86 uA took 275 mV
+       across it and least Q fell to 6.9.
+     - rows k_2k_trim_ends (19 to 23) and q_band_trim_ends (at least 10.5) at codes 000010 and
+       111101 at every corner: k 20.12 to 21.05 and least Q 11.32 to 17.70 in the gate runs.
+       Rows trim_step_rise and trim_step_fall (printed) for a code change across the major
+       carry; q_band_hot at code 100000.
+   * - G5
+     - A sensitivity of every unit current to VDD was written as 12 %/V where it is about
+       1.2% per millivolt.
+     - wrong figure in the plan
+     - No file of the project carries the wrong figure (searched with grep).
+     - none needed.
+   * - F note
+     - Among the first review's lesser notes: the level stack drew 9 nA to 30 nA in every state, 29.6 nA of the 42.9 nA in
+       power-down at ff_hot.
+     - power budget
+     - The beta multiplier of F4 draws about 4 nA a branch.
+     - row i_pd_budget at every corner (at most 25 nA): 11.58 nA to 23.41 nA in the gate runs.

@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's per-corner tables from the bench runs of a sign-off run.
+"""Writes the datasheet's per-corner and mismatch tables from the bench runs of a sign-off run.
 
     python3 tools/datasheet_tables.py build/signoff/cmult/spec --doc doc/datasheet.md
 
 Each table stands between <!-- table: NAME --> and <!-- end of table --> in the document.
+A mismatch table reads every sample folder of one bench at tt and gives, for each figure,
+the mean, three times the sample standard deviation, the mean moved by that toward the worse side
+(down for a figure whose worst is its least, else away from zero), and the worst sample.
 """
 import argparse
 import re
+import statistics
 import sys
 from pathlib import Path
 
@@ -30,8 +34,13 @@ TABLES = {
                lambda f: [f"{f['dc_gain']:.4f} ({f['dc_loss_pct']:.2f}% low)", f"{f['f_3db_hz']:.0f} Hz", f"{f['r_op_kohm']:.1f} kOhm",
                           f"{f['stopband_floor_db']:.1f} dB to {f['stopband_max_db']:.1f} dB", f"{1e-3 * f['noise_uv']:.2f} mV rms"]),
     "filter_wake": ("filter_wake", "post.log",
-                    ["Corner", "Move after EN rises", "Move after EN falls", "Within 1 mV of the settled output after EN"],
-                    lambda f: [f"{f['wake_excursion_mv']:.1f} mV", f"{f['off_excursion_mv']:.1f} mV", f"{1e-3 * f['t_settle_us']:.2f} ms"]),
+                    ["Corner", "Glitch", "Move after EN rises", "Move after EN falls", "Within 1 mV of the settled output after EN",
+                     "Plate against IN at CONN", "Plate move, PD low to PRE release"],
+                    lambda f: [f"{f['glitch_mv']:.2f} mV", f"{f['wake_excursion_mv']:.1f} mV", f"{f['off_excursion_mv']:.1f} mV",
+                               f"{1e-3 * f['t_settle_us']:.2f} ms", f"{f['plate_at_conn_mv']:+.2f} mV", f"{f['plate_move_mv']:+.2f} mV"]),
+    "pd": ("pd", "post.log",
+           ["Corner", "Supply current in power-down", "of which the sequencer"],
+           lambda f: [f"{f['i_vdd_na']:.1f} nA", f"{f['i_seq_na']:.1f} nA"]),
     "psrr": ("psrr", "post.log",
              ["Corner", "To ground, 100 Hz / 1 kHz / 10 kHz", "Against VDD/2, 100 Hz / 1 kHz / 10 kHz", "Ripple for 1 mV against VDD/2"],
              lambda f: [f"{f['gain_gnd_100']:.3f} / {f['gain_gnd_1k']:.3f} / {f['gain_gnd_10k']:.3f}",
@@ -50,6 +59,64 @@ TABLES = {
 }
 
 
+# Mismatch tables: bench, log, its figures as (label, name, unit, format, worst is the largest or the largest magnitude).
+SAMPLES = {
+    "trim_ripple": ("trim", "command.log", [
+        ("Trimmed, 27 C", "gain_gnd_100_trim", "V/V", ".3f", max),
+        ("Trimmed at 27 C, held at -40 C", "gain_gnd_100_cold", "V/V", ".3f", max),
+        ("Trimmed at 27 C, held at 85 C", "gain_gnd_100_hot", "V/V", ".3f", max),
+        ("Untrimmed (code 100000), 27 C", "gain_gnd_100", "V/V", ".3f", max),
+    ]),
+    "trim_offset": ("trim", "command.log", [
+        ("Untrimmed (code 100000), 27 C", "offset_untrimmed_na", "nA", "+.1f", lambda values: max(values, key=abs)),
+        ("Trimmed, 27 C", "offset_trim_na", "nA", "+.1f", lambda values: max(values, key=abs)),
+        ("Trimmed at 27 C, held at -40 C", "offset_cold_na", "nA", "+.1f", lambda values: max(values, key=abs)),
+        ("Trimmed at 27 C, held at 85 C", "offset_hot_na", "nA", "+.1f", lambda values: max(values, key=abs)),
+    ]),
+    "psrr_mismatch": ("psrr", "post.log", [
+        ("To ground, 100 Hz", "gain_gnd_100", "V/V", ".3f", max),
+        ("To ground, 1 kHz", "gain_gnd_1k", "V/V", ".3f", max),
+        ("Against VDD/2, 1 kHz", "gain_half_1k", "V/V", ".3f", max),
+    ]),
+    "trim_wake": ("trim_wake", "command.log", [
+        ("Glitch", "glitch_mv", "mV", ".2f", max),
+        ("Move after EN rises", "wake_excursion_mv", "mV", ".2f", max),
+        ("Within 1 mV of the final output after EN", "t_settle_us", "us", ".0f", max),
+        ("Plate against IN at CONN", "plate_at_conn_mv", "mV", "+.2f", lambda values: max(values, key=abs)),
+        ("Output offset, trimmed", "final_offset_mv", "mV", "+.2f", lambda values: max(values, key=abs)),
+    ]),
+}
+
+
+def sample_values(runs, bench, log, name):
+    folders = sorted((runs / bench).glob("tt_sample_*"))
+    if len(folders) < 2:
+        raise SystemExit(f"{runs / bench}: fewer than two samples")
+    values = []
+    for folder in folders:
+        path = folder / log
+        if not path.is_file():
+            raise SystemExit(f"{path}: missing")
+        found = {key: float(value) for key, value in FIGURE.findall(path.read_text())}
+        if name not in found:
+            raise SystemExit(f"{path}: no {name}")
+        values.append(found[name])
+    return values
+
+
+def sample_table(runs, name):
+    bench, log, rows = SAMPLES[name]
+    lines = ["| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, worse side | Worst sample |", "|---|---|---|---|---|---|"]
+    for label, figure, unit, form, worst in rows:
+        values = sample_values(runs, bench, log, figure)
+        mean, sigma3 = statistics.mean(values), 3 * statistics.stdev(values)
+        plain = form.lstrip("+")
+        bound = mean - sigma3 if worst is min else abs(mean) + sigma3
+        lines.append(f"| {label} | {len(values)} | {mean:{form}} {unit} | {sigma3:{plain}} {unit} | "
+                     f"{bound:{plain}} {unit} | {worst(values):{form}} {unit} |")
+    return "\n".join(lines)
+
+
 def table(runs, name):
     bench, log, header, cells = TABLES[name]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
@@ -64,11 +131,12 @@ def main():
     parser.add_argument("--doc", type=Path, default=Path("doc/datasheet.md"))
     args = parser.parse_args()
     text = args.doc.read_text()
-    for name in TABLES:
+    for name in list(TABLES) + list(SAMPLES):
         pattern = re.compile(rf"(<!-- table: {name} -->\n).*?(<!-- end of table -->)", re.S)
         if not pattern.search(text):
             raise SystemExit(f"{args.doc}: no table {name}")
-        text = pattern.sub(lambda match: match.group(1) + table(args.runs, name) + "\n" + match.group(2), text)
+        made = table(args.runs, name) if name in TABLES else sample_table(args.runs, name)
+        text = pattern.sub(lambda match: match.group(1) + made + "\n" + match.group(2), text)
     args.doc.write_text(text)
     return 0
 

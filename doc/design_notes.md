@@ -579,6 +579,10 @@ On the nominal part the settling time moved by 0.01 us, and the run took 95 s of
 The first `make filter_mc` on the quiet wake-up (commit bcd36fe) lost 8 of its 40 samples, whose filter string started at about 1.46 kV, a false operating point that the nodesets of lowpass_500 did not prevent once the pin had no DC path in power-down.
 filter_wake_long.sp now holds the pin at the driver through 1 mS during the operating point alone, as filter_wake.sp does.
 
+### Power-down operating point of two trimmed samples at ss_cold
+In `make filter_mc` on commit b91e90c, samples 2 and 9 of trim_wake at ss_cold found no power-down operating point for the transient by any method, and ngspice fell back on a transient one, which the bench refuses, so the two gave no figures (runs/filter_mc.md). The other eight, and all ten at ss_hot and at tt, converged.
+This is not fixed yet. The solve that parted the two macros of the wake decks does not apply here, since trim_wake holds one macro; a retry with stepped gmin, as for its run-state points, is the next thing to try.
+
 ## Sign-off time
 
 ### Long transients at a short step throughout
@@ -608,6 +612,10 @@ CPU time (user and sys) of one `signoff sim` of each bench at one corner, with m
 | trim_wake, tt, 10 samples | none | 756 s |
 
 The gates, the trim's devices and the switch block's hold capacitor slowed every whole-circuit transient by a third to a half, and the new trim, trim_wake and psrr benches and the trim fault add about 30 CPU-minutes. A fresh-clone `.ci/run` of 9fda14a with an empty HOME took 24.0 min and 141.3 CPU-minutes (user 138.97, sys 2.39) on this machine, within the 150 CPU-minutes, with no row losing a corner or a sample.
+
+### Trim, gates and wake-up rows over the budget
+A fresh-clone `.ci/run` of 36c6e87 (the trim under ripple, the quiet wake-up and their rows) with an empty HOME passed (SIGNOFF OPEN for cmult and core, only their pending rows failing) in 37.1 min, but took 189.8 CPU-minutes (user 186.55, sys 3.24), over the 150 CPU-minutes. `make crossings` ran on two more cores beside it. From the run folders' file times the benches took, in wall time under that load: filter_wake 32 min over its four corners, wake_mc 29, trim_wake 28, wake_live 26, trim 19, wake 16, large 15 and function 12.
+This is not fixed yet. The first step, not yet run, is to hold the 3 MHz step limit of filter_wake, wake_live, function and wake_mc only from 1 us before EN to 160 us, as trim_wake does, and to give the wake bench the five-period clock with the same limit in place of its 50 ns step over the whole record; no row loses a corner or a sample.
 
 ### Layout plots outside the virtual environment
 tools/plot_layout.py imports KLayout's Python module, which the virtual environment in build/ does not have, so `make plots` stopped at the first layout plot. The layout plots now run on $PYTHON_EXE, which has it. The other plots were made from the fresh-clone sign-off of 9fda14a with the virtual environment's Python, and the core's plot from that clone's GDS.
