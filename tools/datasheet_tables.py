@@ -5,8 +5,8 @@
 
 Each table stands between <!-- table: NAME --> and <!-- end of table --> in the document.
 A mismatch table reads every sample folder of one bench at tt and gives, for each figure,
-the mean, three times the sample standard deviation, the mean moved by that toward the worse side
-(down for a figure whose worst is its least, else away from zero), and the worst sample.
+the mean, three times the sample standard deviation, the mean moved by that away from zero, and
+the worst sample.
 """
 import argparse
 import re
@@ -18,14 +18,21 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot")
 FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$", re.M)
 
 
-def figures(runs, bench, corner, log):
-    path = runs / bench / corner / log
+def read_figures(path):
     if not path.is_file():
         raise SystemExit(f"{path}: missing")
     found = {name: float(value) for name, value in FIGURE.findall(path.read_text())}
     if not found:
         raise SystemExit(f"{path}: no figures")
     return found
+
+
+def figures(runs, bench, corner, log):
+    return read_figures(runs / bench / corner / log)
+
+
+def largest_magnitude(values):
+    return max(values, key=abs)
 
 
 TABLES = {
@@ -68,10 +75,10 @@ SAMPLES = {
         ("Untrimmed (code 100000), 27 C", "gain_gnd_100", "V/V", ".3f", max),
     ]),
     "trim_offset": ("trim", "command.log", [
-        ("Untrimmed (code 100000), 27 C", "offset_untrimmed_na", "nA", "+.1f", lambda values: max(values, key=abs)),
-        ("Trimmed, 27 C", "offset_trim_na", "nA", "+.1f", lambda values: max(values, key=abs)),
-        ("Trimmed at 27 C, held at -40 C", "offset_cold_na", "nA", "+.1f", lambda values: max(values, key=abs)),
-        ("Trimmed at 27 C, held at 85 C", "offset_hot_na", "nA", "+.1f", lambda values: max(values, key=abs)),
+        ("Untrimmed (code 100000), 27 C", "offset_untrimmed_na", "nA", "+.1f", largest_magnitude),
+        ("Trimmed, 27 C", "offset_trim_na", "nA", "+.1f", largest_magnitude),
+        ("Trimmed at 27 C, held at -40 C", "offset_cold_na", "nA", "+.1f", largest_magnitude),
+        ("Trimmed at 27 C, held at 85 C", "offset_hot_na", "nA", "+.1f", largest_magnitude),
     ]),
     "psrr_mismatch": ("psrr", "post.log", [
         ("To ground, 100 Hz", "gain_gnd_100", "V/V", ".3f", max),
@@ -82,36 +89,32 @@ SAMPLES = {
         ("Glitch", "glitch_mv", "mV", ".2f", max),
         ("Move after EN rises", "wake_excursion_mv", "mV", ".2f", max),
         ("Within 1 mV of the final output after EN", "t_settle_us", "us", ".0f", max),
-        ("Plate against IN at CONN", "plate_at_conn_mv", "mV", "+.2f", lambda values: max(values, key=abs)),
-        ("Output offset, trimmed", "final_offset_mv", "mV", "+.2f", lambda values: max(values, key=abs)),
+        ("Plate against IN at CONN", "plate_at_conn_mv", "mV", "+.2f", largest_magnitude),
+        ("Output offset, trimmed", "final_offset_mv", "mV", "+.2f", largest_magnitude),
     ]),
 }
 
 
-def sample_values(runs, bench, log, name):
+def sample_figures(runs, bench, log):
+    """The figures of every sample folder of a bench at tt, one dictionary a sample."""
     folders = sorted((runs / bench).glob("tt_sample_*"))
     if len(folders) < 2:
         raise SystemExit(f"{runs / bench}: fewer than two samples")
-    values = []
-    for folder in folders:
-        path = folder / log
-        if not path.is_file():
-            raise SystemExit(f"{path}: missing")
-        found = {key: float(value) for key, value in FIGURE.findall(path.read_text())}
-        if name not in found:
-            raise SystemExit(f"{path}: no {name}")
-        values.append(found[name])
-    return values
+    return {folder: read_figures(folder / log) for folder in folders}
 
 
 def sample_table(runs, name):
     bench, log, rows = SAMPLES[name]
-    lines = ["| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, worse side | Worst sample |", "|---|---|---|---|---|---|"]
+    samples = sample_figures(runs, bench, log)
+    lines = ["| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, away from zero | Worst sample |", "|---|---|---|---|---|---|"]
     for label, figure, unit, form, worst in rows:
-        values = sample_values(runs, bench, log, figure)
+        missing = [folder for folder, found in samples.items() if figure not in found]
+        if missing:
+            raise SystemExit(f"{missing[0] / log}: no {figure}")
+        values = [found[figure] for found in samples.values()]
         mean, sigma3 = statistics.mean(values), 3 * statistics.stdev(values)
         plain = form.lstrip("+")
-        bound = mean - sigma3 if worst is min else abs(mean) + sigma3
+        bound = abs(mean) + sigma3
         lines.append(f"| {label} | {len(values)} | {mean:{form}} {unit} | {sigma3:{plain}} {unit} | "
                      f"{bound:{plain}} {unit} | {worst(values):{form}} {unit} |")
     return "\n".join(lines)

@@ -203,7 +203,7 @@ The trim bench does the same on DC operating points, so the settling of each ste
 Over the 40 mismatch samples of the trim bench at tt in the sign-off run, with each code found at 27 C and held (rows trim_offset, trim_offset_cold, trim_offset_hot and trim_margin):
 
 <!-- table: trim_offset -->
-| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, worse side | Worst sample |
+| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, away from zero | Worst sample |
 |---|---|---|---|---|---|
 | Untrimmed (code 100000), 27 C | 40 | -0.4 nA | 456.6 nA | 457.0 nA | +325.3 nA |
 | Trimmed, 27 C | 40 | -3.3 nA | 34.4 nA | 37.8 nA | +21.4 nA |
@@ -283,7 +283,7 @@ Wake-up and power-down, from the power-down operating point (the state after a p
 - A trimmed part behaves the same. Over 10 mismatch samples at tt, each trimmed with its own code and woken behind the filter (trim_wake bench of the sign-off run; rows filter_wake_glitch_trimmed, at most 10 mV, and filter_settle_trimmed, at most 2.5 ms, the settling against the same part's run-state operating point):
 
 <!-- table: trim_wake -->
-| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, worse side | Worst sample |
+| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, away from zero | Worst sample |
 |---|---|---|---|---|---|
 | Glitch | 10 | 4.14 mV | 0.94 mV | 5.07 mV | 4.39 mV |
 | Move after EN rises | 10 | 6.00 mV | 7.00 mV | 13.00 mV | 10.86 mV |
@@ -312,7 +312,7 @@ IN follows VDD by a gmp/(gmn + a gmp), about 0.40, and Ceq is referred to IN, so
 The last column is the supply ripple, at its worst frequency from 10 Hz to 100 kHz, that moves the output by 1 mV against VDD/2. Under mismatch the pin's offset current follows the supply too, and 758 kOhm turns it into output voltage. Over the 40 untrimmed samples of the psrr bench at tt in the sign-off run (rows supply_gain_mismatch and supply_ripple_mismatch):
 
 <!-- table: psrr_mismatch -->
-| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, worse side | Worst sample |
+| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, away from zero | Worst sample |
 |---|---|---|---|---|---|
 | To ground, 100 Hz | 40 | 0.783 V/V | 1.718 V/V | 2.501 V/V | 2.196 V/V |
 | To ground, 1 kHz | 40 | 0.537 V/V | 0.593 V/V | 1.129 V/V | 1.047 V/V |
@@ -324,7 +324,7 @@ The least ripple that moves an untrimmed sample's output by 1 mV against VDD/2 i
 A trimmed part passes little of that. The trim's lines follow the input unit's current, so a code that nulls the DC offset also nulls most of its ripple term. Over the 40 samples of the trim bench at tt in the sign-off run, each with its code found at 27 C, the gain from VDD and VDDO to the filter output at 100 Hz (row trim_supply_gain, at most 0.5 V/V at mean plus 3 sigma at 27 C; the others printed):
 
 <!-- table: trim_ripple -->
-| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, worse side | Worst sample |
+| Figure, tt | Samples | Mean | 3 sigma | 3 sigma from the mean, away from zero | Worst sample |
 |---|---|---|---|---|---|
 | Trimmed, 27 C | 40 | 0.118 V/V | 0.144 V/V | 0.262 V/V | 0.278 V/V |
 | Trimmed at 27 C, held at -40 C | 40 | 0.187 V/V | 0.357 V/V | 0.544 V/V | 0.558 V/V |
