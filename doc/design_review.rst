@@ -345,7 +345,7 @@ The trim and the quiet wake-up in the application
 
 A review of the trim, the quiet wake-up and the supply rejection as built (commit 4fb0c29) found
 F1 to F4, and a review of the plan's targets for the trim under ripple and the wake-up glitch
-found G1 to G5; "F note" is one of the first review's lesser notes. Figures name their run, with the core extracted and the bias block, the
+found G1 to G5; "F note" is one of the first review's lesser notes, and W1 one on the documents. Figures name their run, with the core extracted and the bias block, the
 switches and the sequencer's routed netlist around it; "fresh-clone run" is ``.ci/run`` on a
 fresh clone of commit 36c6e87, and "the gate runs" are the ``signoff sim`` runs of commit
 b91e90c listed in runs/wake_attempts.md, section Array gate at the end codes.
@@ -447,3 +447,9 @@ b91e90c listed in runs/wake_attempts.md, section Array gate at the end codes.
      - power budget
      - The beta multiplier of F4 draws about 4 nA a branch.
      - row i_pd_budget at every corner (at most 25 nA): 11.58 nA to 23.41 nA in the gate runs.
+   * - W1
+     - The documents gave t_wake with no starting state; the first wake-up after the supply
+       ramp is slower.
+     - documents only
+     - Datasheet and README say the rows start from the power-down operating point.
+     - no row.

@@ -51,7 +51,8 @@ While the gates are open, the array's drains are parted from PIN and CBASE's IN-
 - The open plate is held at IN's run level in power-down by a diode at Mn's current density, in a beta multiplier that needs no reference (about 4 nA a branch), and from PRE release until the gates close by a 0.8 MOhm link to IN. It sits within 2 mV of IN when CONN closes at every corner (row plate_at_conn).
 - At the bias edge a catcher stops IN at about -0.2 V, where the open plate gate carries only picoamperes.
 - From PRE release until CONN a divider parks the array's drains at half the supply, where the driver holds the pin, so closing the array gate moves no charge onto it.
-The array currents are within 5% of their settled values within 94 us of EN at the four corners (row t_wake), and within 91 us in every mismatch sample (row t_wake_mismatch), because the NMOS half stays off until the gates close.
+Rows t_wake and t_wake_mismatch start from the power-down operating point. From there the array currents are within 5% of their settled values within 39.04 us of EN at the four corners (row t_wake, worst at ss_cold) and within 93.24 us in each of 10 mismatch samples at tt (row t_wake_mismatch), in the sign-off run of commit 36c6e87. Both halves run into the drain divider from PRE release, so the corner figures come before CONN.
+The first wake-up within a few milliseconds of the supply ramp is slower, because the ramp leaves the open plate's level above IN's run level. No row covers it.
 The filter figures of the wake-up and power-down are under Application.
 
 ![wake-up](plots/wake.png)
@@ -269,7 +270,7 @@ Output offset of the earlier trim, whose stacks hung on VBP and vn_ref, from `ma
 | tt | 1.3 mV, 420.1 mV | 0.8 mV, 23.3 mV |
 | ss_cold | 2.5 mV, 483.7 mV | 0.3 mV, 26.3 mV |
 
-Wake-up and power-down, from the power-down operating point (the state after a power-down of any length), with EN raised 36 us into the record and lowered 2.6 ms later, from the filter_wake bench of the sign-off run. The glitch is the largest distance of the output outside the band between its power-down level and its own settled level (row filter_wake_glitch, at most 10 mV). Each move is the largest distance of the output from its value when EN changed, which for a real part includes the step to its own settled offset (rows filter_wake_excursion and filter_off_excursion, at most 20 mV; filter_settle, at most 2.5 ms). The plate columns are CBASE's open plate against IN as CONN starts to rise (row plate_at_conn, within 2 mV) and its move from PD low to PRE release (row plate_move, printed):
+Wake-up and power-down, from the power-down operating point (the state after a long power-down, see Wake-up and power-down for the first wake-up after the supply ramp), with EN raised 36 us into the record and lowered 2.6 ms later, from the filter_wake bench of the sign-off run. The glitch is the largest distance of the output outside the band between its power-down level and its own settled level (row filter_wake_glitch, at most 10 mV). Each move is the largest distance of the output from its value when EN changed, which for a real part includes the step to its own settled offset (rows filter_wake_excursion and filter_off_excursion, at most 20 mV; filter_settle, at most 2.5 ms). The plate columns are CBASE's open plate against IN as CONN starts to rise (row plate_at_conn, within 2 mV) and its move from PD low to PRE release (row plate_move, printed):
 
 <!-- table: filter_wake -->
 | Corner | Glitch | Move after EN rises | Move after EN falls | Within 1 mV of the settled output after EN | Plate against IN at CONN | Plate move, PD low to PRE release |
