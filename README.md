@@ -157,7 +157,7 @@ While the gates are open, CBASE's open plate is held at IN's run level, by a dio
 The diode sits in a beta multiplier whose resistor is a stack of long NMOS in triode, because no reference runs in power-down: about 4 nA a branch over the corners, with the diode's level within about 2 mV of IN's run level.
 At the bias edge a catcher with its gate on that level stops IN at about -0.2 V, where the open plate gate carries only picoamperes, and from PRE release until CONN a switched divider parks the array's drains at half the supply, where the driver holds the pin.
 The datasheet filter's output then moves at most 10 mV outside the band between its power-down level and its own settled level, at every corner and in trimmed mismatch samples (rows filter_wake_glitch and filter_wake_glitch_trimmed), and power-down draws at most 25 nA (row i_pd_budget). The tries behind these are in runs/wake_attempts.md.
-The t_wake figure of the results table starts from the power-down operating point; the first wake-up after the supply ramp is slower, as the datasheet says under Wake-up and power-down.
+The results table's rows of enable to output-stage quiescent current within 5% (t_wake and t_wake_mismatch) start from the power-down operating point; the first wake-up after the supply ramp is slower, as the datasheet says under Wake-up and power-down.
 
 The RTL is checked in Icarus against an event model of this table (benches/cmult_seq_tb.sv, run by `signoff sim signoff/cmult.toml seq_rtl`), with EN rising at swept clock phases, EN glitches, EN falling and RST_N asserted at every step of the sequence, clock duties of 40%, 50% and 60%, and a reset test that counts unknown outputs.
 Inputs are never changed in the same picosecond as a clock edge, where an RTL simulation shows only its own event order.

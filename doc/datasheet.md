@@ -51,7 +51,7 @@ While the gates are open, the array's drains are parted from PIN and CBASE's IN-
 - The open plate is held at IN's run level in power-down by a diode at Mn's current density, in a beta multiplier that needs no reference (about 4 nA a branch), and from PRE release until the gates close by a 0.8 MOhm link to IN. It sits within 2 mV of IN when CONN closes at every corner (row plate_at_conn).
 - At the bias edge a catcher stops IN at about -0.2 V, where the open plate gate carries only picoamperes.
 - From PRE release until CONN a divider parks the array's drains at half the supply, where the driver holds the pin, so closing the array gate moves no charge onto it.
-Rows t_wake and t_wake_mismatch start from the power-down operating point. From there the array currents are within 5% of their settled values within 39.04 us of EN at the four corners (row t_wake, worst at ss_cold) and within 93.24 us in each of 10 mismatch samples at tt (row t_wake_mismatch), in the sign-off run of commit 36c6e87. Both halves run into the drain divider from PRE release, so the corner figures come before CONN.
+Rows t_wake and t_wake_mismatch start from the power-down operating point. From there the array currents are within 5% of their settled values within 39.04 us of EN at the four corners (row t_wake, worst at ss_cold) and within 93.24 us in each of 10 mismatch samples at tt (row t_wake_mismatch), in the sign-off run of commit 36c6e87 (extracted core, schematic bias and switch, routed sequencer). Both halves run into the drain divider from PRE release, so the corner figures come before CONN.
 The first wake-up within a few milliseconds of the supply ramp is slower, because the ramp leaves the open plate's level above IN's run level. No row covers it.
 The filter figures of the wake-up and power-down are under Application.
 

@@ -615,6 +615,7 @@ The gates, the trim's devices and the switch block's hold capacitor slowed every
 
 ### Trim, gates and wake-up rows over the budget
 A fresh-clone `.ci/run` of 36c6e87 (the trim under ripple, the quiet wake-up and their rows) with an empty HOME passed (SIGNOFF OPEN for cmult and core, only their pending rows failing) in 37.1 min, but took 189.8 CPU-minutes (user 186.55, sys 3.24), over the 150 CPU-minutes. `make crossings` ran on two more cores beside it. From the run folders' file times the benches took, in wall time under that load: filter_wake 32 min over its four corners, wake_mc 29, trim_wake 28, wake_live 26, trim 19, wake 16, large 15 and function 12.
+A fresh-clone `.ci/run` of f7bd3fa (the same circuit, documents changed) with an empty HOME and no other run of the project beside it passed the same way in 33.6 min and took 193.9 CPU-minutes (user 190.53, sys 3.33), so the crossings run beside the earlier one does not explain the overrun.
 This is not fixed yet. The first step, not yet run, is to hold the 3 MHz step limit of filter_wake, wake_live, function and wake_mc only from 1 us before EN to 160 us, as trim_wake does, and to give the wake bench the five-period clock with the same limit in place of its 50 ns step over the whole record; no row loses a corner or a sample.
 
 ### Layout plots outside the virtual environment
